@@ -25,13 +25,14 @@ xbankn bankn outn cap_cmim w=31.62u l=31.62u
 xswitchp bankp slow vgp vss sg13_lv_nmos w=5u l=0.13u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 70 to 170 Ohm, pole above 450 MHz
 xswitchn bankn slow vgn vss sg13_lv_nmos w=5u l=0.13u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* BANK KEEPERS
-* In the fast range a PMOS just below threshold holds each idle plate at the
-* virtual-ground level through 20 MOhm to 1 GOhm. A floating plate stalls the
-* operating point at slow_cold, and a keeper of a few hundred kOhm couples the
-* bank back in near 200 kHz, where it upsets the common-mode loop.
-xkeeperp bankp slow vgp vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ V_SG near 0.35 V
-xkeepern bankn slow vgn vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* IDLE BANK SHORTS
+* In the fast range both plates of each bank sit on the OTA output, so the bank
+* holds no charge and puts no current into the virtual ground. A floating plate
+* held by a subthreshold keeper put a -46 dBc second harmonic there.
+xshortp_n bankp range outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low outputs
+xshortp_p bankp slow outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ high outputs
+xshortn_n bankn range outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xshortn_p bankn slow outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RANGE INVERTER
 xslow_pull_up slow range vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,8 +1,12 @@
 """Markdown table of the rows of a sign-off run: worst value, its corner and the verdict against the limit."""
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def limits(paths):
@@ -19,29 +23,76 @@ def worst(row, values):
         return min(values)
     if "max" in row and "min" not in row:
         return max(values)
-    middle = (row["min"] + row["max"]) / 2
-    return max(values, key=lambda pair: abs(pair[0] - middle))
+    return min(values, key=lambda pair: min(pair[0] - row["min"], row["max"] - pair[0]))
 
 
-def main(values_csv, *configs):
-    rows = limits(configs)
+def read_values(path):
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing file")
     measured = defaultdict(list)
-    with open(values_csv) as file:
+    with open(path) as file:
         for entry in csv.DictReader(file):
             measured[entry["row"]].append((float(entry["value"]), entry["where"]))
-    print("| Row | Figure | Limit | Worst | Where | Status |")
-    print("|---|---|---|---|---|---|")
+    return measured
+
+
+def run_figures(spec_folder, figure):
+    """Values of a figure in every run folder of its bench, and the runs that printed none.
+
+    values.csv leaves out a row when any of its runs printed no figure, so such rows are read
+    back from the run logs themselves.
+    """
+    bench, name = figure.split(".", 1)
+    found, missing = [], []
+    for log in sorted((spec_folder / bench).rglob("run.log")):
+        where = " ".join(log.parent.relative_to(spec_folder / bench).parts)
+        values = []
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match and match.group(1) == name:
+                try:
+                    values.append(float(match.group(2)))
+                except ValueError:
+                    pass
+        if values:
+            found += [(value, where) for value in values]
+        else:
+            missing.append(where)
+    return found, missing
+
+
+def bound_text(row):
+    bound = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
+    prefix = "at least " if "max" not in row else "at most " if "min" not in row else ""
+    return f"{prefix}{bound} {row.get('unit', '')}".rstrip()
+
+
+def table(run_folder, configs):
+    run_folder = Path(run_folder)
+    spec_folder = run_folder / "spec"
+    rows = limits(configs)
+    measured = read_values(spec_folder / "values.csv")
+    lines = ["| Row | Figure | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|"]
     for name, row in rows.items():
-        bound = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
-        bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + bound
-        if name not in measured:
-            print(f"| {name} | {row['figure']} | {bound} {row.get('unit', '')} | not measured | | |")
+        missing = []
+        values = measured.get(name)
+        if not values:
+            values, missing = run_figures(spec_folder, row["figure"])
+        if not values:
+            lines.append(f"| {name} | {row['figure']} | {bound_text(row)} | not measured | | |")
             continue
-        value, where = worst(row, measured[name])
-        inside = row.get("min", value) <= value <= row.get("max", value)
+        value, where = worst(row, values)
+        inside = row.get("min", value) <= value <= row.get("max", value) and not missing
         status = "stretch, " if row.get("stretch") else ""
         status += "met" if inside else "not met"
-        print(f"| {name} | {row['figure']} | {bound} {row.get('unit', '')} | {value:.4g} | {where} | {status} |")
+        if missing:
+            where += f" (no figure at {', '.join(missing)})"
+        lines.append(f"| {name} | {row['figure']} | {bound_text(row)} | {value:.4g} | {where} | {status} |")
+    return "\n".join(lines)
+
+
+def main(run_folder, *configs):
+    print(table(run_folder, configs))
 
 
 if __name__ == "__main__":

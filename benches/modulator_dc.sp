@@ -1,12 +1,17 @@
-Whole modulator from a supply ramp, DC input at 0, +0.5 and -0.5 of full scale, both ranges
+Whole modulator from a supply ramp, DC input at 0, +0.5 and -0.5 of full scale, one range a run
 .include ../cells/diltak.spice
 
-.param tq=625p edge=50p rangelevel={vdd} first=450n level=300n
+* RANGE
+* fast = 1 runs the 200 MHz range, fast = 0 the 50 MHz range; scripts/modulator_dc_run.py
+* runs both at once, each in its own folder.
+.param fast=1
+.param tq={fast ? 625p : 2.5n} edge={fast ? 50p : 200p} rangelevel={fast ? vdd : 0}
+.param first={fast ? 450n : 1600n} level={fast ? 300n : 800n}
 .param ramp=50n clock_start=55n
-.csparam first_fast=450n
-.csparam level_fast=300n
-.csparam first_slow=1600n
-.csparam level_slow=800n
+.csparam stop={first + 2*level}
+.csparam step={fast ? 20p : 50p}
+.csparam max_step={fast ? 50p : 100p}
+.csparam fast_range={fast}
 .csparam supply={vdd}
 
 * SUPPLIES FROM A RAMP
@@ -54,28 +59,19 @@ set wr_singlescale
 set wr_vecnames
 save vdd vref clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vinp_source vinn_source vsupply#branch vreference#branch
 
-let stop_fast = first_fast + 2*level_fast
-tran 20p $&stop_fast 0 50p
+tran $&step $&stop 0 $&max_step
 let vin = v(vinp_source) - v(vinn_source)
 let ivdd = i(vsupply)
 let ivref = i(vreference)
-wrdata dc_fast.txt vdd vin clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 ivdd ivref vref
-
-alterparam tq=2.5n
-alterparam edge=200p
-alterparam rangelevel=0
-alterparam first=1600n
-alterparam level=800n
-reset
-let stop_slow = first_slow + 2*level_slow
-tran 50p $&stop_slow 0 100p
-let vin = v(vinp_source) - v(vinn_source)
-let ivdd = i(vsupply)
-let ivref = i(vreference)
-wrdata dc_slow.txt vdd vin clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 ivdd ivref vref
+if fast_range > 0.5
+  wrdata dc_fast.txt vdd vin clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 ivdd ivref vref
+  echo "ranges = fast"
+else
+  wrdata dc_slow.txt vdd vin clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 ivdd ivref vref
+  echo "ranges = slow"
+end
 
 echo "full_scale = 1.0"
-echo "ranges = both"
 echo "vdd = $&supply"
 .endc
 .end

@@ -1,8 +1,15 @@
-NSQ duty-cycle gain and oscillation of one mismatch sample, fast range, 12 limit cycles a level
+NSQ duty-cycle gain and oscillation of one mismatch sample, fast range, one record stepped through +0.25, -0.25 and 0
 
-.param tq=625p edge=50p level=0.25 input=0
-.csparam settle=50n
-.csparam stop=160n
+.param tq=625p edge=50p level=0.25
+* spans of the input levels; each level starts with its settling time
+.param pos_from=50n pos_to=130n neg_from=150n neg_to=230n zero_from=250n zero_to=350n
+.csparam stop={zero_to}
+.csparam pos_from_value={pos_from}
+.csparam pos_to_value={pos_to}
+.csparam neg_from_value={neg_from}
+.csparam neg_to_value={neg_to}
+.csparam zero_from_value={zero_from}
+.csparam zero_to_value={zero_to}
 .csparam level_value={level}
 .csparam design_gain={nsq_duty_gain}
 .csparam supply={vdd}
@@ -26,9 +33,13 @@ rclock2 clock2_source clk2 50
 rclock3 clock3_source clk3 50
 
 * INTEGRATOR STAND-IN
-* input is a fraction of the NSQ full scale, split around the 0.6 V output common mode
-vinputp xp_source 0 {0.6 + input*nsq_full_scale/2}
-vinputn xn_source 0 {0.6 - input*nsq_full_scale/2}
+* The input steps from +level to -level and then to zero, a fraction of the NSQ full scale
+* split around the 0.6 V output common mode.
+.param swing={level*nsq_full_scale/2}
+vinputp xp_source 0 pwl(0 {0.6 + swing} {pos_to} {0.6 + swing} {pos_to + 1n} {0.6 - swing}
++ {neg_to} {0.6 - swing} {neg_to + 1n} 0.6)
+vinputn xn_source 0 pwl(0 {0.6 - swing} {pos_to} {0.6 - swing} {pos_to + 1n} {0.6 + swing}
++ {neg_to} {0.6 + swing} {neg_to + 1n} 0.6)
 rinputp xp_source xp 100
 rinputn xn_source xn 100
 vgroundp dacp 0 0.35
@@ -53,22 +64,22 @@ set wr_singlescale
 set wr_vecnames
 save p pq
 * An oscillating loop has no well-defined operating point, and some slow mismatch samples find
-* none, so every run starts from rest (all nodes at zero under full supplies).
-tran 10p $&stop 0 20p uic
-wrdata nsq_zero.txt p pq
+* none, so the run starts from rest (all nodes at zero under full supplies).
+tran 10p $&stop 0 50p uic
+wrdata nsq_steps.txt p pq
 
-alterparam input=$&level_value
-reset
-tran 10p $&stop 0 20p uic
-wrdata nsq_pos.txt p pq
-
-alterparam input=-$&level_value
-reset
-tran 10p $&stop 0 20p uic
-wrdata nsq_neg.txt p pq
-
-let settle_ns = settle*1e9
-echo "settle_ns = $&settle_ns"
+let pos_from_ns = pos_from_value*1e9
+let pos_to_ns = pos_to_value*1e9
+let neg_from_ns = neg_from_value*1e9
+let neg_to_ns = neg_to_value*1e9
+let zero_from_ns = zero_from_value*1e9
+let zero_to_ns = zero_to_value*1e9
+echo "pos_from_ns = $&pos_from_ns"
+echo "pos_to_ns = $&pos_to_ns"
+echo "neg_from_ns = $&neg_from_ns"
+echo "neg_to_ns = $&neg_to_ns"
+echo "zero_from_ns = $&zero_from_ns"
+echo "zero_to_ns = $&zero_to_ns"
 echo "level = $&level_value"
 echo "design_gain = $&design_gain"
 echo "vdd = $&supply"

@@ -1,4 +1,8 @@
-"""Seconds of each bench in a sign-off run: from the deck written to its run.log last written, per run."""
+"""Seconds of each bench in a sign-off run: from each deck written to its run.log last written.
+
+Each ngspice run is single-threaded, so these are its CPU seconds. A command bench that runs
+several decks at once has one folder for each below its run folder, and each counts.
+"""
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -6,11 +10,15 @@ from pathlib import Path
 
 def collect(folder):
     seconds, runs = defaultdict(float), defaultdict(int)
-    for deck in sorted(Path(folder).glob("*/*/run.sp")):
+    folder = Path(folder)
+    for deck in sorted(folder.rglob("run.sp")):
         log = deck.with_name("run.log")
         if not log.is_file():
             raise SystemExit(f"{deck}: no run.log beside it")
-        bench = deck.parent.parent.name
+        parts = deck.relative_to(folder).parts
+        if len(parts) < 3:
+            raise SystemExit(f"{deck}: not under BENCH/RUN")
+        bench = parts[0]
         seconds[bench] += log.stat().st_mtime - deck.stat().st_mtime
         runs[bench] += 1
     if not seconds:

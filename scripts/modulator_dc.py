@@ -1,5 +1,6 @@
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -125,8 +126,7 @@ def measure_range(path, full_scale, window):
     return max(errors), startup, time_average(time[last_half], power[last_half])
 
 
-def measure():
-    folder = waveform.run_folder()
+def measure_folder(folder):
     log = waveform.read_log(folder / "run.log")
     full_scale = waveform.log_number(log, "full_scale")
     if full_scale <= 0:
@@ -145,9 +145,10 @@ def measure():
         waveform.report(f"power_{name}_mw", power * 1e3)
 
 
-def main():
-    return waveform.run(measure)
+def main(folders=None):
+    folders = [Path(folder) for folder in folders] if folders else None
+    return waveform.run(lambda: [measure_folder(folder) for folder in folders or [waveform.run_folder()]])
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -177,3 +177,52 @@ def test_command_line_exits_nonzero_without_printing_a_figure(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "nsq_pos.txt: missing file" in result.stderr
+
+
+# ONE STEPPED RECORD
+
+STEPS_LOG = dict(vdd=1.2, level=0.25, design_gain=0.8, pos_from_ns=50, pos_to_ns=130, neg_from_ns=150,
+                 neg_to_ns=230, zero_from_ns=250, zero_to_ns=350)
+
+
+def stepped(signals, pos=0.6, neg=0.4, zero_stop=350e-9):
+    spans = [(2e-9, 48e-9, 9e-9, 0.5), (50e-9, 130e-9, 6.4e-9, pos), (131e-9, 150e-9, 6.4e-9, 0.5),
+             (150e-9, 230e-9, 6.4e-9, neg), (231e-9, zero_stop, 6.4e-9, 0.5)]
+    return pulse_train(signals, spans, 352e-9)
+
+
+def test_stepped_record_gives_gain_and_zero_input_cycles(run_folder, signals):
+    run_folder.log(**STEPS_LOG)
+    write_nsq(run_folder, signals, "nsq_steps.txt", stepped(signals))
+    result = run_folder.run(nsq_duty.main, ["steps"])
+    assert result.code == 0, result.error
+    assert result.figures["duty_pos"] == pytest.approx(0.6, abs=1e-9)
+    assert result.figures["duty_neg"] == pytest.approx(0.4, abs=1e-9)
+    assert result.figures["duty_gain_ratio_fast"] == pytest.approx(1.0, abs=1e-9)
+    # rising edges every 6.4 ns from 231 ns, the last whole pulse starting by 343.6 ns:
+    # 15 of them lie between 250 and 350 ns
+    assert result.figures["cycles_fast"] == 14
+
+
+def test_stepped_record_with_levels_swapped_gives_a_negative_ratio(run_folder, signals):
+    run_folder.log(**STEPS_LOG)
+    write_nsq(run_folder, signals, "nsq_steps.txt", stepped(signals, pos=0.3, neg=0.65))
+    result = run_folder.run(nsq_duty.main, ["steps"])
+    assert result.code == 0, result.error
+    assert result.figures["duty_gain_ratio_fast"] == pytest.approx(-1.75, abs=1e-9)
+
+
+def test_stepped_record_that_stalls_at_zero_gives_zero_cycles(run_folder, signals):
+    run_folder.log(**STEPS_LOG)
+    write_nsq(run_folder, signals, "nsq_steps.txt", stepped(signals, zero_stop=240e-9))
+    result = run_folder.run(nsq_duty.main, ["steps"])
+    assert result.code == 0, result.error
+    assert result.figures["cycles_fast"] == 0
+
+
+def test_stepped_record_without_span_fails(run_folder, signals):
+    run_folder.log(**{key: value for key, value in STEPS_LOG.items() if key != "neg_to_ns"})
+    write_nsq(run_folder, signals, "nsq_steps.txt", stepped(signals))
+    result = run_folder.run(nsq_duty.main, ["steps"])
+    assert result.code == 1
+    assert "neg_to_ns" in result.error

@@ -1,0 +1,64 @@
+"""Runs benches/modulator_dc.sp for the fast and the slow range at once, one ngspice each."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import modulator_dc
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "modulator_dc.sp"
+PARENTS = [ROOT / "cells" / "integrator.spice", ROOT / "cells" / "diltak.spice"]
+RANGE_LINE = ".param fast=1"
+FAILURES = ("error", "timestep too small", "aborted")
+
+
+def without_includes(path):
+    return [line for line in path.read_text().splitlines() if not line.lower().startswith(".include")]
+
+
+def deck(fast, header, netlist):
+    """The bench deck with the sign-off's models and cells, and the parent cells inlined.
+
+    The leaf cells come from the sign-off's netlist (extracted where drawn), so the parents'
+    own includes of them are dropped.
+    """
+    title, *body = without_includes(DECK)
+    if RANGE_LINE not in body:
+        raise SystemExit(f"{DECK}: no line '{RANGE_LINE}'")
+    body = [f".param fast={int(fast)}" if line == RANGE_LINE else line for line in body]
+    parents = [line for path in PARENTS for line in without_includes(path)]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *parents, *body]) + "\n"
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"modulator_dc_run.py: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+
+    runs = {}
+    for name, fast in (("fast", True), ("slow", False)):
+        run_folder = folder / name
+        run_folder.mkdir(exist_ok=True)
+        (run_folder / "run.sp").write_text(deck(fast, header, netlist))
+        log = open(run_folder / "run.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in runs.items():
+        code = process.wait()
+        log.close()
+        text = (folder / name / "run.log").read_text(errors="replace").lower()
+        if code != 0 or any(word in text for word in FAILURES):
+            failed.append(name)
+    if failed:
+        print(f"modulator_dc_run.py: ngspice failed in {', '.join(failed)} (see its run.log)", file=sys.stderr)
+        return 1
+    return modulator_dc.main([folder / name for name in runs])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

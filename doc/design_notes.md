@@ -88,3 +88,9 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - In the first whole sign-off run, 5 of the 32 nsq_mismatch runs stopped with "Transient op failed, timestep too small" on the comparator bias node (samples at slow_hot and slow_cold, at zero and at -0.25 of full scale). An oscillating loop has no meaningful DC solution, and the solver sometimes finds none. A nodeset on that node or a small input offset each fixed some samples and broke others.
 - Fix: every nsq_mismatch run starts from rest (uic, all nodes at zero under full supplies). Samples 1 to 6 at slow_cold and 1 to 9 at slow_hot then ran cleanly, with ratios within 1% of the earlier ones where both existed.
 - The same whole run notes that an operating point of nsq_osc converged only through ngspice's transient fallback. Its figures match the earlier single-corner runs, but that bench may want the same start from rest.
+
+## Idle slow bank in the fast range
+
+- In the fast range the slow Cint bank (1.5 pF a side) had its virtual-ground plate cut off by the bank switch and held by a subthreshold PMOS keeper. The plate floated with the OTA output, and the keeper and the switch put a nonlinear current into the virtual ground: p_q, the DAC drive and the integrator outputs carried a second harmonic at -46 dBc.
+- Fix: in the fast range a transmission gate (NMOS on range, PMOS on its complement) ties the bank's virtual-ground plate to the OTA output, so both plates sit on the output and the bank carries no charge. The keeper is gone. In the slow range the gate is off and the bank switch joins the plate to the virtual ground as before. integrator_loop converges at every corner with the gate in place (slow_cold included) and keeps its margins (pm_slow_deg 67 to 74 deg, cm_pm_slow_deg 56 to 62 deg).
+- modulator_sine at typ (schematic, first sampler) then gave 59.5 dB from p_q integrated over each slot, against 43.7 dB before, while the retimed bits still read 37.2 dB. The run printed pq_edge_deviation_ps = 255, so late capture decisions of the first sampler held the bits down.

@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator bench test pytest signoff lock clean
+.PHONY: all modulator bench test pytest signoff lock clean layout layout-image
 
 all: modulator
 
@@ -29,6 +29,16 @@ signoff:
 
 lock:
 	signoff lock
+
+# nsq_core layout into build/layout/, and its picture for the docs
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/nsq_core.py
+
+layout-image: layout
+	klayout -zz -r layout/nsq_core_image.py
 
 clean:
 	rm -rf build

@@ -12,8 +12,4 @@ xdacn_n dn pqb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68
 xrdacp dp dacp vss rppd w=1u l=76.35u
 xrdacn dn dacn vss rppd w=1u l=76.35u
 
-* ESTIMATED WIRE LOADS
-cwdp dacp vss 30f
-cwdn dacn vss 30f
-
 .ends dac

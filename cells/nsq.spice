@@ -118,11 +118,4 @@ xte1nn pqd eld1 te1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xte1np pqd eld1b te1n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xre1n te1n an vss rppd w=0.5u l=384.62u
 
-* ESTIMATED WIRE LOADS
-cwap ap vss 20f
-cwan an vss 20f
-cwp p vss 10f
-cwpq pqdb vss 15f
-cwpqn pqd vss 15f
-
 .ends nsq

@@ -125,6 +125,12 @@ Each ngspice run is single-threaded. The seconds below are the time from each ru
 | sampler_aperture | 2 | 276 | 138 |
 | total | 180 | 17100 | |
 
+## Layout
+
+nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds`, and `make layout-image` redraws the picture below. The cell is 165.6 um by 155.3 um (25,721 um2), set by the capacitors, and `signoff run signoff/nsq_core.toml --only drc,lvs` reports no DRC violation and an LVS match of 90 devices and 14 ports. The two halves of the A-node networks are mirrored about the vertical axis, the comparator and delay chain sit in the reserved region between the capacitors, and the resistor field with the drivers lies below.
+
+![nsq_core layout](doc/nsq_core_layout.png)
+
 ## Documents
 
 - `doc/design_review.rst`: the review's findings and what covers each.

@@ -88,3 +88,13 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - In the first whole sign-off run, 5 of the 32 nsq_mismatch runs stopped with "Transient op failed, timestep too small" on the comparator bias node (samples at slow_hot and slow_cold, at zero and at -0.25 of full scale). An oscillating loop has no meaningful DC solution, and the solver sometimes finds none. A nodeset on that node or a small input offset each fixed some samples and broke others.
 - Fix: every nsq_mismatch run starts from rest (uic, all nodes at zero under full supplies). Samples 1 to 6 at slow_cold and 1 to 9 at slow_hot then ran cleanly, with ratios within 1% of the earlier ones where both existed.
 - The same whole run notes that an operating point of nsq_osc converged only through ngspice's transient fallback. Its figures match the earlier single-corner runs, but that bench may want the same start from rest.
+
+## nsq_core layout
+
+`layout/nsq_core.py` draws the core with IHP's PCells and hand-placed wiring (`make layout`). The p half is the n half mirrored about x = 0, so Rx, G, F, R_ELD, C_A and their switches have equal wiring on both sides. The comparator, its sink bias and the delay chain are drawn by one function in a reserved region on the axis. The comparator's input pair is a common-centroid quad of 4 um halves with dummies at the row ends, and LVS merges the halves back into the 8 um devices of the netlist. The DAC branch resistors are interdigitated in the middle. The estimated wire loads were taken out of `cells/nsq.spice` and `cells/dac.spice`, since the extracted netlist carries the wiring.
+
+- Resistor segments at a 1 um pitch left gaps of 0.3 um between their own pSD, EXTBlock and SalBlock, which broke pSD.b, EXTB.b, EXTB.c and Sal.b on every segment. Each series resistor now has one box of each layer over all its segments. SalBlock spans the bodies only, because Rppd.c fixes its distance to the head contacts.
+- Via stacks on a transistor's gate pad put a Metal2 pad 0.17 um from the strap on the nearer strip (M2.b). The straps now stop 0.05 um inside the gate side of the device. Pickups on a strap draw no Metal2 pad of their own, since the 0.39 um pad reached the other strip's strap.
+- Strap via positions spread over a width such as 16 um fell off the 5 nm grid. They are snapped to it.
+- The 2 x 2 um delay-chain capacitors have a TopMetal1 plate only 1.04 um wide, so a 1.64 um wire ending on it left a narrow stub (TM1.a). The wire now covers the whole plate.
+- A TopVia1 on the 0.6 um Metal5 bus had 0.09 um of enclosure (TV1.c). Stacks through TopVia1 always draw their 0.62 um Metal5 pad.

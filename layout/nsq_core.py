@@ -259,7 +259,7 @@ def comparator_group():
     rows = []
     for y, order, gate in ((81.0, "DABD", "left"), (83.0, "DBAD", "right")):
         row = {}
-        for k, (name, u0) in enumerate(zip(order, (-14.0, -8.5, -3.0, 2.5))):
+        for name, u0 in zip(order, (-14.0, -8.5, -3.0, 2.5)):
             device = Mos("pmos", 4, 0.35, u0, y, gate)
             if name == "D":
                 device.dummy()
@@ -496,11 +496,9 @@ def centre():
     # vref rail over both driver wells
     wire(TM1, (-39.7, 6.55), (39.7, 6.55))
     label("vref", TM1, 0.0, 6.55)
-    ptap(-1.0, 1.0, 0.4)
     label("vss", M1, 0.0, 0.65)
 
     # DAC branches, interdigitated: p in the outer left and inner right segments
-    top_y = None
     segments = {}
     for key, u in (("p0", -3.2), ("n1", -1.4), ("p1", 0.4), ("n0", 2.2)):
         bottom, top_end = resistor(1, 1, 76.35 / 2, u, Y_RES)

@@ -129,6 +129,8 @@ Each ngspice run is single-threaded. The seconds below are the time from each ru
 
 nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds`, and `make layout-image` redraws the picture below. The cell is 165.6 um by 155.3 um (25,721 um2), set by the capacitors, and `signoff run signoff/nsq_core.toml --only drc,lvs` reports no DRC violation and an LVS match of 90 devices and 14 ports. The two halves of the A-node networks are mirrored about the vertical axis, the comparator and delay chain sit in the reserved region between the capacitors, and the resistor field with the drivers lies below.
 
+On the extracted core, nsq_osc at typ gives fc_fast_mhz = 90.5 against 136.2 from the schematic without wire loads, so nsq_fc_fast is missed after layout (`doc/design_notes.md`).
+
 ![nsq_core layout](doc/nsq_core_layout.png)
 
 ## Documents

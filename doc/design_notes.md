@@ -98,3 +98,9 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - Strap via positions spread over a width such as 16 um fell off the 5 nm grid. They are snapped to it.
 - The 2 x 2 um delay-chain capacitors have a TopMetal1 plate only 1.04 um wide, so a 1.64 um wire ending on it left a narrow stub (TM1.a). The wire now covers the whole plate.
 - A TopVia1 on the 0.6 um Metal5 bus had 0.09 um of enclosure (TV1.c). Stacks through TopVia1 always draw their 0.62 um Metal5 pad.
+
+## Limit cycle on the extracted core
+
+- nsq_osc at typ on the extracted core (`signoff sim signoff/nsq_core.toml nsq_osc --corner typ`, sampler from its schematic) gives fc_fast_mhz = 90.5 and fc_slow_mhz = 36.3. The same bench on the schematic without wire loads (`--schematic`) gives 136.2 and 45.2. The drawn core therefore misses the nsq_fc_fast row (at least 120 MHz) at typ.
+- The wiring adds 22 fF to the F node and its bank plate against C_F = 79 fF, 30 fF to the G node and its bank plate, and about 15 fF to each RC node of the delay chain (d1 and d2 with their bank plates) on top of the 6 fF of c1 and c2. The floating bank plates (fps, gps, d1s, d2s) each carry 7 to 12 fF in the layout against 1 to 2 fF of junction in the schematic, and that load reaches the signal node through the large bank capacitor. Which of these costs the most f_c has not been separated yet.
+- Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.

@@ -94,3 +94,18 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - In the fast range the slow Cint bank (1.5 pF a side) had its virtual-ground plate cut off by the bank switch and held by a subthreshold PMOS keeper. The plate floated with the OTA output, and the keeper and the switch put a nonlinear current into the virtual ground: p_q, the DAC drive and the integrator outputs carried a second harmonic at -46 dBc.
 - Fix: in the fast range a transmission gate (NMOS on range, PMOS on its complement) ties the bank's virtual-ground plate to the OTA output, so both plates sit on the output and the bank carries no charge. The keeper is gone. In the slow range the gate is off and the bank switch joins the plate to the virtual ground as before. integrator_loop converges at every corner with the gate in place (slow_cold included) and keeps its margins (pm_slow_deg 67 to 74 deg, cm_pm_slow_deg 56 to 62 deg).
 - modulator_sine at typ (schematic, first sampler) then gave 59.5 dB from p_q integrated over each slot, against 43.7 dB before, while the retimed bits still read 37.2 dB. The run printed pq_edge_deviation_ps = 255, so late capture decisions of the first sampler held the bits down.
+## nsq_core layout
+
+`layout/nsq_core.py` draws the core with IHP's PCells and hand-placed wiring (`make layout`). The p half is the n half mirrored about x = 0, so Rx, G, F, R_ELD, C_A and their switches have equal wiring on both sides. The comparator, its sink bias and the delay chain are drawn by one function in a reserved region on the axis. The comparator's input pair is a common-centroid quad of 4 um halves with dummies at the row ends, and LVS merges the halves back into the 8 um devices of the netlist. The DAC branch resistors are interdigitated in the middle. The estimated wire loads were taken out of `cells/nsq.spice` and `cells/dac.spice`, since the extracted netlist carries the wiring.
+
+- Resistor segments at a 1 um pitch left gaps of 0.3 um between their own pSD, EXTBlock and SalBlock, which broke pSD.b, EXTB.b, EXTB.c and Sal.b on every segment. Each series resistor now has one box of each layer over all its segments. SalBlock spans the bodies only, because Rppd.c fixes its distance to the head contacts.
+- Via stacks on a transistor's gate pad put a Metal2 pad 0.17 um from the strap on the nearer strip (M2.b). The straps now stop 0.05 um inside the gate side of the device. Pickups on a strap draw no Metal2 pad of their own, since the 0.39 um pad reached the other strip's strap.
+- Strap via positions spread over a width such as 16 um fell off the 5 nm grid. They are snapped to it.
+- The 2 x 2 um delay-chain capacitors have a TopMetal1 plate only 1.04 um wide, so a 1.64 um wire ending on it left a narrow stub (TM1.a). The wire now covers the whole plate.
+- A TopVia1 on the 0.6 um Metal5 bus had 0.09 um of enclosure (TV1.c). Stacks through TopVia1 always draw their 0.62 um Metal5 pad.
+
+## Limit cycle on the extracted core
+
+- nsq_osc at typ on the extracted core (`signoff sim signoff/nsq_core.toml nsq_osc --corner typ`, sampler from its schematic) gives fc_fast_mhz = 90.5 and fc_slow_mhz = 36.3. The same bench on the schematic without wire loads (`--schematic`) gives 136.2 and 45.2. The drawn core therefore misses the nsq_fc_fast row (at least 120 MHz) at typ.
+- The wiring adds 22 fF to the F node and its bank plate against C_F = 79 fF, 30 fF to the G node and its bank plate, and about 15 fF to each RC node of the delay chain (d1 and d2 with their bank plates) on top of the 6 fF of c1 and c2. The floating bank plates (fps, gps, d1s, d2s) each carry 7 to 12 fF in the layout against 1 to 2 fF of junction in the schematic, and that load reaches the signal node through the large bank capacitor. Which of these costs the most f_c has not been separated yet.
+- Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.

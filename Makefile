@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator bench test pytest signoff lock clean layout layout-image
+.PHONY: all modulator bench test pytest signoff lock clean layout layout-image extract
 
 all: modulator
 
@@ -16,7 +16,7 @@ modulator:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: pytest signoff
+test: pytest extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +39,12 @@ layout:
 
 layout-image: layout
 	klayout -zz -r layout/nsq_core_image.py
+
+# Magic's extraction of the drawn core, with its small coupling capacitors lumped to ground;
+# the sign-off simulates this netlist wherever nsq_core is used
+extract: layout
+	signoff extract -D pex= signoff/nsq_core.toml nsq_core
+	$(PYTHON) scripts/lump_coupling.py build/extracted/nsq_core.spice build/pex/nsq_core.spice
 
 clean:
 	rm -rf build

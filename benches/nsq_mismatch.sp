@@ -65,7 +65,7 @@ set wr_vecnames
 save p pq
 * An oscillating loop has no well-defined operating point, and some slow mismatch samples find
 * none, so the run starts from rest (all nodes at zero under full supplies).
-tran 10p $&stop 0 50p uic
+tran 10p $&stop 0 100p uic
 wrdata nsq_steps.txt p pq
 
 let pos_from_ns = pos_from_value*1e9

@@ -120,33 +120,25 @@ foreach range 0 1
 
   * LATENCY FROM THE SINGLE-INSTANT PATTERNS
   * each single pulse must rise within two slots of its instant and fall one slot later
-  let latency_max = 0
-  let latency_min = period
-  let latency_sum = 0
-  let latency_count = 0
+  let rise_latency = vector(8)*0
+  let fall_latency = vector(8)*0
   let missing_edges = 0
   let j = 0
   while j < 8
     let instant = clock_start + ((lead + j)*8 + j)*slot
     let window_end = instant + 2*slot
+    let rise_latency[j] = slot
+    let fall_latency[j] = slot
     meas tran level_start find v(pq) at=$&instant > /dev/null
     meas tran level_peak max v(pq) from=$&instant to=$&window_end > /dev/null
     if level_start lt half and level_peak gt half
       meas tran rising when v(pq)=$&half rise=1 from=$&instant to=$&window_end > /dev/null
       let fall_end = rising + 2*slot
       meas tran level_end find v(pq) at=$&fall_end > /dev/null
-      let latency = rising - instant
-      let latency_max = latency_max gt latency ? latency_max : latency
-      let latency_min = latency_min lt latency ? latency_min : latency
-      let latency_sum = latency_sum + latency
-      let latency_count = latency_count + 1
+      let rise_latency[j] = rising - instant
       if level_end lt half
         meas tran falling when v(pq)=$&half fall=1 from=$&rising to=$&fall_end > /dev/null
-        let latency = falling - instant - slot
-        let latency_max = latency_max gt latency ? latency_max : latency
-        let latency_min = latency_min lt latency ? latency_min : latency
-        let latency_sum = latency_sum + latency
-        let latency_count = latency_count + 1
+        let fall_latency[j] = falling - instant - slot
       else
         let missing_edges = missing_edges + 1
       end
@@ -155,13 +147,35 @@ foreach range 0 1
     end
     let j = j + 1
   end
-  if latency_count eq 0
-    let latency_max = slot
-    let latency_min = slot
-    let latency_sum = slot
-    let latency_count = 1
+  let latency_max = maximum(rise_latency) gt maximum(fall_latency) ? maximum(rise_latency) : maximum(fall_latency)
+  let latency_min = minimum(rise_latency) lt minimum(fall_latency) ? minimum(rise_latency) : minimum(fall_latency)
+  let latency_mean = (mean(rise_latency) + mean(fall_latency))/2
+
+  * SLOT AGREEMENT
+  * worst distance of an edge from the median of its own kind, the median being the mean of the
+  * fourth and fifth of the eight sorted latencies
+  let slot_agreement = 0
+  let pass = 0
+  while pass < 2
+    let edges = pass eq 0 ? rise_latency : fall_latency
+    let median = 0
+    let i = 0
+    while i < 8
+      let rank = 0
+      let k = 0
+      while k < 8
+        let rank = rank + (edges[k] lt edges[i]) + ((edges[k] eq edges[i]) and (k lt i))
+        let k = k + 1
+      end
+      if rank eq 3 or rank eq 4
+        let median = median + edges[i]/2
+      end
+      let i = i + 1
+    end
+    let deviation = maximum(abs(edges - median))
+    let slot_agreement = slot_agreement gt deviation ? slot_agreement : deviation
+    let pass = pass + 1
   end
-  let latency_mean = latency_sum/latency_count
 
   * RETIMED WORDS AND MID-SLOT PQ
   * bits are read one clock edge time before the clk0 edge that the decimator uses, and pq
@@ -200,17 +214,26 @@ foreach range 0 1
 
   let latency_ps = latency_max*1e12
   let latency_spread_ps = (latency_max - latency_min)*1e12
+  let latency_rise_ps = mean(rise_latency)*1e12
+  let latency_fall_ps = mean(fall_latency)*1e12
+  let slot_agreement_ps = slot_agreement*1e12
   if $range eq 0
     echo "pq_errors = $&pq_errors"
     echo "pq_glitches = $&pq_glitches"
     echo "latency_ps = $&latency_ps"
     echo "latency_spread_ps = $&latency_spread_ps"
+    echo "latency_rise_ps = $&latency_rise_ps"
+    echo "latency_fall_ps = $&latency_fall_ps"
+    echo "slot_agreement_ps = $&slot_agreement_ps"
     echo "bit_errors_fast = $&bit_errors"
     set fast_bit_errors = "$&bit_errors"
   else
     echo "pq_errors_slow = $&pq_errors"
     echo "pq_glitches_slow = $&pq_glitches"
     echo "latency_slow_ps = $&latency_ps"
+    echo "latency_rise_slow_ps = $&latency_rise_ps"
+    echo "latency_fall_slow_ps = $&latency_fall_ps"
+    echo "slot_agreement_slow_ps = $&slot_agreement_ps"
     echo "bit_errors_slow = $&bit_errors"
     let total_bit_errors = bit_errors + $fast_bit_errors
     echo "bit_errors = $&total_bit_errors"

@@ -1,6 +1,9 @@
-Sampler aperture, p edge swept through instants 3 and 7
+Sampler aperture, p edges swept through the decision points of all eight instants
 
 .param tq=625p edge=50p start=1n
+.param first0=-440p first1=-440p first2=-440p first3=-440p
+.param first4=-440p first5=-440p first6=-440p first7=-440p
+.param step0=40p step1=40p step2=40p step3=40p step4=40p step5=40p step6=40p step7=40p
 .csparam slot={tq}
 .csparam clock_edge={edge}
 .csparam clock_start={start}
@@ -19,113 +22,110 @@ rclock2 clock2_source clk2 50
 rclock3 clock3_source clk3 50
 
 * PULSE
-* one period of reference with the edge half a slot early, then one period per edge offset,
-* first around instant 3 and then around instant 7; p falls half a slot after the instant
-* The sweep is centred -90 ps from the clock edge, where the decision point lies, because p
-* passes the input inverter and the first latch stage before the flip-flop decides.
+* Period 1 holds a single slot-0 pulse for the latency reference. From period 2 on, p toggles once
+* near every instant k, at first_k + n step_k in test period n, so it rises near the even instants
+* and falls near the odd ones, and each of the eight captures sees an edge close to its own
+* decision point in every period.
 vpulse pulse_source 0 pwl(
-+ 0 0 {start+(19)*tq-0.5*tq-15p} 0 {start+(19)*tq-0.5*tq+15p} {vdd}
-+ {start+(19)*tq+0.5*tq-15p} {vdd} {start+(19)*tq+0.5*tq+15p} 0
-+ {start+(27)*tq+(-150p)-15p} 0 {start+(27)*tq+(-150p)+15p} {vdd}
-+ {start+(27)*tq+0.5*tq-15p} {vdd} {start+(27)*tq+0.5*tq+15p} 0
-+ {start+(35)*tq+(-145p)-15p} 0 {start+(35)*tq+(-145p)+15p} {vdd}
-+ {start+(35)*tq+0.5*tq-15p} {vdd} {start+(35)*tq+0.5*tq+15p} 0
-+ {start+(43)*tq+(-140p)-15p} 0 {start+(43)*tq+(-140p)+15p} {vdd}
-+ {start+(43)*tq+0.5*tq-15p} {vdd} {start+(43)*tq+0.5*tq+15p} 0
-+ {start+(51)*tq+(-135p)-15p} 0 {start+(51)*tq+(-135p)+15p} {vdd}
-+ {start+(51)*tq+0.5*tq-15p} {vdd} {start+(51)*tq+0.5*tq+15p} 0
-+ {start+(59)*tq+(-130p)-15p} 0 {start+(59)*tq+(-130p)+15p} {vdd}
-+ {start+(59)*tq+0.5*tq-15p} {vdd} {start+(59)*tq+0.5*tq+15p} 0
-+ {start+(67)*tq+(-125p)-15p} 0 {start+(67)*tq+(-125p)+15p} {vdd}
-+ {start+(67)*tq+0.5*tq-15p} {vdd} {start+(67)*tq+0.5*tq+15p} 0
-+ {start+(75)*tq+(-120p)-15p} 0 {start+(75)*tq+(-120p)+15p} {vdd}
-+ {start+(75)*tq+0.5*tq-15p} {vdd} {start+(75)*tq+0.5*tq+15p} 0
-+ {start+(83)*tq+(-115p)-15p} 0 {start+(83)*tq+(-115p)+15p} {vdd}
-+ {start+(83)*tq+0.5*tq-15p} {vdd} {start+(83)*tq+0.5*tq+15p} 0
-+ {start+(91)*tq+(-110p)-15p} 0 {start+(91)*tq+(-110p)+15p} {vdd}
-+ {start+(91)*tq+0.5*tq-15p} {vdd} {start+(91)*tq+0.5*tq+15p} 0
-+ {start+(99)*tq+(-105p)-15p} 0 {start+(99)*tq+(-105p)+15p} {vdd}
-+ {start+(99)*tq+0.5*tq-15p} {vdd} {start+(99)*tq+0.5*tq+15p} 0
-+ {start+(107)*tq+(-100p)-15p} 0 {start+(107)*tq+(-100p)+15p} {vdd}
-+ {start+(107)*tq+0.5*tq-15p} {vdd} {start+(107)*tq+0.5*tq+15p} 0
-+ {start+(115)*tq+(-95p)-15p} 0 {start+(115)*tq+(-95p)+15p} {vdd}
-+ {start+(115)*tq+0.5*tq-15p} {vdd} {start+(115)*tq+0.5*tq+15p} 0
-+ {start+(123)*tq+(-90p)-15p} 0 {start+(123)*tq+(-90p)+15p} {vdd}
-+ {start+(123)*tq+0.5*tq-15p} {vdd} {start+(123)*tq+0.5*tq+15p} 0
-+ {start+(131)*tq+(-85p)-15p} 0 {start+(131)*tq+(-85p)+15p} {vdd}
-+ {start+(131)*tq+0.5*tq-15p} {vdd} {start+(131)*tq+0.5*tq+15p} 0
-+ {start+(139)*tq+(-80p)-15p} 0 {start+(139)*tq+(-80p)+15p} {vdd}
-+ {start+(139)*tq+0.5*tq-15p} {vdd} {start+(139)*tq+0.5*tq+15p} 0
-+ {start+(147)*tq+(-75p)-15p} 0 {start+(147)*tq+(-75p)+15p} {vdd}
-+ {start+(147)*tq+0.5*tq-15p} {vdd} {start+(147)*tq+0.5*tq+15p} 0
-+ {start+(155)*tq+(-70p)-15p} 0 {start+(155)*tq+(-70p)+15p} {vdd}
-+ {start+(155)*tq+0.5*tq-15p} {vdd} {start+(155)*tq+0.5*tq+15p} 0
-+ {start+(163)*tq+(-65p)-15p} 0 {start+(163)*tq+(-65p)+15p} {vdd}
-+ {start+(163)*tq+0.5*tq-15p} {vdd} {start+(163)*tq+0.5*tq+15p} 0
-+ {start+(171)*tq+(-60p)-15p} 0 {start+(171)*tq+(-60p)+15p} {vdd}
-+ {start+(171)*tq+0.5*tq-15p} {vdd} {start+(171)*tq+0.5*tq+15p} 0
-+ {start+(179)*tq+(-55p)-15p} 0 {start+(179)*tq+(-55p)+15p} {vdd}
-+ {start+(179)*tq+0.5*tq-15p} {vdd} {start+(179)*tq+0.5*tq+15p} 0
-+ {start+(187)*tq+(-50p)-15p} 0 {start+(187)*tq+(-50p)+15p} {vdd}
-+ {start+(187)*tq+0.5*tq-15p} {vdd} {start+(187)*tq+0.5*tq+15p} 0
-+ {start+(195)*tq+(-45p)-15p} 0 {start+(195)*tq+(-45p)+15p} {vdd}
-+ {start+(195)*tq+0.5*tq-15p} {vdd} {start+(195)*tq+0.5*tq+15p} 0
-+ {start+(203)*tq+(-40p)-15p} 0 {start+(203)*tq+(-40p)+15p} {vdd}
-+ {start+(203)*tq+0.5*tq-15p} {vdd} {start+(203)*tq+0.5*tq+15p} 0
-+ {start+(211)*tq+(-35p)-15p} 0 {start+(211)*tq+(-35p)+15p} {vdd}
-+ {start+(211)*tq+0.5*tq-15p} {vdd} {start+(211)*tq+0.5*tq+15p} 0
-+ {start+(219)*tq+(-30p)-15p} 0 {start+(219)*tq+(-30p)+15p} {vdd}
-+ {start+(219)*tq+0.5*tq-15p} {vdd} {start+(219)*tq+0.5*tq+15p} 0
-+ {start+(231)*tq+(-150p)-15p} 0 {start+(231)*tq+(-150p)+15p} {vdd}
-+ {start+(231)*tq+0.5*tq-15p} {vdd} {start+(231)*tq+0.5*tq+15p} 0
-+ {start+(239)*tq+(-145p)-15p} 0 {start+(239)*tq+(-145p)+15p} {vdd}
-+ {start+(239)*tq+0.5*tq-15p} {vdd} {start+(239)*tq+0.5*tq+15p} 0
-+ {start+(247)*tq+(-140p)-15p} 0 {start+(247)*tq+(-140p)+15p} {vdd}
-+ {start+(247)*tq+0.5*tq-15p} {vdd} {start+(247)*tq+0.5*tq+15p} 0
-+ {start+(255)*tq+(-135p)-15p} 0 {start+(255)*tq+(-135p)+15p} {vdd}
-+ {start+(255)*tq+0.5*tq-15p} {vdd} {start+(255)*tq+0.5*tq+15p} 0
-+ {start+(263)*tq+(-130p)-15p} 0 {start+(263)*tq+(-130p)+15p} {vdd}
-+ {start+(263)*tq+0.5*tq-15p} {vdd} {start+(263)*tq+0.5*tq+15p} 0
-+ {start+(271)*tq+(-125p)-15p} 0 {start+(271)*tq+(-125p)+15p} {vdd}
-+ {start+(271)*tq+0.5*tq-15p} {vdd} {start+(271)*tq+0.5*tq+15p} 0
-+ {start+(279)*tq+(-120p)-15p} 0 {start+(279)*tq+(-120p)+15p} {vdd}
-+ {start+(279)*tq+0.5*tq-15p} {vdd} {start+(279)*tq+0.5*tq+15p} 0
-+ {start+(287)*tq+(-115p)-15p} 0 {start+(287)*tq+(-115p)+15p} {vdd}
-+ {start+(287)*tq+0.5*tq-15p} {vdd} {start+(287)*tq+0.5*tq+15p} 0
-+ {start+(295)*tq+(-110p)-15p} 0 {start+(295)*tq+(-110p)+15p} {vdd}
-+ {start+(295)*tq+0.5*tq-15p} {vdd} {start+(295)*tq+0.5*tq+15p} 0
-+ {start+(303)*tq+(-105p)-15p} 0 {start+(303)*tq+(-105p)+15p} {vdd}
-+ {start+(303)*tq+0.5*tq-15p} {vdd} {start+(303)*tq+0.5*tq+15p} 0
-+ {start+(311)*tq+(-100p)-15p} 0 {start+(311)*tq+(-100p)+15p} {vdd}
-+ {start+(311)*tq+0.5*tq-15p} {vdd} {start+(311)*tq+0.5*tq+15p} 0
-+ {start+(319)*tq+(-95p)-15p} 0 {start+(319)*tq+(-95p)+15p} {vdd}
-+ {start+(319)*tq+0.5*tq-15p} {vdd} {start+(319)*tq+0.5*tq+15p} 0
-+ {start+(327)*tq+(-90p)-15p} 0 {start+(327)*tq+(-90p)+15p} {vdd}
-+ {start+(327)*tq+0.5*tq-15p} {vdd} {start+(327)*tq+0.5*tq+15p} 0
-+ {start+(335)*tq+(-85p)-15p} 0 {start+(335)*tq+(-85p)+15p} {vdd}
-+ {start+(335)*tq+0.5*tq-15p} {vdd} {start+(335)*tq+0.5*tq+15p} 0
-+ {start+(343)*tq+(-80p)-15p} 0 {start+(343)*tq+(-80p)+15p} {vdd}
-+ {start+(343)*tq+0.5*tq-15p} {vdd} {start+(343)*tq+0.5*tq+15p} 0
-+ {start+(351)*tq+(-75p)-15p} 0 {start+(351)*tq+(-75p)+15p} {vdd}
-+ {start+(351)*tq+0.5*tq-15p} {vdd} {start+(351)*tq+0.5*tq+15p} 0
-+ {start+(359)*tq+(-70p)-15p} 0 {start+(359)*tq+(-70p)+15p} {vdd}
-+ {start+(359)*tq+0.5*tq-15p} {vdd} {start+(359)*tq+0.5*tq+15p} 0
-+ {start+(367)*tq+(-65p)-15p} 0 {start+(367)*tq+(-65p)+15p} {vdd}
-+ {start+(367)*tq+0.5*tq-15p} {vdd} {start+(367)*tq+0.5*tq+15p} 0
-+ {start+(375)*tq+(-60p)-15p} 0 {start+(375)*tq+(-60p)+15p} {vdd}
-+ {start+(375)*tq+0.5*tq-15p} {vdd} {start+(375)*tq+0.5*tq+15p} 0
-+ {start+(383)*tq+(-55p)-15p} 0 {start+(383)*tq+(-55p)+15p} {vdd}
-+ {start+(383)*tq+0.5*tq-15p} {vdd} {start+(383)*tq+0.5*tq+15p} 0
-+ {start+(391)*tq+(-50p)-15p} 0 {start+(391)*tq+(-50p)+15p} {vdd}
-+ {start+(391)*tq+0.5*tq-15p} {vdd} {start+(391)*tq+0.5*tq+15p} 0
-+ {start+(399)*tq+(-45p)-15p} 0 {start+(399)*tq+(-45p)+15p} {vdd}
-+ {start+(399)*tq+0.5*tq-15p} {vdd} {start+(399)*tq+0.5*tq+15p} 0
-+ {start+(407)*tq+(-40p)-15p} 0 {start+(407)*tq+(-40p)+15p} {vdd}
-+ {start+(407)*tq+0.5*tq-15p} {vdd} {start+(407)*tq+0.5*tq+15p} 0
-+ {start+(415)*tq+(-35p)-15p} 0 {start+(415)*tq+(-35p)+15p} {vdd}
-+ {start+(415)*tq+0.5*tq-15p} {vdd} {start+(415)*tq+0.5*tq+15p} 0
-+ {start+(423)*tq+(-30p)-15p} 0 {start+(423)*tq+(-30p)+15p} {vdd}
-+ {start+(423)*tq+0.5*tq-15p} {vdd} {start+(423)*tq+0.5*tq+15p} 0
++ 0 0
++ {start+8*tq-0.5*tq-15p} 0 {start+8*tq-0.5*tq+15p} {vdd}
++ {start+9*tq-0.5*tq-15p} {vdd} {start+9*tq-0.5*tq+15p} 0
++ {start+16*tq+first0+0*step0-15p} 0 {start+16*tq+first0+0*step0+15p} {vdd}
++ {start+17*tq+first1+0*step1-15p} {vdd} {start+17*tq+first1+0*step1+15p} 0
++ {start+18*tq+first2+0*step2-15p} 0 {start+18*tq+first2+0*step2+15p} {vdd}
++ {start+19*tq+first3+0*step3-15p} {vdd} {start+19*tq+first3+0*step3+15p} 0
++ {start+20*tq+first4+0*step4-15p} 0 {start+20*tq+first4+0*step4+15p} {vdd}
++ {start+21*tq+first5+0*step5-15p} {vdd} {start+21*tq+first5+0*step5+15p} 0
++ {start+22*tq+first6+0*step6-15p} 0 {start+22*tq+first6+0*step6+15p} {vdd}
++ {start+23*tq+first7+0*step7-15p} {vdd} {start+23*tq+first7+0*step7+15p} 0
++ {start+24*tq+first0+1*step0-15p} 0 {start+24*tq+first0+1*step0+15p} {vdd}
++ {start+25*tq+first1+1*step1-15p} {vdd} {start+25*tq+first1+1*step1+15p} 0
++ {start+26*tq+first2+1*step2-15p} 0 {start+26*tq+first2+1*step2+15p} {vdd}
++ {start+27*tq+first3+1*step3-15p} {vdd} {start+27*tq+first3+1*step3+15p} 0
++ {start+28*tq+first4+1*step4-15p} 0 {start+28*tq+first4+1*step4+15p} {vdd}
++ {start+29*tq+first5+1*step5-15p} {vdd} {start+29*tq+first5+1*step5+15p} 0
++ {start+30*tq+first6+1*step6-15p} 0 {start+30*tq+first6+1*step6+15p} {vdd}
++ {start+31*tq+first7+1*step7-15p} {vdd} {start+31*tq+first7+1*step7+15p} 0
++ {start+32*tq+first0+2*step0-15p} 0 {start+32*tq+first0+2*step0+15p} {vdd}
++ {start+33*tq+first1+2*step1-15p} {vdd} {start+33*tq+first1+2*step1+15p} 0
++ {start+34*tq+first2+2*step2-15p} 0 {start+34*tq+first2+2*step2+15p} {vdd}
++ {start+35*tq+first3+2*step3-15p} {vdd} {start+35*tq+first3+2*step3+15p} 0
++ {start+36*tq+first4+2*step4-15p} 0 {start+36*tq+first4+2*step4+15p} {vdd}
++ {start+37*tq+first5+2*step5-15p} {vdd} {start+37*tq+first5+2*step5+15p} 0
++ {start+38*tq+first6+2*step6-15p} 0 {start+38*tq+first6+2*step6+15p} {vdd}
++ {start+39*tq+first7+2*step7-15p} {vdd} {start+39*tq+first7+2*step7+15p} 0
++ {start+40*tq+first0+3*step0-15p} 0 {start+40*tq+first0+3*step0+15p} {vdd}
++ {start+41*tq+first1+3*step1-15p} {vdd} {start+41*tq+first1+3*step1+15p} 0
++ {start+42*tq+first2+3*step2-15p} 0 {start+42*tq+first2+3*step2+15p} {vdd}
++ {start+43*tq+first3+3*step3-15p} {vdd} {start+43*tq+first3+3*step3+15p} 0
++ {start+44*tq+first4+3*step4-15p} 0 {start+44*tq+first4+3*step4+15p} {vdd}
++ {start+45*tq+first5+3*step5-15p} {vdd} {start+45*tq+first5+3*step5+15p} 0
++ {start+46*tq+first6+3*step6-15p} 0 {start+46*tq+first6+3*step6+15p} {vdd}
++ {start+47*tq+first7+3*step7-15p} {vdd} {start+47*tq+first7+3*step7+15p} 0
++ {start+48*tq+first0+4*step0-15p} 0 {start+48*tq+first0+4*step0+15p} {vdd}
++ {start+49*tq+first1+4*step1-15p} {vdd} {start+49*tq+first1+4*step1+15p} 0
++ {start+50*tq+first2+4*step2-15p} 0 {start+50*tq+first2+4*step2+15p} {vdd}
++ {start+51*tq+first3+4*step3-15p} {vdd} {start+51*tq+first3+4*step3+15p} 0
++ {start+52*tq+first4+4*step4-15p} 0 {start+52*tq+first4+4*step4+15p} {vdd}
++ {start+53*tq+first5+4*step5-15p} {vdd} {start+53*tq+first5+4*step5+15p} 0
++ {start+54*tq+first6+4*step6-15p} 0 {start+54*tq+first6+4*step6+15p} {vdd}
++ {start+55*tq+first7+4*step7-15p} {vdd} {start+55*tq+first7+4*step7+15p} 0
++ {start+56*tq+first0+5*step0-15p} 0 {start+56*tq+first0+5*step0+15p} {vdd}
++ {start+57*tq+first1+5*step1-15p} {vdd} {start+57*tq+first1+5*step1+15p} 0
++ {start+58*tq+first2+5*step2-15p} 0 {start+58*tq+first2+5*step2+15p} {vdd}
++ {start+59*tq+first3+5*step3-15p} {vdd} {start+59*tq+first3+5*step3+15p} 0
++ {start+60*tq+first4+5*step4-15p} 0 {start+60*tq+first4+5*step4+15p} {vdd}
++ {start+61*tq+first5+5*step5-15p} {vdd} {start+61*tq+first5+5*step5+15p} 0
++ {start+62*tq+first6+5*step6-15p} 0 {start+62*tq+first6+5*step6+15p} {vdd}
++ {start+63*tq+first7+5*step7-15p} {vdd} {start+63*tq+first7+5*step7+15p} 0
++ {start+64*tq+first0+6*step0-15p} 0 {start+64*tq+first0+6*step0+15p} {vdd}
++ {start+65*tq+first1+6*step1-15p} {vdd} {start+65*tq+first1+6*step1+15p} 0
++ {start+66*tq+first2+6*step2-15p} 0 {start+66*tq+first2+6*step2+15p} {vdd}
++ {start+67*tq+first3+6*step3-15p} {vdd} {start+67*tq+first3+6*step3+15p} 0
++ {start+68*tq+first4+6*step4-15p} 0 {start+68*tq+first4+6*step4+15p} {vdd}
++ {start+69*tq+first5+6*step5-15p} {vdd} {start+69*tq+first5+6*step5+15p} 0
++ {start+70*tq+first6+6*step6-15p} 0 {start+70*tq+first6+6*step6+15p} {vdd}
++ {start+71*tq+first7+6*step7-15p} {vdd} {start+71*tq+first7+6*step7+15p} 0
++ {start+72*tq+first0+7*step0-15p} 0 {start+72*tq+first0+7*step0+15p} {vdd}
++ {start+73*tq+first1+7*step1-15p} {vdd} {start+73*tq+first1+7*step1+15p} 0
++ {start+74*tq+first2+7*step2-15p} 0 {start+74*tq+first2+7*step2+15p} {vdd}
++ {start+75*tq+first3+7*step3-15p} {vdd} {start+75*tq+first3+7*step3+15p} 0
++ {start+76*tq+first4+7*step4-15p} 0 {start+76*tq+first4+7*step4+15p} {vdd}
++ {start+77*tq+first5+7*step5-15p} {vdd} {start+77*tq+first5+7*step5+15p} 0
++ {start+78*tq+first6+7*step6-15p} 0 {start+78*tq+first6+7*step6+15p} {vdd}
++ {start+79*tq+first7+7*step7-15p} {vdd} {start+79*tq+first7+7*step7+15p} 0
++ {start+80*tq+first0+8*step0-15p} 0 {start+80*tq+first0+8*step0+15p} {vdd}
++ {start+81*tq+first1+8*step1-15p} {vdd} {start+81*tq+first1+8*step1+15p} 0
++ {start+82*tq+first2+8*step2-15p} 0 {start+82*tq+first2+8*step2+15p} {vdd}
++ {start+83*tq+first3+8*step3-15p} {vdd} {start+83*tq+first3+8*step3+15p} 0
++ {start+84*tq+first4+8*step4-15p} 0 {start+84*tq+first4+8*step4+15p} {vdd}
++ {start+85*tq+first5+8*step5-15p} {vdd} {start+85*tq+first5+8*step5+15p} 0
++ {start+86*tq+first6+8*step6-15p} 0 {start+86*tq+first6+8*step6+15p} {vdd}
++ {start+87*tq+first7+8*step7-15p} {vdd} {start+87*tq+first7+8*step7+15p} 0
++ {start+88*tq+first0+9*step0-15p} 0 {start+88*tq+first0+9*step0+15p} {vdd}
++ {start+89*tq+first1+9*step1-15p} {vdd} {start+89*tq+first1+9*step1+15p} 0
++ {start+90*tq+first2+9*step2-15p} 0 {start+90*tq+first2+9*step2+15p} {vdd}
++ {start+91*tq+first3+9*step3-15p} {vdd} {start+91*tq+first3+9*step3+15p} 0
++ {start+92*tq+first4+9*step4-15p} 0 {start+92*tq+first4+9*step4+15p} {vdd}
++ {start+93*tq+first5+9*step5-15p} {vdd} {start+93*tq+first5+9*step5+15p} 0
++ {start+94*tq+first6+9*step6-15p} 0 {start+94*tq+first6+9*step6+15p} {vdd}
++ {start+95*tq+first7+9*step7-15p} {vdd} {start+95*tq+first7+9*step7+15p} 0
++ {start+96*tq+first0+10*step0-15p} 0 {start+96*tq+first0+10*step0+15p} {vdd}
++ {start+97*tq+first1+10*step1-15p} {vdd} {start+97*tq+first1+10*step1+15p} 0
++ {start+98*tq+first2+10*step2-15p} 0 {start+98*tq+first2+10*step2+15p} {vdd}
++ {start+99*tq+first3+10*step3-15p} {vdd} {start+99*tq+first3+10*step3+15p} 0
++ {start+100*tq+first4+10*step4-15p} 0 {start+100*tq+first4+10*step4+15p} {vdd}
++ {start+101*tq+first5+10*step5-15p} {vdd} {start+101*tq+first5+10*step5+15p} 0
++ {start+102*tq+first6+10*step6-15p} 0 {start+102*tq+first6+10*step6+15p} {vdd}
++ {start+103*tq+first7+10*step7-15p} {vdd} {start+103*tq+first7+10*step7+15p} 0
++ {start+104*tq+first0+11*step0-15p} 0 {start+104*tq+first0+11*step0+15p} {vdd}
++ {start+105*tq+first1+11*step1-15p} {vdd} {start+105*tq+first1+11*step1+15p} 0
++ {start+106*tq+first2+11*step2-15p} 0 {start+106*tq+first2+11*step2+15p} {vdd}
++ {start+107*tq+first3+11*step3-15p} {vdd} {start+107*tq+first3+11*step3+15p} 0
++ {start+108*tq+first4+11*step4-15p} 0 {start+108*tq+first4+11*step4+15p} {vdd}
++ {start+109*tq+first5+11*step5-15p} {vdd} {start+109*tq+first5+11*step5+15p} 0
++ {start+110*tq+first6+11*step6-15p} 0 {start+110*tq+first6+11*step6+15p} {vdd}
++ {start+111*tq+first7+11*step7-15p} {vdd} {start+111*tq+first7+11*step7+15p} 0
 + )
 rpulse pulse_source p 100
 
@@ -166,97 +166,115 @@ cbit7 bit7 vss 5f
 
 .control
 set num_threads=1
-save v(pq) v(s3) v(s7) v(bit3) v(bit7)
-let stop = clock_start + 55*8*slot
-let step = slot/25
-tran $&step $&stop
-let lead = 2
+save v(pq) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)
 let half = supply/2
 let period = 8*slot
-
-* MERGE LATENCY FROM THE REFERENCE PERIOD
-let instant = clock_start + (lead*8 + 3)*slot
-let window_end = instant + 2*slot
-meas tran level_start find v(pq) at=$&instant > /dev/null
-meas tran level_peak max v(pq) from=$&instant to=$&window_end > /dev/null
-let latency = slot
-if level_start lt half and level_peak gt half
-  meas tran rising when v(pq)=$&half rise=1 from=$&instant to=$&window_end > /dev/null
-  let latency = rising - instant
-end
-
-* SWEEP
-* A step is flagged when the capture flip-flop output at half the merge latency after its
-* clock edge differs from its value two slots later, or when the pq area over the slot
-* (above or below half a slot) disagrees with the retimed bit. aperture_ps is the number
-* of flagged steps times the step, summed over both instants. The pq area is integrated over
-* the three slots after the instant, which hold this slot's pulse, delayed by up to 1.3 slots
-* at slow_hot, and empty neighbours.
-let steps = 25
-let flagged = 0
+let tests = 12
 let area_error = 0
-* a flip offset of span plus one step means the bit never flipped inside the sweep
-let first_zero_3 = -90 + 60 + 5
-let first_zero_7 = -90 + 60 + 5
-let found_3 = 0
-let found_7 = 0
-let i = 0
-while i < 2*steps
-  let instant_index = i lt steps ? 3 : 7
-  let offset = -90 - 60 + 5*(i - (i lt steps ? 0 : steps))
-  let n = lead + 1 + i
-  let instant = clock_start + (8*n + instant_index)*slot
-  let window_end = instant + 3*slot
-  meas tran area integ v(pq) from=$&instant to=$&window_end > /dev/null
-  let area_ps = area/supply*1e12
-  let read_time = clock_start + (n + 2)*period - clock_edge
-  let early_time = instant + latency/2
-  let late_time = instant + 2*slot
-  if instant_index eq 3
-    meas tran bit find v(bit3) at=$&read_time > /dev/null
-    meas tran early find v(s3) at=$&early_time > /dev/null
-    meas tran late find v(s3) at=$&late_time > /dev/null
-  else
-    meas tran bit find v(bit7) at=$&read_time > /dev/null
-    meas tran early find v(s7) at=$&early_time > /dev/null
-    meas tran late find v(s7) at=$&late_time > /dev/null
+let flagged = 0
+let latency = 0
+let lower = vector(8)*0 - 440e-12
+let steps = vector(8)*0 + 40e-12
+let upper = vector(8)*0
+let found = vector(8)*0
+
+* PASSES
+* A coarse pass over -440 to 0 ps finds the first offset at which each capture takes the old level.
+* The pass after it sweeps the 40 ps below that offset in 8 ps steps, and the last one the 8 ps
+* below the next in 1 ps steps.
+let pass = 0
+while pass < 3
+  let used = pass eq 0 ? 12 : (pass eq 1 ? 5 : 8)
+  let k = 0
+  while k < 8
+    let first = lower[k] + (pass eq 0 ? 0 : steps[k])
+    let step = steps[k]
+    alterparam first$&k = $&first
+    alterparam step$&k = $&step
+    let k = k + 1
   end
-  let decision = bit gt half
-  let error = abs(area_ps - decision*slot*1e12)
-  let area_error = area_error gt error ? area_error : error
-  let late_settle = (early gt half) ne (late gt half)
-  let disagree = (area_ps gt slot*0.5e12) ne decision
-  let flagged = flagged + ((late_settle + disagree) gt 0)
-  if instant_index eq 3 and decision eq 0 and found_3 eq 0
-    let first_zero_3 = offset
-    let found_3 = 1
+  reset
+  let stop = clock_start + (used + 3)*period
+  let step = slot/12
+  tran $&step $&stop
+
+  * LATENCY FROM THE SINGLE PULSE OF PERIOD 1
+  if pass eq 0
+    let instant = clock_start + period
+    let window_end = instant + 3*slot
+    meas tran level_start find v(pq) at=$&instant > /dev/null
+    meas tran level_peak max v(pq) from=$&instant to=$&window_end > /dev/null
+    if level_start gt half or level_peak lt half
+      echo "no reference pulse on pq"
+      quit 1
+    end
+    meas tran rising when v(pq)=$&half rise=1 from=$&instant to=$&window_end > /dev/null
+    let fall_end = rising + 2*slot
+    meas tran falling when v(pq)=$&half fall=1 from=$&rising to=$&fall_end > /dev/null
+    let latency = (rising - instant + falling - instant - slot)/2
   end
-  if instant_index eq 7 and decision eq 0 and found_7 eq 0
-    let first_zero_7 = offset
-    let found_7 = 1
+
+  * SLOT AREAS AND DECISIONS
+  * the area of pq over each slot, shifted by the latency, against the retimed bit times T_Q
+  let late = vector(8)*0 + 99
+  let n = 0
+  while n < used
+    let read_time = clock_start + (n + 4)*period - clock_edge
+    let k = 0
+    while k < 8
+      let instant = clock_start + (8*(n + 2) + k)*slot
+      let from_time = instant + latency
+      let to_time = from_time + slot
+      meas tran area integ v(pq) from=$&from_time to=$&to_time > /dev/null
+      meas tran bit find v(bit$&k) at=$&read_time > /dev/null
+      let decision = bit gt half
+      let error = abs(area/supply - decision*slot)
+      let area_error = area_error gt error ? area_error : error
+      if pass eq 2
+        let flagged = flagged + (error gt 0.1*slot)
+      end
+      * the old level is low at the even instants and high at the odd ones
+      let old_level = k - 2*floor(k/2)
+      if decision eq old_level and late[k] eq 99
+        let late[k] = n
+      end
+      let k = k + 1
+    end
+    let n = n + 1
   end
-  let i = i + 1
+
+  * NARROWING
+  let k = 0
+  while k < 8
+    let first = lower[k] + (pass eq 0 ? 0 : steps[k])
+    if late[k] eq 99 or late[k] eq 0
+      if pass eq 0
+        echo "instant $&k: the coarse sweep did not cross the decision point"
+        quit 1
+      end
+      let late[k] = late[k] eq 0 ? 0 : used
+    end
+    let upper[k] = first + late[k]*steps[k]
+    let lower[k] = upper[k] - steps[k]
+    let found[k] = found[k] + 1
+    let steps[k] = steps[k]/(pass eq 0 ? 5 : 8)
+    let k = k + 1
+  end
+  let pass = pass + 1
 end
 
-let aperture_ps = flagged*5
+let pq_area_error_ps = area_error*1e12
+let aperture_ps = flagged*1
 let latency_ps = latency*1e12
-* A sweep that never crosses the decision point measures nothing, so it prints no figure.
-let crossed = found_3 + found_7
-if first_zero_3 le -150
-  let crossed = 0
+let k = 0
+while k < 8
+  let offset_ps = upper[k]*1e12
+  echo "decision_offset_ps_$&k = $&offset_ps"
+  let k = k + 1
 end
-if first_zero_7 le -150
-  let crossed = 0
-end
-if crossed eq 2
-  echo "pq_area_error_ps = $&area_error"
-  echo "aperture_ps = $&aperture_ps"
-else
-  echo "the sweep did not cross the decision point of both instants"
-end
+echo "pq_area_error_ps = $&pq_area_error_ps"
+echo "aperture_ps = $&aperture_ps"
 echo "aperture_latency_ps = $&latency_ps"
-echo "bit_flip_offset_3_ps = $&first_zero_3"
-echo "bit_flip_offset_7_ps = $&first_zero_7"
 .endc
 
 .end

@@ -1,3 +1,29 @@
+* RISING-EDGE CAPTURE
+.subckt capture_rise data clock s vdd vss
+xfirst_data_p first_stack data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice the nmos, in a stack
+xfirst_clock_p first clock first_stack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ stacked with the data pmos
+xfirst_data_n first data vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ small data load
+xsecond_clock_p second clock vdd vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u         $ precharge within half a clock
+xsecond_clock_n second clock second_stack vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ fast evaluate of the merge node
+xsecond_first_n second_stack first vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock nmos
+xthird_second_p s second vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ drives one retimer gate
+xthird_clock_n s clock third_stack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ isolates the held node
+xthird_second_n third_stack second vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stacked with the clock nmos
+.ends capture_rise
+
+* FALLING-EDGE CAPTURE
+.subckt capture_fall data clock s vdd vss
+xfirst_data_n first_stack data vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ stacked nmos, small data load
+xfirst_clock_n first clock first_stack vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ stacked with the data nmos
+xfirst_data_p first data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ small data load
+xsecond_clock_n second clock vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ predischarge within half a clock
+xsecond_clock_p second clock second_stack vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pmos stack evaluates the merge node
+xsecond_first_p second_stack first vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ stacked with the clock pmos
+xthird_second_n s second vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ drives one retimer gate
+xthird_clock_p s clock third_stack vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ isolates the held node
+xthird_second_p third_stack second vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock pmos
+.ends capture_fall
+
 .subckt sampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
 
 * PULSE BUFFER
@@ -9,93 +35,14 @@ cdata data vss 3f
 * CAPTURE FLIP-FLOPS
 * The flip-flops take the clock pins directly so that the retimer, which shares clk0, sees no
 * buffer skew. The held nodes s0..s7 are dynamic for half a clock and carry gate loads only.
-* instant 0, clk0 rising
-xfirst0_data_p first_stack0 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice the nmos, in a stack
-xfirst0_clock_p first0 clk0 first_stack0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ stacked with the data pmos
-xfirst0_data_n first0 data vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ small data load
-xsecond0_clock_p second0 clk0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u         $ precharge within half a clock
-xsecond0_clock_n second0 clk0 second_stack0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ fast evaluate of the merge node
-xsecond0_first_n second_stack0 first0 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock nmos
-xthird0_second_p s0 second0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ drives one retimer gate
-xthird0_clock_n s0 clk0 third_stack0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ isolates the held node
-xthird0_second_n third_stack0 second0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stacked with the clock nmos
-
-* instant 1, clk1 rising
-xfirst1_data_p first_stack1 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice the nmos, in a stack
-xfirst1_clock_p first1 clk1 first_stack1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ stacked with the data pmos
-xfirst1_data_n first1 data vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ small data load
-xsecond1_clock_p second1 clk1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u         $ precharge within half a clock
-xsecond1_clock_n second1 clk1 second_stack1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ fast evaluate of the merge node
-xsecond1_first_n second_stack1 first1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock nmos
-xthird1_second_p s1 second1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ drives one retimer gate
-xthird1_clock_n s1 clk1 third_stack1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ isolates the held node
-xthird1_second_n third_stack1 second1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stacked with the clock nmos
-
-* instant 2, clk2 rising
-xfirst2_data_p first_stack2 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice the nmos, in a stack
-xfirst2_clock_p first2 clk2 first_stack2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ stacked with the data pmos
-xfirst2_data_n first2 data vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ small data load
-xsecond2_clock_p second2 clk2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u         $ precharge within half a clock
-xsecond2_clock_n second2 clk2 second_stack2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ fast evaluate of the merge node
-xsecond2_first_n second_stack2 first2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock nmos
-xthird2_second_p s2 second2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ drives one retimer gate
-xthird2_clock_n s2 clk2 third_stack2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ isolates the held node
-xthird2_second_n third_stack2 second2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stacked with the clock nmos
-
-* instant 3, clk3 rising
-xfirst3_data_p first_stack3 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice the nmos, in a stack
-xfirst3_clock_p first3 clk3 first_stack3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ stacked with the data pmos
-xfirst3_data_n first3 data vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ small data load
-xsecond3_clock_p second3 clk3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u         $ precharge within half a clock
-xsecond3_clock_n second3 clk3 second_stack3 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ fast evaluate of the merge node
-xsecond3_first_n second_stack3 first3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock nmos
-xthird3_second_p s3 second3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ drives one retimer gate
-xthird3_clock_n s3 clk3 third_stack3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ isolates the held node
-xthird3_second_n third_stack3 second3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ stacked with the clock nmos
-
-* instant 4, clk0 falling
-xfirst4_data_n first_stack4 data vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ stacked nmos, small data load
-xfirst4_clock_n first4 clk0 first_stack4 vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ stacked with the data nmos
-xfirst4_data_p first4 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ small data load
-xsecond4_clock_n second4 clk0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ predischarge within half a clock
-xsecond4_clock_p second4 clk0 second_stack4 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pmos stack evaluates the merge node
-xsecond4_first_p second_stack4 first4 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ stacked with the clock pmos
-xthird4_second_n s4 second4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ drives one retimer gate
-xthird4_clock_p s4 clk0 third_stack4 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ isolates the held node
-xthird4_second_p third_stack4 second4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock pmos
-
-* instant 5, clk1 falling
-xfirst5_data_n first_stack5 data vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ stacked nmos, small data load
-xfirst5_clock_n first5 clk1 first_stack5 vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ stacked with the data nmos
-xfirst5_data_p first5 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ small data load
-xsecond5_clock_n second5 clk1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ predischarge within half a clock
-xsecond5_clock_p second5 clk1 second_stack5 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pmos stack evaluates the merge node
-xsecond5_first_p second_stack5 first5 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ stacked with the clock pmos
-xthird5_second_n s5 second5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ drives one retimer gate
-xthird5_clock_p s5 clk1 third_stack5 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ isolates the held node
-xthird5_second_p third_stack5 second5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock pmos
-
-* instant 6, clk2 falling
-xfirst6_data_n first_stack6 data vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ stacked nmos, small data load
-xfirst6_clock_n first6 clk2 first_stack6 vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ stacked with the data nmos
-xfirst6_data_p first6 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ small data load
-xsecond6_clock_n second6 clk2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ predischarge within half a clock
-xsecond6_clock_p second6 clk2 second_stack6 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pmos stack evaluates the merge node
-xsecond6_first_p second_stack6 first6 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ stacked with the clock pmos
-xthird6_second_n s6 second6 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ drives one retimer gate
-xthird6_clock_p s6 clk2 third_stack6 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ isolates the held node
-xthird6_second_p third_stack6 second6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock pmos
-
-* instant 7, clk3 falling
-xfirst7_data_n first_stack7 data vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ stacked nmos, small data load
-xfirst7_clock_n first7 clk3 first_stack7 vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ stacked with the data nmos
-xfirst7_data_p first7 data vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ small data load
-xsecond7_clock_n second7 clk3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ predischarge within half a clock
-xsecond7_clock_p second7 clk3 second_stack7 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ pmos stack evaluates the merge node
-xsecond7_first_p second_stack7 first7 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ stacked with the clock pmos
-xthird7_second_n s7 second7 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ drives one retimer gate
-xthird7_clock_p s7 clk3 third_stack7 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ isolates the held node
-xthird7_second_p third_stack7 second7 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ stacked with the clock pmos
+xcapture0 data clk0 s0 vdd vss capture_rise
+xcapture1 data clk1 s1 vdd vss capture_rise
+xcapture2 data clk2 s2 vdd vss capture_rise
+xcapture3 data clk3 s3 vdd vss capture_rise
+xcapture4 data clk0 s4 vdd vss capture_fall
+xcapture5 data clk1 s5 vdd vss capture_fall
+xcapture6 data clk2 s6 vdd vss capture_fall
+xcapture7 data clk3 s7 vdd vss capture_fall
 
 * PHASE SPLITTERS
 * Each phase is split into a true and a complement copy of equal delay, the complement through a

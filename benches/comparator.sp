@@ -15,8 +15,8 @@ rhalf2 half 0 10k
 * first delay stage as in the NSQ
 xloadp d1o out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xloadn d1o out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrload d1o d1 0 rppd w=1u l=27.7u
-xcload d1 0 cap_cmim w=8.16u l=8.16u
+xrload d1o d1 0 rppd w=1u l=10u
+xcload d1 0 cap_cmim w=2u l=2u
 .control
 set num_threads=1
 save out diff half

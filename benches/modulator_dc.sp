@@ -16,6 +16,9 @@ ibias vdd ibias pwl(0 0 {ramp} 10u)
 vrange range 0 pwl(0 0 {ramp} {rangelevel})
 veld1 eld1 0 0
 veld0 eld0 0 pwl(0 0 {ramp} {vdd})
+* T_d trim code 10, chosen at tt
+vtd1 td1 0 pwl(0 0 {ramp} {vdd})
+vtd0 td0 0 0
 
 * INPUT LEVELS
 * 0, then +0.5 and -0.5 of the 1 V differential full scale
@@ -35,7 +38,7 @@ rclock1 clock1_source clk1 50
 rclock2 clock2_source clk2 50
 rclock3 clock3_source clk3 50
 
-xdut vinp vinn vref ibias range eld1 eld0 clk0 clk1 clk2 clk3
+xdut vinp vinn vref ibias range eld1 eld0 td1 td0 clk0 clk1 clk2 clk3
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd 0 diltak
 
 * DECIMATOR INPUT LOADS

@@ -14,6 +14,9 @@ vreference vref 0 {vref}
 vrange range 0 {vdd}
 veld1 eld1 0 0
 veld0 eld0 0 {vdd}
+* T_d trim code 10, chosen at tt
+vtd1 td1 0 {vdd}
+vtd0 td0 0 0
 ibias vdd ibias 10u
 
 * INPUT
@@ -32,7 +35,7 @@ rclock1 clock1_source clk1 50
 rclock2 clock2_source clk2 50
 rclock3 clock3_source clk3 50
 
-xdut vinp vinn vref ibias range eld1 eld0 clk0 clk1 clk2 clk3
+xdut vinp vinn vref ibias range eld1 eld0 td1 td0 clk0 clk1 clk2 clk3
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd 0 diltak
 
 * DECIMATOR INPUT LOADS

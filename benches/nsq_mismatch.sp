@@ -12,6 +12,9 @@ vreference vref 0 {vref}
 vrange range 0 {vdd}
 veld1 eld1 0 0
 veld0 eld0 0 {vdd}
+* T_d trim code 00, chosen at ss
+vtd1 td1 0 0
+vtd0 td0 0 0
 * OTA's comparator bias mirror
 isink icomp 0 20u
 
@@ -34,7 +37,7 @@ rinputn xn_source xn 100
 vgroundp dacp 0 0.35
 vgroundn dacn 0 0.35
 
-xcore xp xn dacp dacn p pq pqb eld1 eld0 range icomp vref vdd 0 nsq_core
+xcore xp xn dacp dacn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
 xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
 
 * RETIMER INPUT LOADS

@@ -1,6 +1,8 @@
 NSQ limit cycle at zero input, with the sampler in the loop, fast and slow range
 
 .param tq=625p edge=50p rangelevel={vdd}
+* T_d trim code, 0 to 3 (2 is the code chosen at tt)
+.param td_code=2
 .csparam settle_fast=100n
 .csparam stop_fast=250n
 .csparam settle_slow=200n
@@ -12,6 +14,8 @@ vreference vref 0 {vref}
 vrange range 0 {rangelevel}
 veld1 eld1 0 0
 veld0 eld0 0 {vdd}
+vtd1 td1 0 {vdd*floor(td_code/2)}
+vtd0 td0 0 {vdd*(td_code - 2*floor(td_code/2))}
 * OTA's comparator bias mirror
 isink icomp 0 20u
 
@@ -34,7 +38,7 @@ rinputn xn_source xn 100
 vgroundp dacp 0 0.35
 vgroundn dacn 0 0.35
 
-xcore xp xn dacp dacn p pq pqb eld1 eld0 range icomp vref vdd 0 nsq_core
+xcore xp xn dacp dacn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
 xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
 
 * RETIMER INPUT LOADS

@@ -3,7 +3,7 @@
 * nsq_core, sampler and retimer are leaf cells: the sign-off supplies their netlists
 * (the drawn nsq_core once extracted), so they are not included here.
 
-.subckt diltak vinp vinn vref ibias range eld1 eld0 clk0 clk1 clk2 clk3
+.subckt diltak vinp vinn vref ibias range eld1 eld0 td1 td0 clk0 clk1 clk2 clk3
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss
 
 * LOOP FILTER
@@ -11,7 +11,7 @@ xintegrator vinp vinn vgp vgn outp outn ibias icomp range vdd vss integrator
 
 * QUANTIZER AND DAC
 * cross-coupled so that a positive input raises the duty of p
-xcore outn outp vgp vgn p pq pqb eld1 eld0 range icomp vref vdd vss nsq_core
+xcore outn outp vgp vgn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd vss nsq_core
 
 * SAMPLER AND RETIMER
 xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler

@@ -7,15 +7,16 @@
 .param nsq_keld = 0.25
 .param nsq_gx = {1/20k}
 .param nsq_ca = 1.2p
-* designed loop delay, comparator input to pulse driver output, fast range
-.param nsq_td = 1.5n
+* Effective loop delay of the leak estimate, fast range, trim code 10. The A node to driver
+* delay is 1.25 ns, but the comparator's unequal edge delays leave less leak (nsq_gain at typ).
+.param nsq_td = 0.95n
 * differential NSQ input for a duty of 1, set by Rx against the DC feedback conductance
 .param nsq_full_scale = {vref*nsq_g0*(1+nsq_keld)/nsq_gx}
 * DC duty-cycle gain over the resistor-ratio gain: the A node leaks for about T_d each half cycle
 .param nsq_leak_omega = {(nsq_gx + nsq_g0*(1+nsq_keld))/nsq_ca}
 .param nsq_duty_gain = {1 - nsq_leak_omega*nsq_td}
 
-.subckt nsq xp xn p pq pqb eld1 eld0 range icomp vref vdd vss
+.subckt nsq xp xn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd vss
 
 * CONTROL INVERTERS
 xrangep rangeb range vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -26,7 +27,8 @@ xeld1p eld1b eld1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xeld1n eld1b eld1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * COMPARATOR
-xcomp ap an cout icomp vdd vss comparator
+* inputs crossed, because the delay chain below inverts three times
+xcomp an ap cout icomp vdd vss comparator
 
 * A NODE SINK BIAS
 * 20 uA copied from the comparator's bias diode
@@ -37,20 +39,21 @@ xsinkdiode sinkbias sinkbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.6
 * small first stage so the comparator's high-impedance output slews fast
 xd1p d1o cout vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd1n d1o cout vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* RC stage, about 0.5 ns fast; rppd into cap_cmim so T_d follows RC and not gate delay
-xr1 d1o d1 vss rppd w=1u l=4u
-xc1 d1 vss cap_cmim w=2u l=2u
-xc1s d1 d1s cap_cmim w=14.14u l=14.14u
+* one RC stage, so the trimmed part of T_d follows rppd and cap_cmim
+xr1 d1o d1 vss rppd w=1u l=10u                    $ 2.6 kOhm
+xc1 d1 vss cap_cmim w=2u l=2u                      $ 6 fF, shortest T_d at code 00
+* slow range bank
+xc1s d1 d1s cap_cmim w=33u l=33u                   $ 1.6 pF, slow f_c near 40 MHz at typ
 xs1 d1s rangeb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd2p d2o d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2n d2o d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr2 d2o d2 vss rppd w=1u l=4u
-xc2 d2 vss cap_cmim w=2u l=2u
-xc2s d2 d2s cap_cmim w=14.14u l=14.14u
-xs2 d2s rangeb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* T_d trim, binary units on grounded-plate switches
+xct0 d1 dt0 cap_cmim w=5u l=5u                     $ 38 fF unit, about 0.19 ns at typ
+xst0 dt0 td0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small junction when off
+xct1a d1 dt1 cap_cmim w=5u l=5u                    $ two units for td1
+xct1b d1 dt1 cap_cmim w=5u l=5u
+xst1 dt1 td1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice xst0
 * sharp edges again for the sampler and the drivers
-xd3p pn d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd3n pn d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd3p pn d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd3n pn d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd4p p pn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd4n p pn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

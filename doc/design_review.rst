@@ -35,8 +35,8 @@ The plan was reviewed against the specification before design work, and a second
    * - R5
      - major
      - With sampled feedback the limit cycle locks to f_Q/N, and the closed formula reads 19% high, so a model using it misses the 8% agreement row.
-     - T_d was sized on the transistor loop with the sampler in place (nsq_osc), which runs at 132 MHz (f_Q/12) at typical. T_d is not RC-dominated yet, because the comparator takes most of it, so f_c falls to 92 to 99 MHz at the slow corners and the locked row is missed there. The model with the f_Q grid is not built yet.
-     - nsq_osc at every corner. model_fc_agreement is pending.
+     - T_d was sized on the transistor loop with the sampler in place (nsq_osc). A per-corner budget showed that the comparator and the sampler latency alone span more than the lock points f_Q/13 to f_Q/8 allow, after three recorded attempts with a faster comparator and more RC. A static T_d trim (td1, td0) and a trim search at 27 C hold f_c at 126.3 to 199.9 MHz over the corners (schematic, 152.3 MHz at typ). The model with the f_Q grid is not built yet.
+     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner, once the configuration runs it. model_fc_agreement is pending.
    * - R6
      - major
      - Equation (9) of the time-based modulator paper gives 55 to 58 dB at slow-corner f_c.

@@ -1,0 +1,157 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import waveform
+from nsq_duty import cycle_frequency, last_window_cycles, rising_edges
+from waveform import MeasurementError
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "nsq_osc.sp"
+CODES = (0, 1, 2, 3)
+START_CODE = 1
+TARGET_HZ = 155e6
+TEST_TEMP = 27
+
+FQ_FAST = 1.6e9
+FQ_SLOW = 4e8
+SETTLE_FAST = 100e-9
+STOP_FAST = 250e-9
+SETTLE_SLOW = 200e-9
+STOP_SLOW = 500e-9
+
+FAST_RUN = f"""tran 10p {STOP_FAST:g} 0 20p
+wrdata osc.txt p pq"""
+
+# slow range, 50 MHz clock
+SLOW_RUN = f"""alterparam tq=2.5n
+alterparam edge=200p
+alterparam rangelevel=0
+reset
+tran 20p {STOP_SLOW:g} 0 100p
+wrdata osc.txt p pq"""
+
+
+# SEARCH
+
+def next_code(frequencies, order, target=TARGET_HZ):
+    """Code to simulate next, or None once the target is bracketed or a code end is reached.
+
+    f_c falls as the code rises, so the search walks up while f_c is above the target and down
+    while it is below.
+    """
+    if not order:
+        return START_CODE
+    last = order[-1]
+    code = last + (1 if frequencies[last] > target else -1)
+    if code not in CODES or code in frequencies:
+        return None
+    return code
+
+
+def best_code(frequencies, target=TARGET_HZ):
+    """Measured code whose f_c is nearest the target on a log scale; ties go to the lower code."""
+    if not frequencies:
+        raise MeasurementError("no trim code was measured")
+    for code, frequency in frequencies.items():
+        if code not in CODES:
+            raise MeasurementError(f"trim code {code} is outside {CODES}")
+        if not (frequency > 0 and math.isfinite(frequency)):
+            raise MeasurementError(f"trim code {code}: f_c of {frequency} Hz")
+    return min(sorted(frequencies), key=lambda code: abs(math.log(frequencies[code] / target)))
+
+
+# DECKS
+
+def circuit_text(deck_path=DECK):
+    text = Path(deck_path).read_text()
+    body = text.split("\n", 1)[1]
+    body = body.split("\n.control", 1)[0]
+    if not re.search(r"^\.param td_code=\d", body, flags=re.MULTILINE):
+        raise MeasurementError(f"{deck_path}: no '.param td_code=' line")
+    return body
+
+
+def header_text(temperature):
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not Path(path).is_file():
+        raise MeasurementError("SIGNOFF_HEADER is not set or missing")
+    text = Path(path).read_text()
+    if not re.search(r"^\.temp\s", text, flags=re.MULTILINE):
+        raise MeasurementError(f"{path}: no .temp line")
+    return re.sub(r"^\.temp\s.*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
+
+
+def write_deck(folder, code, temperature, run):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        raise MeasurementError("SIGNOFF_NETLIST is not set or missing")
+    body = re.sub(r"^\.param td_code=\d+", f".param td_code={code}", circuit_text(), flags=re.MULTILINE)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(
+        f"NSQ limit cycle, trim code {code} at {temperature:g} C\n"
+        f"{header_text(temperature)}\n.include {netlist}\n{body}\n"
+        f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave p pq\n{run}\n.endc\n.end\n"
+    )
+    return deck
+
+
+def simulate(folder, code, temperature, run):
+    deck = write_deck(folder, code, temperature, run)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if status.returncode != 0 or re.search(r"^\s*error", text, flags=re.MULTILINE | re.IGNORECASE):
+        raise MeasurementError(f"{folder / 'run.log'}: ngspice failed")
+    return folder / "osc.txt"
+
+
+def measure(path, settle):
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    time, rising = rising_edges(path, "p", threshold)
+    return cycle_frequency(rising, settle), last_window_cycles(time, rising, settle)
+
+
+# MAIN
+
+def trim():
+    folder = waveform.run_folder()
+    if "SIGNOFF_VDD" not in os.environ or "SIGNOFF_TEMP" not in os.environ:
+        raise MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    frequencies, cycles, order = {}, {}, []
+    code = next_code(frequencies, order)
+    while code is not None:
+        path = simulate(folder / f"search_code{code}", code, TEST_TEMP, FAST_RUN)
+        frequencies[code], cycles[code] = measure(path, SETTLE_FAST)
+        order.append(code)
+        print(f"search: code {code} at {TEST_TEMP} C gives {frequencies[code] / 1e6:.1f} MHz", flush=True)
+        code = next_code(frequencies, order)
+    code = best_code(frequencies)
+
+    if temperature == TEST_TEMP:
+        fc_fast, cycles_fast = frequencies[code], cycles[code]
+    else:
+        path = simulate(folder / "fast", code, temperature, FAST_RUN)
+        fc_fast, cycles_fast = measure(path, SETTLE_FAST)
+    path = simulate(folder / "slow", code, temperature, SLOW_RUN)
+    fc_slow, _ = measure(path, SETTLE_SLOW)
+
+    waveform.report("td_code", code)
+    waveform.report("cycles_fast", cycles_fast)
+    waveform.report("fc_fast_mhz", fc_fast / 1e6)
+    waveform.report("n_fast", FQ_FAST / fc_fast)
+    waveform.report("fc_slow_mhz", fc_slow / 1e6)
+    waveform.report("n_slow", FQ_SLOW / fc_slow)
+
+
+def main():
+    return waveform.run(trim)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -80,15 +80,15 @@ One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`.
 |---|---|---|
 | ota | two-stage Miller OTA, PMOS input pair, resistive CMFB, range-switched bias from ibias | 22 |
 | integrator | ota, Rin, Rs, Cint 0.5 pF and a 1.5 pF slow bank with NMOS switches | 28 |
-| comparator | PMOS pair into an NMOS mirror, CMOS inverter output | 8 |
-| nsq | A node with NMOS sinks, comparator, RC-loaded delay chain, vref pulse drivers, G(s), F(s), R_ELD with eld[1:0] | 50 |
+| comparator | PMOS preamp into rppd loads, PMOS pair into an NMOS mirror, CMOS inverter output | 11 |
+| nsq | A node with NMOS sinks, comparator, one-stage RC delay chain with the T_d trim td[1:0], vref pulse drivers, G(s), F(s), R_ELD with eld[1:0] | 52 |
 | dac | vref inverters into rppd branches | 4 |
-| nsq_core | nsq and dac | 54 |
+| nsq_core | nsq and dac | 56 |
 | sampler | eight TSPC capture flip-flops, matched phase splitters, NAND3 slot windows and a balanced OR tree | 218 |
 | retimer | eight flip-flops on the clk0 rising edge | 88 |
-| diltak | the whole modulator | 388 |
+| diltak | the whole modulator | 390 |
 
-The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (388 and 272). The sampler merge was rebuilt for equal pq timing over the eight slots, which costs 78 MOS more than the first merge (`doc/design_notes.md`).
+The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (390 and 274). The sampler merge was rebuilt for equal pq timing over the eight slots, which costs 78 MOS more than the first merge (`doc/design_notes.md`).
 
 MOS counts are instances, counted by `scripts/mos_count.py`.
 
@@ -100,13 +100,15 @@ MOS counts are instances, counted by `scripts/mos_count.py`.
 | comparator | DC sweep loaded by the first delay stage, 32 mismatch samples | offset_mv |
 | sampler | sampler and retimer, p stepped by T_Q through the eight instants, both ranges | bit_errors, pq_errors, latency_ps |
 | sampler_aperture | p edges swept in 5 ps steps through instants 3 and 7 | pq_area_error_ps, aperture_ps |
-| nsq_osc | nsq_core with the sampler at zero input, fast and slow range | fc_fast_mhz, fc_slow_mhz, n_fast, n_slow, cycles_fast |
+| nsq_osc | nsq_core with the sampler at zero input, fast and slow range, at the trim code chosen at tt (10) | fc_fast_mhz, fc_slow_mhz, n_fast, n_slow, cycles_fast |
 | nsq_gain | duty of p_q over 50 limit cycles at +-0.25 of the NSQ full scale | duty_gain_ratio_fast |
 | nsq_mismatch | the same over 12 cycles, and zero input, 16 samples at slow_hot and slow_cold | duty_gain_ratio_fast, cycles_fast |
 | modulator_dc | whole modulator from a supply ramp, 0, +0.5 and -0.5 of full scale, both ranges | dc_error_*_pct, startup_*_ns, power_*_mw |
 | modulator_sine | whole modulator, -6 dBFS sine, coherent record of 512 clocks, fast range | sndr_fast_db |
 
 The benches drive inputs through 100 Ohm per side and the four clock phases through 50 Ohm with 50 ps edges (200 ps in the slow range), and load each block with its next stage. The modulator output is read as the decimator would, just before each clk0 rising edge. SNDR is taken with a Hann window, the signal in its three bins and the noise per bin from the other in-band bins. Start-up and DC error use raised-cosine weighted means, which reject the limit-cycle carrier.
+
+The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. The decks tie them to the code that the trim search picks for their process (10 at tt, 00 at ss for nsq_mismatch). `scripts/nsq_trim.py` is the trim search as a command bench: it picks the code at the corner's process and supply at 27 C, aiming for 155 MHz, then measures f_c at the corner's own temperature in both ranges, and prints td_code beside the nsq_osc figures. In a schematic run at every corner it gives 126.3 to 199.9 MHz (`doc/design_notes.md`). The configuration still runs nsq_osc as a plain deck at code 10.
 
 ## CPU time
 

@@ -22,10 +22,78 @@ Failures met while building the first transistor-level cut, each with its cause 
 - With the comparator taking most of T_d, the RC stages of the delay chain at 100 fF pushed T_d to about 2 ns and f_c to 131 MHz. Their caps were cut to 6 fF in the fast range, and f_c came to 160 MHz (f_Q/10) with the sampler in the loop. The slow-range banks (300 fF per stage) stay.
 - As a result T_d is not RC-dominated yet. With C_A back at 1.2 pF, f_c is 132 MHz at typ, 173 MHz at fast_cold and 92 to 99 MHz at the slow corners (nsq_osc), so the 120 MHz lower limit is missed there. The spread follows the comparator's gain-bandwidth and the sampler's latency (540 ps at typ, 805 ps at slow_hot).
 
+## Loop delay over the corners and the T_d trim
+
+The nsq_fc_fast row asks for 120 to 220 MHz at every corner. The lock points f_Q/13 to f_Q/8 (123 to 200 MHz) inside it span a ratio of 1.63, and we aim for f_Q/13 to f_Q/9 with 150 to 160 MHz at typ. In the first cut T_d was mostly gate delay, which moves by 0.72 to 1.48 over the corners while rppd into cap_cmim moves by 0.80 to 1.22, so f_c spread 1.88 (92 to 173 MHz).
+
+### Budget
+
+The loop runs at about f_c = 1/(4 T_eff), where T_eff is T_d from the A node to the pulse drivers plus about half of the p-to-pq delay of the sampler. F is driven from p and G with R_ELD from p_q, and each carries about half of the feedback at f_c. At typ the first cut had T_d = 1.42 ns and a mean p-to-pq delay of 1.03 ns, which gives 129 MHz against 132 MHz measured. Inside the lock the p-to-pq delay is the sampler's latency plus a wait for the next instant, and the wait absorbs part of any change in T_d, so f_c holds on a lock step over a range of T_d.
+
+Splitting the delays of the first cut (scratch probes of the loop, typ and slow_cold) showed the comparator taking 0.99 ns at typ and 1.42 ns at slow_cold, the two RC stages and four inverters 0.43 and 0.68 ns, and the sampler 1.03 and 1.58 ns from p to p_q. The comparator is slope-limited. Its first stage saturates between half cycles and must slew about 0.4 V back to the inverter's trip point from the difference current of a 15 mV/ns ramp (12.6 mV/ns at slow_cold). Even a pure RC delay chain cannot pull the slow corners up to f_Q/13 while fast_cold stays at f_Q/8, because the comparator and the sampler latency alone give slow_cold a T_eff near 2 ns.
+
+The table is the budget of the final design at the trim code that the search picks for each corner. Comparator, chain and drivers are from a scratch testbench that drives the comparator and the delay chain with a triangle of the A-node slope (15 mV/ns at typ, 12.3 at the slow corners and 18.8 at fast_cold, scaled by the RC corner) and loads p as in the core. The sampler columns are the shortest and the mean p-to-pq delay in the trim runs of nsq_osc, and f_c is from those runs (schematic).
+
+| Corner | Code | Comparator, A to d1o (ns) | Chain, d1o to p (ns) | Drivers (ns) | T_d (ns) | Sampler latency (ns) | Mean p to p_q (ns) | T_eff (ns) | f_c (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 10 | 0.72 | 0.50 | 0.04 | 1.25 | 0.66 | 0.86 | 1.68 | 152.3 |
+| slow_hot | 00 | 1.26 with the chain | | 0.05 | 1.31 | 1.04 | 1.43 | 2.02 | 126.3 |
+| slow_cold | 00 | 1.05 | 0.28 | 0.05 | 1.38 | 0.98 | 1.20 | 1.98 | 130.5 |
+| fast_cold | 11 | 0.52 | 0.45 | 0.03 | 1.00 | 0.51 | 0.57 | 1.28 | 199.9 |
+
+T_eff here is T_d plus half the mean p-to-pq delay. It predicts f_c to within 3% at typ, slow_hot and fast_cold, and reads 126 MHz against 130.5 MHz at slow_cold, where the lock step decides. The comparator column includes the first chain inverter, whose load grows with the code. At slow_hot the comparator's output crosses before the A node does on one edge (its systematic offset), so only the sum is given.
+
+### Attempts without trim
+
+Each attempt is one nsq_osc run at every corner (schematic, fc_fast_mhz, with fc_slow_mhz after the slash).
+
+| Attempt | Change | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| 0 | first cut | 132 | 99 | 92 | 173 |
+| 1 | preamp comparator (PMOS pair into 2.1 kOhm rppd, gain about 3) ahead of the mirror stage with 320 and 160 uA tails, and two RC stages of 2.6 kOhm and 13.5 fF, slow banks 120 fF | 158.6 / 66.6 | 114.3 / 49.9 | 114.3 / 42.9 | 205.1 / 98.3 |
+| 2 | one RC stage (5.2 kOhm, 30 fF) and two inverters fewer, so RC carries more of T_d, and a slow bank of 730 fF | 160.0 / 49.9 | 111.3 / 33.7 | 111.7 / 33.0 | 199.7 / 65.9 |
+| 3 | shortest T_d: the same stage at 6 fF with the trim caps off | 162.2 / 49.9 | 123.7 / 33.7 | 117.3 / 33.0 | 233.4 / 66.0 |
+
+- Attempt 1 cut the comparator delay from 1.16 to 0.71 ns at typ and from 1.58 to 1.02 ns at slow_cold (triangle testbench, to d1o), and the spread fell from 1.88 to 1.79. Twice the tail currents, a transimpedance feedback resistor around the output inverter, or wider and shorter pairs each gained less than 10% more.
+- Attempt 2 made RC the larger part of the chain, but RC is 22% slower at the slow corners as well, and slow_cold fell to 111.7 MHz.
+- Attempt 3 shows the floor. With T_d as short as the comparator allows, slow_cold is still below f_Q/13 and fast_cold is already above f_Q/8. A budget with one T_d for every corner cannot close, so the static trim was added.
+
+### Trim
+
+- Pins td1 and td0 (after eld0 on nsq, nsq_core and diltak) switch 38 fF and 77 fF of cap_cmim onto the RC node d1, each on an NMOS at its grounded plate. The fixed part is 6 fF behind 2.6 kOhm of rppd.
+- The second stage of the comparator runs at 320 uA and the chain resistor was halved against attempt 3, which shortened T_d at slow_cold by about 0.1 ns so that code 00 reaches f_Q/12 to f_Q/13 at the slow corners.
+- scripts/nsq_trim.py is the trim search. It writes its own decks from the circuit of benches/nsq_osc.sp with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, searches the code at the corner's process and supply but at 27 C (the production test temperature, so slow_hot and slow_cold get the same code), and aims for 155 MHz. It then measures f_c at the corner's own temperature with that code, in both ranges, and prints fc_fast_mhz, fc_slow_mhz, n_fast, n_slow, cycles_fast and td_code.
+
+| Corner | Search at 27 C, code and MHz | Code | fc_fast_mhz | fc_slow_mhz |
+|---|---|---|---|---|
+| typ | 01 at 162.7, 10 at 152.3 | 10 | 152.3 | 40.4 |
+| slow_hot | 01 at 109.8, 00 at 127.4 | 00 | 126.3 | 28.0 |
+| slow_cold | 01 at 109.8, 00 at 127.4 | 00 | 130.5 | 24.5 |
+| fast_cold | 01 at 200.9, 10 at 200.0, 11 at 182.7 | 11 | 199.9 | 63.9 |
+
+Every corner is inside the 123 to 200 MHz window. fast_cold sits on f_Q/8, the edge of it and above the f_Q/9 we aim for. It needs about 0.2 ns more T_d at code 11, which a larger trim unit would give at the cost of coarser steps at typ.
+
+The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the trim caps are small against the 1.6 pF slow bank and the comparator runs on a four times slower A-node slope there. A slow-range share of the trim is left for later.
+
+### Sensitivities
+
+- One trim unit (38 fF on d1) adds 0.18 to 0.20 ns of T_d at typ, 0.37 ns at slow_cold and 0.12 ns at fast_cold (triangle testbench), about 5 ps/fF at typ. At 27 C one unit moved f_c from 162.7 to 152.3 MHz at tt and from 127.4 to 109.8 MHz at ss. At ff and 27 C codes 01 and 10 both locked at 200 MHz, so one unit can stay on the same lock step.
+- A change of the sampler latency acts on f_c like about half that change in T_d, because only G and R_ELD see p_q. Off a lock step, 100 ps of latency is about 5 MHz at 155 MHz (estimate from the budget, not a run). The new sampler is expected to bring the latency from 0.66 ns (shortest p-to-pq delay in the loop at typ) to 0.3 to 0.5 ns, which shortens T_eff by 0.08 to 0.18 ns, half a trim unit to one unit at typ. The search may then move to code 11 at tt. To keep code 10 at typ, the fixed cap on d1 (xc1) grows by about 15 to 35 fF, from 2 um by 2 um to between 3.7 um and 5.2 um square, and the unit caps may grow by the same ratio to keep the fast_cold reach.
+
+### Cost
+
+- The comparator draws 575 uA (0.69 mW) at typ with its 20 uA bias diode (operating point), up from 0.11 mW. The delay chain adds about 0.03 mW at 170 MHz (triangle testbench, code 10). Both are inside the 3.4 mW left under the fast-range power limit.
+- Its offset sigma over 32 samples is 2.66 mV at typ, 2.55 mV at slow_hot, 2.00 mV at slow_cold and 2.55 mV at fast_cold (comparator bench, schematic). The mean offset moves from -2.5 mV at fast_cold to 11.9 mV at slow_hot (4.1 mV at typ), because the low-gain preamp leaves the output inverter's trip point visible. It shifts the duty at zero input and is held down by the integrator's gain inside the modulator.
+- nsq has 52 MOS and nsq_core 56 (50 and 54 before): three more in the comparator, two trim switches, and one inverter pair and one bank switch fewer in the chain.
+- The trim search runs two to three fast-range simulations at 27 C before the two at the corner's temperature, so nsq_osc costs about 14 CPU minutes a corner instead of 4.
+
 ## Declared duty-cycle gain
 
 - The NSQ netlist declares its designed gain as 1 - omega_a T_d with the design T_d of 1.5 ns. With C_A = 0.6 pF this read 0.81 while the loop measured 0.92 (nsq_gain, typ), a ratio of 1.14, and the typical row was missed.
 - The first-order leak estimate assumes a fixed delay. The comparator's delay shortens on the steeper slope of the half cycle that carries the input, so the mean of the A-node waveform moved less than the estimate said. At C_A = 1.2 pF omega_a T_d halves, the estimate's error shrinks with it, and the ratio came to 1.008 at typ.
+
+- With the faster comparator and the trim at code 10, T_d from the A node to the driver outputs is 1.25 ns at typ. Declared at 1.25 ns the gain read 0.922 while the loop measured 0.941 (nsq_gain, typ, schematic), a ratio of 1.021, and the typical row was missed. The new comparator's edges differ by 0.6 ns (0.42 ns rising and 1.01 ns falling on the triangle testbench), and the leak estimate does not follow that.
+- nsq_td now declares the effective 0.95 ns that the same run implies, which gives a ratio of 1.001 from its duties (0.6274 and 0.3921). The typical row therefore confirms this declaration rather than an independent estimate until the model computes the gain.
 
 ## OTA output common mode low
 

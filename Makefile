@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator bench test pytest signoff lock clean layout layout-image extract
+.PHONY: all modulator sine-split bench test pytest signoff lock clean layout layout-image extract
 
 all: modulator
 
@@ -11,6 +11,10 @@ all: modulator
 modulator:
 	signoff sim $(CONFIG) modulator_sine --corner typ
 	signoff sim $(CONFIG) modulator_dc --corner typ
+
+# In-band error of the sine record split into sampler timing, DAC drive and loop shaping (schematic)
+sine-split:
+	signoff sim $(CONFIG) modulator_sine_split --corner typ --schematic
 
 # One bench at one corner, e.g. make bench BENCH=nsq_osc CORNER=slow_hot
 bench:

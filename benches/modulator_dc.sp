@@ -3,8 +3,10 @@ Whole modulator from a supply ramp, DC input at 0, +0.5 and -0.5 of full scale, 
 
 * RANGE
 * fast = 1 runs the 200 MHz range, fast = 0 the 50 MHz range; scripts/modulator_dc_run.py
-* runs both at once, each in its own folder.
+* runs both at once, each in its own folder, with the trim code of the corner's process.
 .param fast=1
+* T_d trim code of this process, 0 to 3, set by the same script from its trim table
+.param td_code=2
 .param tq={fast ? 625p : 2.5n} edge={fast ? 50p : 200p} rangelevel={fast ? vdd : 0}
 .param first={fast ? 450n : 1600n} level={fast ? 300n : 800n}
 .param ramp=50n clock_start=55n
@@ -21,9 +23,8 @@ ibias vdd ibias pwl(0 0 {ramp} 10u)
 vrange range 0 pwl(0 0 {ramp} {rangelevel})
 veld1 eld1 0 0
 veld0 eld0 0 pwl(0 0 {ramp} {vdd})
-* T_d trim code 10, chosen at tt
-vtd1 td1 0 pwl(0 0 {ramp} {vdd})
-vtd0 td0 0 0
+vtd1 td1 0 pwl(0 0 {ramp} {vdd*floor(td_code/2)})
+vtd0 td0 0 pwl(0 0 {ramp} {vdd*(td_code - 2*floor(td_code/2))})
 
 * INPUT LEVELS
 * 0, then +0.5 and -0.5 of the 1 V differential full scale

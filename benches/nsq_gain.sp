@@ -1,4 +1,6 @@
 NSQ DC duty-cycle gain at +-0.25 of its full scale, fast range, 50 limit cycles a level
+* the NSQ's declared design values; the extracted core carries no .param
+.include ../cells/nsq_design.spice
 
 .param tq=625p edge=50p level=0.25 input=0
 .csparam settle=80n
@@ -12,7 +14,7 @@ vreference vref 0 {vref}
 vrange range 0 {vdd}
 veld1 eld1 0 0
 veld0 eld0 0 {vdd}
-* T_d trim code 10, chosen at tt
+* T_d trim code 10, the typical code of scripts/nsq_trim.py
 vtd1 td1 0 {vdd}
 vtd0 td0 0 0
 * OTA's comparator bias mirror

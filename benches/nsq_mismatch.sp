@@ -1,4 +1,6 @@
 NSQ duty-cycle gain and oscillation of one mismatch sample, fast range, one record stepped through +0.25, -0.25 and 0
+* the NSQ's declared design values; the extracted core carries no .param
+.include ../cells/nsq_design.spice
 
 .param tq=625p edge=50p level=0.25
 * spans of the input levels; each level starts with its settling time
@@ -19,7 +21,7 @@ vreference vref 0 {vref}
 vrange range 0 {vdd}
 veld1 eld1 0 0
 veld0 eld0 0 {vdd}
-* T_d trim code 00, chosen at ss
+* T_d trim code 00, the slow-process code of scripts/nsq_trim.py
 vtd1 td1 0 0
 vtd0 td0 0 0
 * OTA's comparator bias mirror

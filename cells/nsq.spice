@@ -1,20 +1,6 @@
 .include comparator.spice
 
-* DESIGN VALUES
-* unit conductance of the feedback networks, 1/50k
-.param nsq_g0 = {1/50k}
-* R_ELD gain at eld = 01: base 0.125 plus the eld0 branch 0.125
-.param nsq_keld = 0.25
-.param nsq_gx = {1/20k}
-.param nsq_ca = 1.2p
-* Effective loop delay of the leak estimate, fast range, trim code 10. The A node to driver
-* delay is 1.25 ns, but the comparator's unequal edge delays leave less leak (nsq_gain at typ).
-.param nsq_td = 0.95n
-* differential NSQ input for a duty of 1, set by Rx against the DC feedback conductance
-.param nsq_full_scale = {vref*nsq_g0*(1+nsq_keld)/nsq_gx}
-* DC duty-cycle gain over the resistor-ratio gain: the A node leaks for about T_d each half cycle
-.param nsq_leak_omega = {(nsq_gx + nsq_g0*(1+nsq_keld))/nsq_ca}
-.param nsq_duty_gain = {1 - nsq_leak_omega*nsq_td}
+.include nsq_design.spice
 
 .subckt nsq xp xn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd vss
 

@@ -5,11 +5,13 @@ import sys
 from pathlib import Path
 
 import modulator_dc
+from nsq_trim import TRIM_CODES
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator_dc.sp"
 PARENTS = [ROOT / "cells" / "integrator.spice", ROOT / "cells" / "diltak.spice"]
 RANGE_LINE = ".param fast=1"
+TRIM_LINE = ".param td_code=2"
 FAILURES = ("error", "timestep too small", "aborted")
 
 
@@ -17,16 +19,18 @@ def without_includes(path):
     return [line for line in path.read_text().splitlines() if not line.lower().startswith(".include")]
 
 
-def deck(fast, header, netlist):
+def deck(fast, code, header, netlist):
     """The bench deck with the sign-off's models and cells, and the parent cells inlined.
 
     The leaf cells come from the sign-off's netlist (extracted where drawn), so the parents'
     own includes of them are dropped.
     """
     title, *body = without_includes(DECK)
-    if RANGE_LINE not in body:
-        raise SystemExit(f"{DECK}: no line '{RANGE_LINE}'")
-    body = [f".param fast={int(fast)}" if line == RANGE_LINE else line for line in body]
+    for line in (RANGE_LINE, TRIM_LINE):
+        if line not in body:
+            raise SystemExit(f"{DECK}: no line '{line}'")
+    values = {RANGE_LINE: f".param fast={int(fast)}", TRIM_LINE: f".param td_code={code}"}
+    body = [values.get(line, line) for line in body]
     parents = [line for path in PARENTS for line in without_includes(path)]
     return "\n".join([title, f".include {header}", f".include {netlist}", *parents, *body]) + "\n"
 
@@ -35,15 +39,16 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        code = TRIM_CODES[os.environ["SIGNOFF_PROCESS"]]
     except KeyError as missing:
-        print(f"modulator_dc_run.py: {missing.args[0]} is not set", file=sys.stderr)
+        print(f"modulator_dc_run.py: no value for {missing.args[0]}", file=sys.stderr)
         return 1
 
     runs = {}
     for name, fast in (("fast", True), ("slow", False)):
         run_folder = folder / name
         run_folder.mkdir(exist_ok=True)
-        (run_folder / "run.sp").write_text(deck(fast, header, netlist))
+        (run_folder / "run.sp").write_text(deck(fast, code, header, netlist))
         log = open(run_folder / "run.log", "w")
         runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
                                        stderr=subprocess.STDOUT), log)

@@ -15,12 +15,22 @@ START_CODE = 1
 TARGET_HZ = 155e6
 TEST_TEMP = 27
 
+# Codes that the search picks at each process on the drawn core. The modulator benches run
+# at these codes, and nsq_osc prints how far its own pick lies from them.
+TRIM_CODES = {"tt": 2, "ss": 0, "ff": 3}
+
 FQ_FAST = 1.6e9
 FQ_SLOW = 4e8
-SETTLE_FAST = 100e-9
-STOP_FAST = 250e-9
+SETTLE_SEARCH = 50e-9
+STOP_SEARCH = 130e-9
+SETTLE_FAST = 60e-9
+STOP_FAST = 200e-9
 SETTLE_SLOW = 200e-9
 STOP_SLOW = 500e-9
+
+# The search only needs f_c to pick a code, so its runs are short.
+SEARCH_RUN = f"""tran 10p {STOP_SEARCH:g} 0 20p
+wrdata osc.txt p pq"""
 
 FAST_RUN = f"""tran 10p {STOP_FAST:g} 0 20p
 wrdata osc.txt p pq"""
@@ -117,40 +127,52 @@ def measure(path, settle):
 
 # MAIN
 
-def trim():
-    folder = waveform.run_folder()
-    if "SIGNOFF_VDD" not in os.environ or "SIGNOFF_TEMP" not in os.environ:
-        raise MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+def search_frequency(path):
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    _, rising = rising_edges(path, "p", threshold)
+    return cycle_frequency(rising, SETTLE_SEARCH)
 
-    frequencies, cycles, order = {}, {}, []
+
+def trim(ranges):
+    folder = waveform.run_folder()
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"):
+        if name not in os.environ:
+            raise MeasurementError(f"{name} is not set")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    process = os.environ["SIGNOFF_PROCESS"]
+    if process not in TRIM_CODES:
+        raise MeasurementError(f"no trim code for process {process}")
+
+    frequencies, order = {}, []
     code = next_code(frequencies, order)
     while code is not None:
-        path = simulate(folder / f"search_code{code}", code, TEST_TEMP, FAST_RUN)
-        frequencies[code], cycles[code] = measure(path, SETTLE_FAST)
+        path = simulate(folder / f"search_code{code}", code, TEST_TEMP, SEARCH_RUN)
+        frequencies[code] = search_frequency(path)
         order.append(code)
         print(f"search: code {code} at {TEST_TEMP} C gives {frequencies[code] / 1e6:.1f} MHz", flush=True)
         code = next_code(frequencies, order)
     code = best_code(frequencies)
-
-    if temperature == TEST_TEMP:
-        fc_fast, cycles_fast = frequencies[code], cycles[code]
-    else:
-        path = simulate(folder / "fast", code, temperature, FAST_RUN)
-        fc_fast, cycles_fast = measure(path, SETTLE_FAST)
-    path = simulate(folder / "slow", code, temperature, SLOW_RUN)
-    fc_slow, _ = measure(path, SETTLE_SLOW)
-
     waveform.report("td_code", code)
+    waveform.report("td_code_table_error", abs(code - TRIM_CODES[process]))
+
+    path = simulate(folder / "fast", code, temperature, FAST_RUN)
+    fc_fast, cycles_fast = measure(path, SETTLE_FAST)
     waveform.report("cycles_fast", cycles_fast)
     waveform.report("fc_fast_mhz", fc_fast / 1e6)
     waveform.report("n_fast", FQ_FAST / fc_fast)
-    waveform.report("fc_slow_mhz", fc_slow / 1e6)
-    waveform.report("n_slow", FQ_SLOW / fc_slow)
+    if ranges == "both":
+        path = simulate(folder / "slow", code, temperature, SLOW_RUN)
+        fc_slow, _ = measure(path, SETTLE_SLOW)
+        waveform.report("fc_slow_mhz", fc_slow / 1e6)
+        waveform.report("n_slow", FQ_SLOW / fc_slow)
 
 
-def main():
-    return waveform.run(trim)
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    if arguments not in ([], ["--fast-only"]):
+        print("usage: nsq_trim.py [--fast-only]", file=sys.stderr)
+        return 1
+    return waveform.run(lambda: trim("fast" if arguments else "both"))
 
 
 if __name__ == "__main__":

@@ -57,7 +57,12 @@ def measure():
     data = waveform.read_columns(folder / "split.txt", SPLIT_COLUMNS)
     time = data["time"]
     clock_rise, _ = waveform.logic_edges(time, data["clk0"], threshold)
-    first_instant = clock_rise[clock_rise > start][0]
+    # The bits read before the second clk0 edge after record_start were taken in the clock that
+    # ended at the first one.
+    after = np.flatnonzero(clock_rise > start)
+    if not len(after) or after[0] == 0:
+        raise MeasurementError("no whole clock before record_start_ns")
+    first_instant = clock_rise[after[0] - 1]
     p_rise, _ = waveform.logic_edges(time, data["p"], threshold)
     q_rise, _ = waveform.logic_edges(time, data["pq"], threshold)
     latency = float(np.median(latencies(p_rise, q_rise[q_rise > first_instant], first_instant, slot)))

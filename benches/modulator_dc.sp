@@ -12,7 +12,7 @@ Whole modulator from a supply ramp, DC input at 0, +0.5 and -0.5 of full scale, 
 .param ramp=50n clock_start=55n
 .csparam stop={first + 2*level}
 .csparam step={fast ? 20p : 50p}
-.csparam max_step={fast ? 50p : 100p}
+.csparam max_step={fast ? 50p : 200p}
 .csparam fast_range={fast}
 .csparam supply={vdd}
 

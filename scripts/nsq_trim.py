@@ -21,12 +21,12 @@ TRIM_CODES = {"tt": 2, "ss": 0, "ff": 3}
 
 FQ_FAST = 1.6e9
 FQ_SLOW = 4e8
-SETTLE_SEARCH = 50e-9
-STOP_SEARCH = 130e-9
-SETTLE_FAST = 60e-9
-STOP_FAST = 200e-9
-SETTLE_SLOW = 200e-9
-STOP_SLOW = 500e-9
+SETTLE_SEARCH = 40e-9
+STOP_SEARCH = 100e-9
+SETTLE_FAST = 50e-9
+STOP_FAST = 150e-9
+SETTLE_SLOW = 120e-9
+STOP_SLOW = 300e-9
 
 # The search only needs f_c to pick a code, so its runs are short.
 SEARCH_RUN = f"""tran 10p {STOP_SEARCH:g} 0 20p
@@ -133,7 +133,7 @@ def search_frequency(path):
     return cycle_frequency(rising, SETTLE_SEARCH)
 
 
-def trim(ranges):
+def trim(ranges, search):
     folder = waveform.run_folder()
     for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"):
         if name not in os.environ:
@@ -143,17 +143,19 @@ def trim(ranges):
     if process not in TRIM_CODES:
         raise MeasurementError(f"no trim code for process {process}")
 
-    frequencies, order = {}, []
-    code = next_code(frequencies, order)
-    while code is not None:
-        path = simulate(folder / f"search_code{code}", code, TEST_TEMP, SEARCH_RUN)
-        frequencies[code] = search_frequency(path)
-        order.append(code)
-        print(f"search: code {code} at {TEST_TEMP} C gives {frequencies[code] / 1e6:.1f} MHz", flush=True)
+    code = TRIM_CODES[process]
+    if search:
+        frequencies, order = {}, []
         code = next_code(frequencies, order)
-    code = best_code(frequencies)
+        while code is not None:
+            path = simulate(folder / f"search_code{code}", code, TEST_TEMP, SEARCH_RUN)
+            frequencies[code] = search_frequency(path)
+            order.append(code)
+            print(f"search: code {code} at {TEST_TEMP} C gives {frequencies[code] / 1e6:.1f} MHz", flush=True)
+            code = next_code(frequencies, order)
+        code = best_code(frequencies)
+        waveform.report("td_code_table_error", abs(code - TRIM_CODES[process]))
     waveform.report("td_code", code)
-    waveform.report("td_code_table_error", abs(code - TRIM_CODES[process]))
 
     path = simulate(folder / "fast", code, temperature, FAST_RUN)
     fc_fast, cycles_fast = measure(path, SETTLE_FAST)
@@ -168,11 +170,14 @@ def trim(ranges):
 
 
 def main(arguments=None):
+    """With --table the code comes from the trim table instead of a search, for a second
+    configuration that judges the same core."""
     arguments = sys.argv[1:] if arguments is None else list(arguments)
-    if arguments not in ([], ["--fast-only"]):
-        print("usage: nsq_trim.py [--fast-only]", file=sys.stderr)
+    if any(argument not in ("--fast-only", "--table") for argument in arguments):
+        print("usage: nsq_trim.py [--fast-only] [--table]", file=sys.stderr)
         return 1
-    return waveform.run(lambda: trim("fast" if arguments else "both"))
+    ranges = "fast" if "--fast-only" in arguments else "both"
+    return waveform.run(lambda: trim(ranges, search="--table" not in arguments))
 
 
 if __name__ == "__main__":

@@ -85,3 +85,16 @@ def test_header_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(MeasurementError):
         header_text(27)
+
+
+def test_unknown_option_fails():
+    assert nsq_trim.main(["--fast"]) == 1
+
+
+def test_unknown_process_fails_without_simulating(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_PROCESS", "sf")):
+        monkeypatch.setenv(name, value)
+    assert nsq_trim.main(["--table"]) == 1
+    assert "no trim code for process sf" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

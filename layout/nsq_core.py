@@ -146,11 +146,17 @@ class Mos:
         box(METAL[M1], min(self.gate_u, self.u0), self.top - 0.08, max(self.gate_u, self.u1), self.top + 0.08)
 
 
-def inverter(wn, wp, u0, yn, yp, tap_n, tap_p):
-    """NMOS under PMOS with one gate line at the left and the output link at u0 + wp + 0.5."""
-    n = Mos("nmos", wn, 0.13, u0, yn)
-    p = Mos("pmos", wp, 0.13, u0, yp)
-    link = u0 + max(wn, wp) + 0.5
+def inverter(wn, wp, u0, yn, yp, tap_n, tap_p, gate="left"):
+    """NMOS under PMOS from u0 with one gate line. The output link is 0.5 beyond the wider device on the far side from the gate."""
+    span = max(wn, wp)
+    if gate == "left":
+        n = Mos("nmos", wn, 0.13, u0, yn)
+        p = Mos("pmos", wp, 0.13, u0, yp)
+        link = u0 + span + 0.5
+    else:
+        n = Mos("nmos", wn, 0.13, u0 + span - wn, yn, "right")
+        p = Mos("pmos", wp, 0.13, u0 + span - wp, yp, "right")
+        link = u0 - 0.5
     n.tie("bottom", tap_n)
     p.tie("top", tap_p)
     n.strap("top", link)
@@ -158,6 +164,65 @@ def inverter(wn, wp, u0, yn, yp, tap_n, tap_p):
     wire(M2, (link, n.top), (link, p.bottom), 0.29)
     wire(M1, n.gate, p.gate)
     return n, p, link
+
+
+class Fingers:
+    """A multi-finger PCell standing upright: strips k = 0..ng at strips[k], gate k between strips k and k + 1."""
+
+    def __init__(self, kind, finger, l, ng, u0, y0):
+        pcell(kind, {"w": f"{finger * ng:g}u", "l": f"{l:g}u", "ng": str(ng)}, u0, y0)
+        pitch = l + 0.38
+        self.y0, self.y1 = y0, y0 + finger
+        self.strips = [snap(u0 + 0.15 + k * pitch) for k in range(ng + 1)]
+        self.gates = [snap(u0 + 0.34 + l / 2 + k * pitch) for k in range(ng)]
+
+    def strap(self, strips, y, reach=None):
+        """Via1 on the given strips under one Metal2 strap at y."""
+        places = [self.strips[k] for k in strips]
+        for u in places:
+            via(u, y, M1, M1)
+            square(CUT[0], u, y, CUT_SIZE[0])
+        low, high = min(places) - 0.25, max(places) + 0.25
+        if reach is not None:
+            low, high = min(low, reach - 0.15), max(high, reach + 0.15)
+        box(METAL[M2], low, y - 0.145, high, y + 0.145)
+
+    def pads(self, gates, side):
+        """Poly heads with a contact on the given gates at the top or bottom end; returns the pad line y."""
+        y = self.y1 + 0.45 if side == "top" else self.y0 - 0.45
+        reach = (y - 0.35, y + 0.15) if side == "top" else (y - 0.15, y + 0.35)
+        for k in gates:
+            u = self.gates[k]
+            box(POLY, u - 0.15, reach[0], u + 0.15, reach[1])
+            square(CONT, u, y, 0.16)
+            square(METAL[M1], u, y, 0.31)
+        return y
+
+    def bar(self, first, last, y, low=None, high=None):
+        """Metal1 bar over the contact pads of gates first to last, stretched to low or high."""
+        u0 = self.gates[first] if low is None else low
+        u1 = self.gates[last] if high is None else high
+        box(METAL[M1], u0 - 0.155, y - 0.155, u1 + 0.155, y + 0.155)
+
+    def dummies(self, ng):
+        """End gates joined to the outer strips at the top; the source strap on the outer strips shorts them."""
+        y = self.pads([0, ng - 1], "top")
+        for gate, strip in ((0, 0), (ng - 1, ng)):
+            u, s = self.gates[gate], self.strips[strip]
+            box(METAL[M1], s - 0.08, self.y1 - 0.1, s + 0.08, y + 0.155)
+            box(METAL[M1], min(s - 0.08, u - 0.155), y - 0.155, max(s + 0.08, u + 0.155), y + 0.155)
+
+
+def pair(finger, u0, y0):
+    """Common-centroid PMOS pair ABBA in two-finger units with a dummy gate at each end.
+    Sources on the odd strips, A drains on strips 2 and 8, B drains on 4 and 6.
+    A gates are contacted at the top and B gates at the bottom."""
+    device = Fingers("pmos", finger, 0.18, 10, u0, y0)
+    device.dummies(10)
+    top = device.pads([1, 2, 7, 8], "top")
+    device.bar(1, 8, top)
+    bottom = device.pads([3, 4, 5, 6], "bottom")
+    return device, top, bottom
 
 
 def resistor(w, count, total, u0, y0, start="bottom"):
@@ -219,7 +284,8 @@ Y_CAP1, Y_CAP2 = 74.5, 105.2       # capacitor rows
 
 # COMPARATOR AND DELAY CHAIN
 def comparator_group():
-    """Comparator, sink bias and delay chain inside |x| < 15.5, 73 < y < 122.
+    """Comparator, sink bias and delay chain in |x| < 15.5 above y = 73, with the delay-chain caps and the
+    slow-range bank above y = 137.
 
     Fixed outside: ap and an in Metal5 at x = -+9.7 from the bus, p and pn leave in Metal3 at x = -+5.6
     below y = 71, rangeb in Metal2 at y = 68, sinkbias in Metal4 at y = 67.3, vdd in Metal5 at x = -2.3,
@@ -227,20 +293,11 @@ def comparator_group():
     """
     yn, yp = 74.0, 78.0
 
-    # NMOS row
+    # sink bias and the icomp diode
     sinkdiode = Mos("nmos", 2, 2, -14.0, yn)
-    mirror = Mos("nmos", 2, 1, -10.5, yn)
-    mirrorout = Mos("nmos", 2, 1, -7.0, yn)
-    for device in (sinkdiode, mirror, mirrorout):
-        device.tie("bottom", 73.5)
+    sinkdiode.tie("bottom", 73.5)
     sinkdiode.strap("top", sinkdiode.gate_u)
     sinkdiode.diode("top")
-    mirror.strap("top", -11.2)
-    mirror.strap("top", mirror.gate_u)
-    mirror.diode("top")
-    route([mirror.gate, mirrorout.gate], [M2], M1, M1)
-
-    # PMOS row and inverters
     bias = Mos("pmos", 4, 0.5, -14.0, yp)
     sinkref = Mos("pmos", 4, 0.5, -8.5, yp)
     for device in (bias, sinkref):
@@ -248,95 +305,140 @@ def comparator_group():
     bias.strap("bottom", bias.gate_u)
     bias.diode("bottom")
     sinkref.strap("bottom")
-    gain, load, cout = inverter(0.5, 1, -3.0, yn, yp, 73.5, 79.7)
-    d1n, d1p, d1o = inverter(0.5, 1, 0.5, yn, yp, 73.5, 79.7)
-    d2n, d2p, d2o = inverter(0.5, 1, 3.5, yn, yp, 73.5, 79.7)
-    d3n, d3p, pn = inverter(1, 2, 7.0, yn, yp, 73.5, 79.7)
-    d4n, d4p, p = inverter(1, 2, 11.0, yn, yp, 73.5, 79.7)
-    ntap(-14.5, 13.4, 79.7)
-
-    # input quad: A is inp, B is inn, D are dummies
-    rows = []
-    for y, order, gate in ((81.0, "DABD", "left"), (83.0, "DBAD", "right")):
-        row = {}
-        for name, u0 in zip(order, (-14.0, -8.5, -3.0, 2.5)):
-            device = Mos("pmos", 4, 0.35, u0, y, gate)
-            if name == "D":
-                device.dummy()
-                device.tie("bottom", 80.2)
-            else:
-                row[name] = device
-        rows.append(row)
-    tail = Mos("pmos", 16, 0.5, -12.0, 85.5)
-    tail.tie("top", 87.2)
-    ntap(-14.5, 13.4, 87.2)
-    box(METAL[M1], 12.8, 80.2, 13.3, 87.2)
-    box(NWELL, -15.0, 77.4, 13.7, 88.1)
-    for row in rows:
-        for device in row.values():
-            device.strap("bottom")
-            device.strap("top")
-    tail.strap("bottom")
-    for u in (-5.0, 0.5):
-        route([(u, rows[0]["A" if u < 0 else "B"].bottom), (u, tail.bottom)], [M3], M2, M2)
-        via(u, rows[1]["A" if u > 0 else "B"].bottom, M2, M3)
-    route([(-6.0, mirrorout.top), (-6.0, 82.9), (-1.0, 82.9), (-1.0, rows[1]["A"].top)], [M3, M4, M3], M2, M2)
-    via(-6.0, rows[0]["A"].top, M2, M3)
-    mirrorout.strap("top", gain.gate_u)
-    via(gain.gate_u, mirrorout.top, M1, M2)
-    route([(-8.0, rows[1]["B"].top), (-8.0, 84.6), (-2.0, 84.6), (-2.0, rows[0]["B"].top)], [M3, M4, M3], M2, M2)
-    route([(-8.0, 84.6), (-11.2, 84.6), (-11.2, mirror.top)], [M4, M3], None, M2)
-    a1, a2, b1, b2 = rows[0]["A"], rows[1]["A"], rows[0]["B"], rows[1]["B"]
-    route([(-9.7, 66.5), (-9.7, a1.gate_y), a1.gate], [M5, M5], None, M1)
-    route([(-9.7, a1.gate_y), (-9.7, 82.6), (a2.gate_u, 82.6), a2.gate], [M5, M5, M5], None, M1)
-    route([(9.7, 66.5), (9.7, b1.gate_y), b1.gate], [M5, M5], None, M1)
-    route([b1.gate, (b1.gate_u, 82.5), (b2.gate_u, 82.5), b2.gate], [M3, M3, M3], M1, M1)
-
-    # bias: icomp and sinkbias
+    ntap(-14.5, -1.8, 79.7)
+    box(NWELL, -15.0, 77.4, -1.5, 80.5)
     route([bias.gate, (bias.gate_u, 77.6), (sinkref.gate_u, 77.6), sinkref.gate], [M3, M4, M3], M1, M1)
-    route([tail.gate, (tail.gate_u, 77.6)], [M3], M1, M4)
     label("icomp", M4, -12.0, 77.6)
     route([(-7.5, sinkref.bottom), (-7.5, 76.9), (-12.5, 76.9), (-12.5, sinkdiode.top)], [M3, M4, M3], M2, M2)
     route([(-12.5, sinkdiode.top), (-12.5, Y_SINKBIAS)], [M3], None, M4)
 
-    # comparator output to the chain
-    route([(cout, 76.4), (d1n.gate_u, 76.4)], [M2], None, M1)
-    route([(pn, 76.4), (d4n.gate_u, 76.4)], [M2], None, M1)
+    # tails: 64 um each in eight fingers, sources dropped onto the tap below
+    ntap(-14.5, 8.5, 113.2)
+    pretail = Fingers("pmos", 8, 0.5, 8, -14.0, 114.7)
+    tail = Fingers("pmos", 8, 0.5, 8, -5.9, 114.7)
+    for device in (pretail, tail):
+        for u in device.strips[::2]:
+            box(METAL[M1], u - 0.08, 113.7, u + 0.08, device.y0 + 0.1)
+    top = tail.y1 + 0.45
+    box(POLY, -14.56, top - 0.35, tail.gates[-1] + 0.25, top + 0.15)
+    for u in [-14.36] + pretail.gates + tail.gates:
+        square(CONT, u, top, 0.16)
+    box(METAL[M1], -14.515, top - 0.155, tail.gates[-1] + 0.155, top + 0.155)
+    route([bias.gate, (bias.gate_u, top)], [M3], M1, M1)
 
-    # p and pn out
-    route([(p, d4n.top), (p, 71.0), (-5.6, 71.0), (-5.6, 3.3)], [M3, M4, M3], M2)
-    label("p", M4, 0.0, 71.0)
-    route([(pn, d3n.top), (pn, 70.2), (5.6, 70.2), (5.6, 3.3)], [M3, M4, M3], M2)
+    # preamp and second stage, each a common-centroid pair
+    preamp, pre_top, pre_bottom = pair(4, 2.6, 115.2)
+    second, second_top, second_bottom = pair(2, 2.6, 120.7)
+    box(NWELL, -14.9, 112.7, 9.0, 123.5)
+    pretail.strap([1, 3, 5, 7], 115.8)
+    preamp.strap([0, 1, 3, 5, 7, 9, 10], 115.8, pretail.strips[7])
+    preamp.strap([2, 8], 116.8, 11.0)                      # prep
+    preamp.strap([4, 6], 117.8, 12.8)                      # pren
+    tail.strap([1, 3, 5, 7], 121.1)
+    second.strap([0, 1, 3, 5, 7, 9, 10], 121.1, tail.strips[7])
+    second.strap([2, 8], 121.7, -4.0)                      # first
+    second.strap([4, 6], 122.3, 0.6)                       # mirror
+
+    # inputs, crossed: inp is an, inn is ap
+    preamp.bar(3, 6, pre_bottom, low=2.0)
+    route([(2.0, pre_bottom), (-9.7, pre_bottom), (-9.7, Y_AP)], [M4, M5], M1)
+    route([(5.27, pre_top), (9.7, pre_top), (9.7, Y_AP)], [M5, M5], M1)
+
+    # preamp outputs to the loads and, crossed, to the second pair
+    second.bar(3, 6, second_bottom, high=9.3)
+    route([(9.3, 116.8), (9.3, second_bottom)], [M3], M2, M1)
+    route([(9.9, 117.8), (9.9, second_top), (second.gates[8], second_top)], [M3, M2], M2, M1)
+    loads = []
+    for u in (10.5, 12.3):
+        bottom, top_end = resistor(1, 1, 8, u, 115.7)
+        loads.append(bottom)
+        box(METAL[M1], top_end[0] - 0.15, top_end[1] - 0.15, top_end[0] + 0.15, 124.85)
+    box((14, 0), 10.32, 115.09, 13.48, 124.31)
+    box((111, 0), 10.3, 115.09, 13.5, 124.31)
+    box((28, 0), 10.3, 115.7, 13.5, 123.7)
+    route([(11.0, 116.8), loads[0]], [M3], M2, M1)
+    route([(12.8, 117.8), loads[1]], [M3], M2, M1)
+    ptap(-12.3, 14.5, 124.8)
+    route([(14.2, 73.25), (14.2, 125.05)], [M3], M1, M1)
+
+    # NMOS mirror, output inverter and first chain inverter
+    yn, yp = 125.8, 129.8
+    first_n, first_p, d1o = inverter(0.5, 1, -11.0, yn, yp, 125.3, 131.5, "right")
+    gain, load, cout = inverter(0.5, 1, -8.5, yn, yp, 125.3, 131.5, "right")
+    mirrorout = Mos("nmos", 3, 0.75, -5.6, yn)
+    mirror = Mos("nmos", 3, 0.75, -1.2, yn)
+    for device in (mirrorout, mirror):
+        device.tie("bottom", 125.3)
+    ntap(-11.8, -1.8, 131.5)
+    box(NWELL, -12.1, 129.2, -1.5, 132.3)
+    mirror.strap("top", mirror.gate_u)
+    mirror.diode("top")
+    route([mirror.gate, mirrorout.gate], [M2], M1, M1)
+    mirrorout.strap("top", gain.gate_u)
+    via(gain.gate_u, mirrorout.top, M1, M2)
+    route([(-4.0, 121.7), (-4.0, mirrorout.top)], [M3], M2, M2)
+    route([(0.6, 122.3), (0.6, mirror.top)], [M3], M2, M2)
+    route([(cout, 128.0), (first_n.gate_u, 128.0)], [M1], M2)
 
     # supplies
-    route([(-2.3, 70.0), (-2.3, 79.95)], [M5], None, M1)
-    route([(12.5, 73.25), (12.5, 117.0)], [M3], M1)
+    route([(-2.3, 70.0), (-2.3, 131.75)], [M5], None, M1)
+    via(-2.3, 79.95, M1, M5, False)
+    via(-2.3, 113.45, M1, M5, False)
+    route([(-11.3, 131.75), (-16.4, 131.75), (-16.4, 144.95)], [M4, M3], M1, M1)
 
-    # RC stages: r into c and its range-switched bank
-    for base, first_node, gate_node, stage in ((89.5, d1o, d2n, 1), (106.0, d2o, d3n, 2)):
-        bank = base
-        cap(14.14, -15.0, bank)
-        cap(2, 1.3, bank + 10.5)
-        head, tail_end = resistor(1, 1, 4, 6.0, bank + 0.5)
-        switch = Mos("nmos", 2, 0.13, 9.0, bank + 1.0, "right")
-        ptap(8.5, 12.8, bank)
-        switch.tie("bottom", bank + 0.5)
-        switch.strap("top", 8.4)
-        route([(8.4, switch.top), (0.0, switch.top)], [M5], M2)
-        route([(15.3, switch.gate_y), switch.gate], [M4], M3, M1)
-        via(12.5, bank + 0.25, M1, M3)
-        route([(2.9, bank + 11.0), (12.5, bank + 11.0)], [M5], None, M3)
-        # resistor input from the inverter link
-        route([(first_node, 78.15), (first_node, bank - 0.5), (6.5, bank - 0.5), head], [M3, M4, M3], M2, M1)
-        # RC node to the plates and to the next gate line
-        route([tail_end, (-1.0, tail_end[1])], [TM1], M1)
-        route([(2.9, tail_end[1]), (2.9, bank + 12.0)], [TM1])
-        if stage == 1:
-            route([tail_end, (gate_node.gate_u, tail_end[1]), (gate_node.gate_u, 78.405)], [M4, M3], None, M1)
-        else:
-            route([tail_end, (7.8, tail_end[1]), (7.8, 80.8), (gate_node.gate_u, 80.8),
-                   (gate_node.gate_u, 78.405)], [M4, M3, M4, M3], None, M1)
-    route([(15.3, Y_RANGEB), (15.3, 107.405)], [M3], M2)
+    # RC stage: r1 straight up into the slow bank's top plate
+    r_bottom, r_top = resistor(1, 1, 10, -14.0, 126.0)
+    route([r_bottom, (r_bottom[0], 127.2), (d1o, 127.2)], [M2, M2], M1)
+    route([r_top, (r_top[0], 139.0)], [TM1], M1)
+    cap(33, -17.1, 137.6)                                 # slow bank, d1 on TopMetal1
+
+    # T_d trim, c1 and the switches right of the bank
+    cap(5, 18.0, 137.6)                                   # td1 unit a
+    cap(5, 18.0, 144.6)                                   # td1 unit b
+    cap(5, 18.0, 151.6)                                   # td0 unit
+    cap(2, 18.0, 159.4)                                   # c1
+    for y in (140.7, 147.7, 154.7):
+        box(METAL[TM1], 16.0, y - 0.82, 19.0, y + 0.82)
+    box(METAL[TM1], 16.0, 160.18, 20.4, 161.82)
+    box(METAL[M5], 22.0, 143.8, 24.2, 144.6)
+    ptap(18.2, 31.6, 158.4)
+    via(19.6, 158.65, M1, M5)
+    box(METAL[M5], 19.29, 158.65, 19.91, 159.4)
+    switches = []
+    for w, y, plate_u in ((2, 141.0, 23.9), (1, 152.0, 23.9), (2, 165.5, 16.9)):
+        switch = Mos("nmos", w, 0.13, 26.0, y, "right")
+        ptap(25.5, 31.6, y - 1.0)
+        switch.tie("bottom", y - 0.5)
+        switch.strap("top")
+        route([(plate_u, switch.top), (26.5, switch.top)], [M5], None, M2)
+        switches.append(switch)
+    for switch, name in zip(switches, ("td1", "td0")):
+        route([switch.gate, (29.4, switch.gate_y)], [M2], M1)
+        label(name, M2, 29.4, switch.gate_y)
+    # vss of the switches from the C_G plate below
+    route([(31.3, 164.75), (31.3, 120.0)], [M3], M1, M5)
+    for y in (140.25, 151.25, 158.65):
+        via(31.3, y, M1, M3, False)
+    route([(15.3, Y_RANGEB), (15.3, 136.9), (30.5, 136.9), (30.5, switches[2].gate_y), switches[2].gate],
+          [M3, M4, M3, M2], M2, M1)
+
+    # output inverters left of the bank, gates next to its plate
+    d3n, d3p, pn = inverter(1, 2, -22.0, 139.0, 143.0, 138.5, 144.7, "right")
+    d4n, d4p, p = inverter(1, 2, -25.5, 139.0, 143.0, 138.5, 144.7, "right")
+    ptap(-26.5, -19.0, 138.0)
+    route([(-19.3, 138.25), (-12.1, 138.25), (-12.1, 125.05)], [M2, M3], M1, M1)
+    ntap(-26.5, -16.1, 144.7)
+    box(NWELL, -27.0, 142.4, -15.8, 145.5)
+    via(d3n.gate_u, 141.4, M1, TM1, False)
+    box(METAL[TM1], d3n.gate_u - 0.82, 140.58, -16.0, 142.22)
+    route([(pn, 141.0), (d4n.gate_u, 141.0)], [M1], M2)
+
+    # p and pn down to the drivers
+    route([(p, d4n.top), (p, 136.9), (-15.2, 136.9), (-15.2, 71.0), (-5.6, 71.0), (-5.6, 3.3)],
+          [M3, M4, M3, M4, M3], M2)
+    label("p", M4, -10.0, 71.0)
+    route([(pn, d3n.top), (pn, 136.3), (-15.8, 136.3), (-15.8, 70.2), (5.6, 70.2), (5.6, 3.3)],
+          [M3, M4, M3, M4, M3], M2)
 
 
 # NSQ HALF

@@ -164,16 +164,44 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - modulator_sine at typ (schematic, first sampler) then gave 59.5 dB from p_q integrated over each slot, against 43.7 dB before, while the retimed bits still read 37.2 dB. The run printed pq_edge_deviation_ps = 255, so late capture decisions of the first sampler held the bits down.
 ## nsq_core layout
 
-`layout/nsq_core.py` draws the core with IHP's PCells and hand-placed wiring (`make layout`). The p half is the n half mirrored about x = 0, so Rx, G, F, R_ELD, C_A and their switches have equal wiring on both sides. The comparator, its sink bias and the delay chain are drawn by one function in a reserved region on the axis. The comparator's input pair is a common-centroid quad of 4 um halves with dummies at the row ends, and LVS merges the halves back into the 8 um devices of the netlist. The DAC branch resistors are interdigitated in the middle. The estimated wire loads were taken out of `cells/nsq.spice` and `cells/dac.spice`, since the extracted netlist carries the wiring.
+`layout/nsq_core.py` draws the core with IHP's PCells and hand-placed wiring (`make layout`). The p half is the n half mirrored about x = 0, so Rx, G, F, R_ELD, C_A and their switches have equal wiring on both sides. The comparator, its sink bias and the delay chain are drawn by one function on the axis. The DAC branch resistors are interdigitated in the middle. The estimated wire loads were taken out of `cells/nsq.spice` and `cells/dac.spice`, since the extracted netlist carries the wiring.
+
+The comparator sits in |x| < 15.5 um, stacked so that its output inverter ends next to the delay chain:
+
+- The two 64 um tails are eight-finger PCells side by side, their sources dropped in Metal1 onto one n-tap.
+- The preamp and second-stage pairs are each one ten-finger PCell with the fingers in ABBA order (two fingers a unit, 4 um fingers in the preamp, 2 um in the second stage) and a dummy gate at each end. The dummies share the source strap, so LVS drops them. A gates are contacted at the top of the fingers and B gates at the bottom, so no gate wire crosses the other.
+- The preamp's rppd loads stand side by side under one implant and block outline, next to the pair.
+- The NMOS mirror, the output inverter and the first chain inverter form one row above them. The bias diode and the A-node sink bias stay at the bottom of the region, and icomp runs up to the tails in Metal3.
+
+The 1.6 pF slow bank (33 um square) does not fit between the F and G capacitor columns, so it sits above them on the axis and the cell grew from 165.6 x 155.3 um (25,700 um^2) to 165.6 x 171.8 um (28,438 um^2). Its TopMetal1 plate is d1. r1 rises straight into it, and the trim units, c1 and the gate of the next inverter join the plate through TopMetal1 stubs of 2 to 4 um. The trim caps, c1 and the three switches (td1, td0 and rangeb) are to the right of the bank, and the last two inverters to its left, from where p and pn run down in Metal3 at x = -15.2 and -15.8 um to the driver band. DRC gives no violation in the kit's KLayout deck, and LVS matches 94 devices and 16 ports (`signoff run signoff/nsq_core.toml --only drc,lvs`).
+
+Wiring capacitance in Magic's extraction (`make extract`, build/extracted/nsq_core.spice, all capacitors of each net summed):
+
+| Net | Wiring (fF) | Of which to vss (fF) | Note |
+|---|---|---|---|
+| d1 | 13.0 | 6.5 | 3.3 fF to its own bank plate d1s, 1.9 fF to the trim plates |
+| d1s | 17.9 | 12.8 | bottom plate of the slow bank |
+| cout | 1.6 | 0.8 | |
+| first | 6.6 | 1.0 | |
+| prep, pren | 5.6 | 0.5 to 1.0 | |
+| fp, fn | 11.8, 11.6 | 5.6, 5.8 | halves not redrawn |
+| gp, gn | 16.8, 16.8 | 8.4, 8.4 | halves not redrawn |
+| fps, gps | 11.8, 12.5 | 7.0, 8.9 | |
+
+The first layout put about 15 fF on each RC node with its 14 um bank plate. The new d1 carries 13 fF and its 33 um bank plate 17.9 fF. d1s floats in the fast range, so its 12.8 fF to ground reaches d1 through the 1.6 pF bank almost undivided. Together that is about 26 fF, near 0.13 ns of T_d at typ against one 38 fF trim unit, and it is not in the schematic. The F and G wiring is that of the first layout, since the halves were not redrawn.
 
 - Resistor segments at a 1 um pitch left gaps of 0.3 um between their own pSD, EXTBlock and SalBlock, which broke pSD.b, EXTB.b, EXTB.c and Sal.b on every segment. Each series resistor now has one box of each layer over all its segments. SalBlock spans the bodies only, because Rppd.c fixes its distance to the head contacts.
 - Via stacks on a transistor's gate pad put a Metal2 pad 0.17 um from the strap on the nearer strip (M2.b). The straps now stop 0.05 um inside the gate side of the device. Pickups on a strap draw no Metal2 pad of their own, since the 0.39 um pad reached the other strip's strap.
 - Strap via positions spread over a width such as 16 um fell off the 5 nm grid. They are snapped to it.
 - The 2 x 2 um delay-chain capacitors have a TopMetal1 plate only 1.04 um wide, so a 1.64 um wire ending on it left a narrow stub (TM1.a). The wire now covers the whole plate.
 - A TopVia1 on the 0.6 um Metal5 bus had 0.09 um of enclosure (TV1.c). Stacks through TopVia1 always draw their 0.62 um Metal5 pad.
+- In the redrawn comparator the tail n-tap ended 0.1 um inside its NWell (NW.e, 0.24 um). The tap was shortened by 0.4 um.
+- The p-tap above the preamp loads came 0.14 um from their pSD and EXTBlock outline (pSD.b and EXTB.c, 0.31 um). The loads moved down by 0.2 um.
+- The p-taps of the trim and bank switches and of the last two inverters reached vss only through the substrate, which LVS refuses. They are joined in Metal3 to the C_G bottom plate and to the comparator's tap row.
 
 ## Limit cycle on the extracted core
 
 - nsq_osc at typ on the extracted core (`signoff sim signoff/nsq_core.toml nsq_osc --corner typ`, sampler from its schematic) gives fc_fast_mhz = 90.5 and fc_slow_mhz = 36.3. The same bench on the schematic without wire loads (`--schematic`) gives 136.2 and 45.2. The drawn core therefore misses the nsq_fc_fast row (at least 120 MHz) at typ.
 - The wiring adds 22 fF to the F node and its bank plate against C_F = 79 fF, 30 fF to the G node and its bank plate, and about 15 fF to each RC node of the delay chain (d1 and d2 with their bank plates) on top of the 6 fF of c1 and c2. The floating bank plates (fps, gps, d1s, d2s) each carry 7 to 12 fF in the layout against 1 to 2 fF of junction in the schematic, and that load reaches the signal node through the large bank capacitor. Which of these costs the most f_c has not been separated yet.
+- These figures are from the first layout with two RC stages. The core with the new comparator and the one-stage chain has not been simulated from its extraction yet.
 - Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.

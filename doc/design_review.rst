@@ -60,13 +60,13 @@ The plan was reviewed against the specification before design work, and a second
    * - S1
      - major
      - The analog configuration repeats only the extracted f_c row, so a layout that moves one mismatch sample's gain by 12% or stalls it would pass on schematic samples.
-     - Not built yet. Once nsq_core is drawn, nsq_gain and nsq_mismatch are to run in the nsq_core configuration as project rows with the same limits, samples and corners.
-     - Pending (nsq_core_extracted_gain).
+     - nsq_core has its layout key in signoff/diltak.toml, so nsq_gain, nsq_mismatch and every other bench that uses nsq_core simulate the extracted netlist, and the locked mismatch rows run their 16 samples on it.
+     - nsq_gain at typ and nsq_mismatch at slow_hot and slow_cold, extracted.
    * - S2
      - major
      - A late capture decision makes p_q change part-way through its slot while the retimer reads a full bit. The charge error is not shaped, and a sampler bench stepped by T_Q never sweeps the aperture.
-     - sampler_aperture sweeps p edges through instants 3 and 7 in 5 ps steps and compares the area of p_q over its slot with the retimed bit. The merge now reads the same flip-flop outputs as the retimer, which cut the worst area error from 625 to 177 ps and the window of disagreement from 25 to 5 ps (typ). The 60 ps row is not met. A regenerating capture stage is still open, and the model does not carry this error yet.
-     - sampler_aperture at typ and slow_hot (project row sampler_aperture_area, pending).
+     - sampler_aperture toggles p near all eight instants, narrows each decision point from 40 ps to 1 ps steps, and compares the area of p_q over each slot with the retimed bit. It fails where the sweep misses a decision point. The first cut reads a whole slot (625 ps) of area error over an aperture of about 24 ps at typ. See V1.
+     - sampler_aperture at every corner (project row sampler_aperture_area, pending).
    * - S3
      - major
      - With four retimer flip-flops on clk0 falling and four on clk0 rising, the word at the decimator's edge mixes samples of two clocks.
@@ -77,3 +77,48 @@ The plan was reviewed against the specification before design work, and a second
      - A plain 50 ns mean at f_c = f_Q/12 swings by 4 to 5% of full scale for ever, so the start-up rows fail however fast the loop settles.
      - The 50 ns and 200 ns means are raised-cosine weighted, and so are the DC-error and settled-value means.
      - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is not covered yet.
+   * - V1
+     - blocker
+     - The TSPC captures do not regenerate, so a capture still deciding moves a p_q edge while the retimer reads a whole slot. Five of 492 p_q edges of a typical record came 100 to 243 ps off their slot, and the bits read 39 dB against 59.7 dB for p_q integrated over each slot.
+     - Not fixed. Three regenerating captures were tried and recorded in the design notes (a master-slave flip-flop with a clocked keeper, pass gates onto a clocked cross-coupled pair, and a longer window delay on the first cut). None resolved a p edge 1 ps from its instant within T_Q at every corner, and the first cut is kept. The benches now show the fault plainly: sampler_aperture sweeps every instant in 1 ps steps at every corner and fails when it misses a decision point, and modulator_sine prints the worst p_q edge deviation and the rising and falling latencies.
+     - sampler_aperture at every corner (sampler_aperture_area, pending), modulator_sine (pq_edge_deviation_ps, pq_rise_latency_ps, pq_fall_latency_ps).
+   * - V2
+     - blocker
+     - The idle slow Cint bank floated with the OTA output in the fast range, and its keeper and switch put a -46 dBc second harmonic into the virtual ground.
+     - In the fast range a transmission gate ties the bank's virtual-ground plate to the OTA output, so the bank carries no charge. The keeper is gone. p_q integrated over each slot then read 59.7 dB at typ against 43.7 dB before (schematic, first sampler).
+     - integrator_loop at every corner (operating point and margins in both ranges), modulator_sine at typ, and the error split of modulator_sine_split in the design notes.
+   * - V3
+     - blocker
+     - The comparator and the merge are gate delays, so f_c spread 1.88 over the corners against the 1.63 of the lock points inside the row.
+     - A preamp comparator, one RC stage and a two-bit static T_d trim (td1, td0) with a trim search at 27 C for each process. On the schematic every corner locks inside 123 to 200 MHz (126 to 200 MHz). On the extracted core the wiring of the delay chain, the comparator and the F and G nodes slows the loop to 116 MHz at tt and 76 MHz at ss with the shortest code, and the row is missed (design notes, "Limit cycle on the extracted core").
+     - nsq_osc on the extracted core at every corner, in both configurations; the project row trim_table ties the modulator benches' codes to the search.
+   * - V4
+     - blocker
+     - The first cut's CI took 285 CPU minutes, over what a 2-core machine finishes in 120 minutes.
+     - nsq_mismatch is one stepped record of 250 ns with 100 ps steps, modulator_dc runs its two ranges at once as a command bench, the trim search uses 100 ns runs, the analog configuration runs nsq_osc once at its table's code, and the extracted core has its coupling capacitors under 1 fF lumped to ground (a run with all of Magic's coupling capacitors took four times as long). The budget of 180 CPU minutes is not met (CPU table in the README).
+     - CPU seconds of each bench from the final CI run, in the README.
+   * - V5
+     - major
+     - A window that opened one slot late would show instant 7 after the retimer has read it.
+     - Each window opens within its own slot, and the merge and the retimer read the same nodes s0 to s7. The capture of instant 7 still does not resolve within T_Q for a p edge near its decision point (V1).
+     - sampler_aperture at instant 7 at slow_cold and slow_hot.
+   * - V6
+     - major
+     - With 5 ps slot agreement and 10 ps between rising and falling latencies, a 61 dB model loop falls to 54.5 to 57.8 dB.
+     - Not met: the first cut's slots agree within 5 to 13 ps and its rising and falling latencies within 6 to 20 ps (sampler bench). The model, which is to carry the measured offsets, is not built yet.
+     - sampler at every corner (slot_agreement_ps, latency_rise_ps, latency_fall_ps), model (pending).
+   * - V7
+     - major
+     - A regenerating capture does not fit the plan's 200 MOS of nsq_core with the sampler.
+     - The MOS counts are given in the README for every cell. CPU is the binding budget.
+     - MOS table in the README (scripts/mos_count.py).
+   * - V8
+     - minor
+     - Inside the loop the limit cycle runs at 96 MHz against 132 MHz for the NSQ alone.
+     - modulator_sine prints the loop's f_c (fc_loop_mhz). The model that must reproduce both is not built yet.
+     - modulator_sine at typ; model (pending).
+   * - V9
+     - minor
+     - scripts/results_table.py dropped a row when one of its runs printed no figure.
+     - The table reads such a row back from the run logs and prints it with the figures it has, marked not met, with the runs that printed none.
+     - tests/test_results_table.py.

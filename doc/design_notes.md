@@ -162,6 +162,7 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - In the fast range the slow Cint bank (1.5 pF a side) had its virtual-ground plate cut off by the bank switch and held by a subthreshold PMOS keeper. The plate floated with the OTA output, and the keeper and the switch put a nonlinear current into the virtual ground: p_q, the DAC drive and the integrator outputs carried a second harmonic at -46 dBc.
 - Fix: in the fast range a transmission gate (NMOS on range, PMOS on its complement) ties the bank's virtual-ground plate to the OTA output, so both plates sit on the output and the bank carries no charge. The keeper is gone. In the slow range the gate is off and the bank switch joins the plate to the virtual ground as before. integrator_loop converges at every corner with the gate in place (slow_cold included) and keeps its margins (pm_slow_deg 67 to 74 deg, cm_pm_slow_deg 56 to 62 deg).
 - modulator_sine at typ (schematic, first sampler) then gave 59.5 dB from p_q integrated over each slot, against 43.7 dB before, while the retimed bits still read 37.2 dB. The run printed pq_edge_deviation_ps = 255, so late capture decisions of the first sampler held the bits down.
+
 ## nsq_core layout
 
 `layout/nsq_core.py` draws the core with IHP's PCells and hand-placed wiring (`make layout`). The p half is the n half mirrored about x = 0, so Rx, G, F, R_ELD, C_A and their switches have equal wiring on both sides. The comparator, its sink bias and the delay chain are drawn by one function on the axis. The DAC branch resistors are interdigitated in the middle. The estimated wire loads were taken out of `cells/nsq.spice` and `cells/dac.spice`, since the extracted netlist carries the wiring.
@@ -201,7 +202,18 @@ The first layout put about 15 fF on each RC node with its 14 um bank plate. The 
 
 ## Limit cycle on the extracted core
 
-- nsq_osc at typ on the extracted core (`signoff sim signoff/nsq_core.toml nsq_osc --corner typ`, sampler from its schematic) gives fc_fast_mhz = 90.5 and fc_slow_mhz = 36.3. The same bench on the schematic without wire loads (`--schematic`) gives 136.2 and 45.2. The drawn core therefore misses the nsq_fc_fast row (at least 120 MHz) at typ.
-- The wiring adds 22 fF to the F node and its bank plate against C_F = 79 fF, 30 fF to the G node and its bank plate, and about 15 fF to each RC node of the delay chain (d1 and d2 with their bank plates) on top of the 6 fF of c1 and c2. The floating bank plates (fps, gps, d1s, d2s) each carry 7 to 12 fF in the layout against 1 to 2 fF of junction in the schematic, and that load reaches the signal node through the large bank capacitor. Which of these costs the most f_c has not been separated yet.
-- These figures are from the first layout with two RC stages. The core with the new comparator and the one-stage chain has not been simulated from its extraction yet.
+- The drawn core runs far slower than its schematic. With the first layout, nsq_osc at typ gave 90.5 MHz against 136.2 MHz on the schematic. With the redrawn comparator and delay chain, the trim search of nsq_osc (scripts/nsq_trim.py on build/pex/nsq_core.spice, sampler from its schematic) read 109.0 MHz at code 01 and 116.0 MHz at code 00 at tt and 27 C, against 162.7 MHz at code 01 on the schematic. At ss and 27 C code 00 gave 75.8 MHz, at ff code 01 gave 142.0 MHz. Even the shortest code leaves the slow corners far below the 120 MHz of nsq_fc_fast.
+- To find the cause, the extracted netlist of the typ search run at code 01 (100 ns) was rerun with the wiring capacitance of one group of nets removed at a time (scratch runs, not part of the project):
+
+| Wiring removed | f_c (MHz) |
+|---|---|
+| none | 109.0 |
+| delay chain (d1o, d1, its bank plate d1s, the trim plates, pn, p) | 130.3 |
+| comparator (preamp, second stage, cout) | 117.0 |
+| F and G networks with their bank plates | 117.1 |
+| A node and its bank plate | 109.1 |
+| all | 165.3 |
+
+- The delay chain costs the most. Its fixed capacitor is only 6 fF, so the 13 fF of wiring on d1, the 12.8 fF of the slow bank's floating plate (which reaches d1 through the 1.6 pF bank almost undivided) and the floating plates of the two trim units more than double its RC. The comparator's internal nodes carry 2 to 7 fF each against a few fF of device capacitance, and the F and G nodes about 24 and 29 fF against 79 fF of C_F. Together they add more than the sum of the parts, because the loop drops by whole lock steps.
+- The fix needs another pass of circuit and layout together, which this cut does not have: the slow bank switched on its d1 side (a transmission gate) so that its plate is off d1 in the fast range, the trim units the same way, a larger fixed capacitor with a smaller resistor so that wiring is a small part of the node, the comparator's second stage and the p net sized for their drawn loads, and F and G drawn with their nodes next to their capacitors. The design then has to keep enough margin at the slow corners for what the layout adds, which the schematic-only budget above did not include.
 - Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.

@@ -4,7 +4,7 @@ NSQ duty-cycle gain and oscillation of one mismatch sample, fast range, one reco
 
 .param tq=625p edge=50p level=0.25
 * spans of the input levels; each level starts with its settling time
-.param pos_from=40n pos_to=85n neg_from=95n neg_to=140n zero_from=150n zero_to=250n
+.param pos_from=45n pos_to=105n neg_from=120n neg_to=180n zero_from=190n zero_to=290n
 .csparam stop={zero_to}
 .csparam pos_from_value={pos_from}
 .csparam pos_to_value={pos_to}

@@ -122,7 +122,7 @@ def simulate(folder, code, temperature, run):
 def measure(path, settle):
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     time, rising = rising_edges(path, "p", threshold)
-    return cycle_frequency(rising, settle), last_window_cycles(time, rising, settle)
+    return cycle_frequency(rising, settle), last_window_cycles(rising, settle, time[-1])
 
 
 # MAIN

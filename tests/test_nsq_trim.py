@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import nsq_trim
@@ -98,3 +99,14 @@ def test_unknown_process_fails_without_simulating(tmp_path, monkeypatch, capsys)
     assert nsq_trim.main(["--table"]) == 1
     assert "no trim code for process sf" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_measure_gives_frequency_and_last_window_cycles(run_folder, signals):
+    edges = np.arange(2e-9, 150e-9, 3.2e-9)
+    levels = np.arange(len(edges)) % 2 == 0
+    wave = signals.logic(edges, levels, 150e-9)
+    run_folder.write("osc.txt", signals.grid({"v(p)": wave, "v(pq)": wave}))
+    frequency, cycles = nsq_trim.measure(run_folder.path / "osc.txt", 50e-9)
+    assert frequency == pytest.approx(1 / 6.4e-9, rel=1e-6)
+    # rising edges every 6.4 ns from 2 ns: 16 of them lie in the last 100 ns
+    assert cycles == 15

@@ -143,9 +143,22 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - The in-band floor of attempt 2 is flat from 2 to 23 MHz at about -53 dB a bin, which is an unshaped error at the integrator input. The virtual grounds swing by 48 mV rms differential (94 mV peak) under the DAC steps, because the OTA input pair (2 x 100 um by 0.4 um) is large against Cint and the feedback factor is about 0.5. A DAC step current of 50 uA through such a node makes the OTA input stage nonlinear for part of each transition. Attempt 3 raised Cint to 0.5 pF to reduce the excursion and gained only 1.6 dB, so the excursion is at most part of the cause. A smaller input pair, a network that slows the DAC edges, a return-to-zero DAC, and a transistor run with an ideal integrator in place of the OTA to separate the NSQ's own floor are the next steps.
 - The limit cycle runs at about 80 MHz inside the modulator against 132 MHz in nsq_osc, because the integrator ripple returns through Rx with extra lag.
 
-## Aperture sweep misses the decision point at slow_hot
+## Regenerating capture not found
 
-- The sampler_aperture sweep covers -150 to -30 ps around the clock edge. At slow_hot the capture decision lies earlier than -150 ps, so every step read the same bit and the bench printed an area error of zero. The bench now prints its figures only when the sweep crosses the decision point of both instants, so slow_hot reads as not measured until the sweep is widened, and it integrates p_q over three slots because the merge latency reaches 1.3 slots there.
+The first cut's TSPC captures do not regenerate. Where a p edge falls close to a sampling instant, the capture's dynamic node hangs near the switching level and resolves late, so the p_q window shows part of the new level while the retimer reads the whole slot, or the other way round. In modulator_sine at typ (schematic, first sampler, idle bank fixed) five slots of 4096 disagreed, and p_q integrated over each slot read 59.7 dB while the bits read 37.2 dB (in-band timing error -37.5 dBc).
+
+sampler_aperture now toggles p near all eight instants in every period, narrows each decision point from 40 ps to 8 ps and then 1 ps steps, and compares the area of p_q over each slot (shifted by the latency of a reference pulse) with the retimed bit times T_Q. It exits with an error and prints no figure when the coarse pass misses a decision point, and it runs at every corner. Three regenerating captures were tried against it (schematic, fast range):
+
+| Attempt | Capture | pq_area_error_ps | aperture_ps | Other |
+|---|---|---|---|---|
+| first cut | TSPC, NAND3 windows, matched OR tree | 625.7 at typ | 24 at typ | latency 522 ps rising, 516 ps falling, slots within 5.2 ps (typ); 218 + 88 MOS |
+| 1 | master-slave, the master closing into a cross-coupled pair from the rails, windows on one merge node | 201 typ, 625 slow_hot and slow_cold, 94 fast_cold | 3, 18, 12, 2 | latency 617/579 ps at typ and up to 958/879 ps at slow_hot, slots within 9.5 to 18.7 ps; 276 + 92 MOS |
+| 2 | pass gates onto a cross-coupled pair switched on at the instant | 229 at typ | 12 at typ | the pair settles at its trip point before it splits: tau 35 to 40 ps at typ, 100 to 140 ps at slow_cold, and a p edge 1 ps from the decision point left s unresolved 700 to 800 ps after the instant at slow_cold |
+| 3 | the first cut with two 0.35 um inverters ahead of each phase splitter, so that every window opens later | 625.6 at typ | 24 at typ | latency 809 ps; the late decisions outlast a whole slot, so no window delay hides them |
+
+- A StrongARM sense amplifier with p and its complement as the input did not regenerate when p moved during evaluation: one output was left floating at 0.45 V. An always-on device between its two sides restored the path but regenerated through three stacked devices with a time constant near 90 ps.
+- The first cut is kept: attempt 1 is 62 MOS larger, slower to simulate and its latency spreads over the corners twice as far, while it still misses the row at the slow corners.
+- The next step is a capture that regenerates at a high common mode for its whole course, such as a sense amplifier with precharged outputs whose inputs are held samples of p (taken through pass gates at the instant) rather than p itself, with the sampled difference made larger than the few mV per ps of p offset that the pass gates leave.
 
 ## Integrator swing not verified
 

@@ -2,7 +2,8 @@
 
 Every term is a stream in full-scale units, one value per slot of T_Q:
 - timing: p_q averaged over each slot against the retimed bit of that slot,
-- driver: the DAC drivers' differential output against vref times the p_q they were fed,
+- driver: the DAC drivers' differential output against vref times the p_q they were fed, less
+  the drivers' level error, which only scales the loop gain,
 - virtual ground: the differential virtual-ground voltage that the DAC branches see,
 and the SNDR of the drive itself, which the loop holds to the input in band, is the loop's own
 shaped quantization noise with the integrator's errors.
@@ -78,8 +79,12 @@ def measure():
     waveform.report("sndr_bits_db", ratio)
     waveform.report("sndr_pq_db", sndr.sndr(pq, signal_bin, band_bin)[0])
     waveform.report("sndr_drive_db", sndr.sndr(drive, signal_bin, band_bin)[0])
+    # A level error of the drivers only scales the loop's gain, so it is taken out before the
+    # drive is compared with p_q.
+    gain = float(np.dot(drive, pq) / np.dot(pq, pq))
     waveform.report("timing_dbc", in_band_dbc(pq - stream, signal_power, band_bin))
-    waveform.report("driver_dbc", in_band_dbc(drive - pq, signal_power, band_bin))
+    waveform.report("driver_gain", gain)
+    waveform.report("driver_dbc", in_band_dbc(drive - gain * pq, signal_power, band_bin))
     waveform.report("virtual_ground_dbc", in_band_dbc(ground, signal_power, band_bin))
     waveform.report("latency_ps", latency * 1e12)
 

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 import pytest
 
@@ -65,15 +63,29 @@ def test_ideal_loop_puts_its_whole_error_in_the_shaping(run_folder, signals):
     assert figures["timing_dbc"] < -50 and figures["driver_dbc"] < -50
 
 
-def test_one_percent_drive_gain_error_reads_minus_40_dbc(run_folder, signals):
+def test_drive_level_error_reads_as_gain_and_not_as_error(run_folder, signals):
     bits, split = split_record(signals, drive_gain=1.01)
     run_folder.log(**LOG)
     run_folder.write("sine.txt", bits)
     run_folder.write("split.txt", split)
     result = run_folder.run(sine_split.main)
     assert result.code == 0, result.error
-    noise = 10 ** (-result.figures["sndr_bits_db"] / 10)
-    assert result.figures["driver_dbc"] == pytest.approx(-40 + 10 * math.log10(1 + noise), abs=1.0)
+    assert result.figures["driver_gain"] == pytest.approx(1.01, abs=1e-4)
+    assert result.figures["driver_dbc"] < -50
+
+
+def test_in_band_tone_on_the_drive_reads_as_driver_error(run_folder, signals):
+    bits, split = split_record(signals)
+    # 0.005 of full scale at 5 cycles a record, against the signal's 0.5: -40 dBc
+    tone = 0.0025 * VREF * np.sin(2 * np.pi * 5 * FS / CLOCKS * split["time"])
+    split["dacn_drive"] = split["dacn_drive"] + tone
+    split["dacp_drive"] = split["dacp_drive"] - tone
+    run_folder.log(**LOG)
+    run_folder.write("sine.txt", bits)
+    run_folder.write("split.txt", split)
+    result = run_folder.run(sine_split.main)
+    assert result.code == 0, result.error
+    assert result.figures["driver_dbc"] == pytest.approx(-40, abs=1.0)
 
 
 def test_missing_drive_column_fails(run_folder, signals):

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first transistor-level cut, each with its cause and the fix taken. Figures are from schematic runs of `signoff sim` at the typical corner unless a corner is named.
+Failures met while building Diltak, each with its cause and the fix taken, or the reason it is still open. Figures are from runs of `signoff sim` at the typical corner unless a corner is named. Sections up to "Idle slow bank in the fast range" are schematic runs, and later ones say whether they ran the schematic or the drawn core.
 
 ## Comparator too slow for the A-node slope
 
@@ -147,6 +147,23 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - The split of a whole record (`make sine-split`: modulator_sine_split at typ on the schematic, first sampler, preamp comparator at trim code 10, scripts/sine_split.py) reads 38.2 dB from the bits, 58.0 dB from p_q integrated over each slot and 60.4 dB from the DAC drive, which the loop holds to the input in band. Against the signal, the sampler timing (p_q against the bits) is -39.6 dBc in band, the DAC drive against the p_q it was fed -55.3 dBc once its 0.9% level error is taken out, and the differential virtual-ground voltage -51.9 dBc. Loop shaping and DAC conversion each leave more than the 55 dB row, and sampler timing takes the rest, so the sampler is the part that exceeds its share. It is not fixed ("Regenerating capture not found" below).
 - The in-band floor of attempt 2 is flat from 2 to 23 MHz at about -53 dB a bin, which is an unshaped error at the integrator input. The virtual grounds swing by 48 mV rms differential (94 mV peak) under the DAC steps, because the OTA input pair (2 x 100 um by 0.4 um) is large against Cint and the feedback factor is about 0.5. A DAC step current of 50 uA through such a node makes the OTA input stage nonlinear for part of each transition. Attempt 3 raised Cint to 0.5 pF to reduce the excursion and gained only 1.6 dB, so the excursion is at most part of the cause. A smaller input pair, a network that slows the DAC edges, a return-to-zero DAC, and a transistor run with an ideal integrator in place of the OTA to separate the NSQ's own floor are the next steps.
 - The limit cycle runs at about 80 MHz inside the modulator against 132 MHz in nsq_osc, because the integrator ripple returns through Rx with extra lag.
+
+## DC error and start-up on the drawn core
+
+modulator_dc on the drawn core at code 00 (the whole run before the final CI run, schematic OTA and sampler) meets both DC rows at typ (0.71% fast, 0.70% slow) and at slow_hot in the fast range (0.85%), and misses them at slow_cold (1.03% fast, 1.68% slow) and at slow_hot in the slow range (1.07%). The error of each level, output mean less input, in % of full scale:
+
+| Corner, range | 0 | +0.5 | -0.5 |
+|---|---|---|---|
+| typ, fast | 0.14 | -0.24 | 0.71 |
+| typ, slow | 0.24 | -0.58 | 0.70 |
+| slow_hot, fast | 0.85 | -0.55 | 0.68 |
+| slow_hot, slow | 0.00 | -1.07 | 0.91 |
+| slow_cold, fast | 0.11 | -0.23 | 1.03 |
+| slow_cold, slow | 0.08 | 0.55 | 1.68 |
+
+- Every row holds a gain error near -1% (half the difference of the two outer levels, -0.45 to -0.57% at half scale) and an even-order term, largest in the slow range at slow_cold, where both outer levels read high by 0.5 to 1.7% while zero input reads 0.08%.
+- The gain path alone predicts less: the 100 Ohm source against Rin = 20 kOhm gives -0.5%, the DAC drivers' level of 0.991 vref (split run) +0.9%, and the end resistance of the drawn rppd segments +0.4 to 0.8% on Rx and Rdac, and these nearly cancel. The even-order term follows the pulse rate of the limit cycle, which falls as (1 - x^2) away from zero, so the likelier causes are charges that come once a pulse: the sampler's late decisions, which leave the DAC and the bits unequal, and the rising and falling latencies of p_q, which differ by 6 ps fast and 19 ps slow at typ (sampler bench). They were not separated further.
+- The start-up rows fail for the reason recorded earlier: the 50 ns and 200 ns raised-cosine means of the bits keep wandering by about 1% after settling (startup_fast 398 to 405 ns, startup_slow 1158 ns at typ and 1545 to 1555 ns at the slow corners). That wander is the same sampler error seen in the bits' in-band floor.
 
 ## Regenerating capture not found
 

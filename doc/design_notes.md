@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building Diltak, each with its cause and the fix taken, or the reason it is still open. Figures are from runs of `signoff sim` at the typical corner unless a corner is named. Sections up to "Idle slow bank in the fast range" are schematic runs, and later ones say whether they ran the schematic or the drawn core.
+Failures met while building Diltak, each with its cause and the fix taken, or the reason it is still open. Figures are from runs of `signoff sim` at the typical corner unless a corner is named. Figures from the drawn core, extracted, say so, and all others come from the schematic.
 
 ## Comparator too slow for the A-node slope
 

@@ -85,7 +85,8 @@ The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the 
 - The comparator draws 575 uA (0.69 mW) at typ with its 20 uA bias diode (operating point), up from 0.11 mW. The delay chain adds about 0.03 mW at 170 MHz (triangle testbench, code 10). Both are inside the 3.4 mW left under the fast-range power limit.
 - Its offset sigma over 32 samples is 2.66 mV at typ, 2.55 mV at slow_hot, 2.00 mV at slow_cold and 2.55 mV at fast_cold (comparator bench, schematic). The mean offset moves from -2.5 mV at fast_cold to 11.9 mV at slow_hot (4.1 mV at typ), because the low-gain preamp leaves the output inverter's trip point visible. It shifts the duty at zero input and is held down by the integrator's gain inside the modulator.
 - nsq has 52 MOS and nsq_core 56 (50 and 54 before): three more in the comparator, two trim switches, and one inverter pair and one bank switch fewer in the chain.
-- The trim search runs two to three fast-range simulations at 27 C before the two at the corner's temperature, so nsq_osc costs about 14 CPU minutes a corner instead of 4.
+- The trim search runs two or three fast-range simulations of 100 ns at 27 C before a 150 ns fast-range run and a 300 ns slow-range run at the corner's temperature. signoff/nsq_core.toml skips the search and runs its fast-range f_c at the code of the trim table.
+- The figures above are schematic. On the drawn core the search picks 00 at every process and the loop runs far slower ("Limit cycle on the extracted core" below).
 
 ## Declared duty-cycle gain
 

@@ -25,8 +25,8 @@ SETTLE_SEARCH = 40e-9
 STOP_SEARCH = 100e-9
 SETTLE_FAST = 50e-9
 STOP_FAST = 150e-9
-SETTLE_SLOW = 120e-9
-STOP_SLOW = 300e-9
+SETTLE_SLOW = 150e-9
+STOP_SLOW = 450e-9
 
 # The search only needs f_c to pick a code, so its runs are short.
 SEARCH_RUN = f"""tran 10p {STOP_SEARCH:g} 0 20p

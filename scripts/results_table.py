@@ -44,20 +44,25 @@ def run_figures(spec_folder, figure):
     """
     bench, name = figure.split(".", 1)
     found, missing = [], []
-    for log in sorted((spec_folder / bench).rglob("run.log")):
-        where = " ".join(log.parent.relative_to(spec_folder / bench).parts)
+    folder = spec_folder / bench
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    for run in runs:
         values = []
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match and match.group(1) == name:
-                try:
-                    values.append(float(match.group(2)))
-                except ValueError:
-                    pass
+        for log in ("run.log", "post.log", "command.log"):
+            path = run / log
+            if not path.is_file():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match and match.group(1) == name:
+                    try:
+                        values.append(float(match.group(2)))
+                    except ValueError:
+                        pass
         if values:
-            found += [(value, where) for value in values]
+            found += [(value, run.name) for value in values]
         else:
-            missing.append(where)
+            missing.append(run.name)
     return found, missing
 
 

@@ -85,3 +85,17 @@ def test_missing_values_file_fails(tmp_path):
     config.write_text(CONFIG)
     with pytest.raises(SystemExit, match="values.csv: missing file"):
         results_table.table(tmp_path / "run", [config])
+
+
+def test_command_bench_figures_are_read_from_its_command_log(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text(CONFIG)
+    spec = tmp_path / "run" / "spec"
+    (spec / "edge" / "typ" / "fast").mkdir(parents=True)
+    (spec / "edge" / "slow_hot").mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (spec / "edge" / "typ" / "command.log").write_text("search: code 1\narea_ps = 42\n")
+    (spec / "edge" / "typ" / "fast" / "run.log").write_text("ngspice done\n")
+    (spec / "edge" / "slow_hot" / "command.log").write_text("nsq_trim.py: 2 whole cycles\n")
+    text = results_table.table(tmp_path / "run", [config])
+    assert row(text, "error") == "| error | edge.area_ps | at most 60 ps | 42 | typ (no figure at slow_hot) | not met |"

@@ -139,7 +139,7 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 | 3 | Cint 0.5 pF | 39.0 |
 | 4 | idle slow bank shorted to the OTA output (schematic, first sampler, wire loads) | 37.2 bits, 59.7 from p_q integrated over each slot |
 | 5 | the same loop with the master-slave capture of the regenerating-capture attempt 1 (schematic, no wire loads) | 37.8 bits, 59.9 from p_q; pq_slot_spread_ps = 51.6 in the loop |
-| 6 | drawn core extracted, preamp comparator and T_d trim at code 00 (the final CI run) | SINE_CI |
+| 6 | drawn core extracted, preamp comparator and T_d trim at code 00 (the final CI run) | 40.2 bits; pq_edge_deviation_ps = 268, loop f_c 64.3 MHz |
 
 - A behavioural loop of this architecture (ideal comparator and sampler, 16384 samples) gives 60 to 65 dB at the parameters of attempts 2 and 3. Its SNDR over a 4096-sample record scatters by 10 dB with the exact T_d, because the in-band error of a limit cycle locked near f_Q/N comes and goes. The Hann window took 8 dB of leakage of the carrier and the shaped noise out of the 512-clock estimate.
 - Rerunning attempt 1 with reltol = 1e-4 moved the SNDR by 0.6 dB, so the simulator's tolerance does not set the floor.

@@ -58,7 +58,7 @@ The table below comes from the whole `.ci/run` on a clean clone of commit 8f018d
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0 | typ (slow_hot printed 0, then its slow-range run failed, so the sign-off took no value there) | not met in this run |
 | nsq_fc_fast (nsq_core configuration) | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 79.01 | slow_cold | not met |
 
-The run ended in SIGNOFF FAIL in both configurations, on two items that were not on the pending list: the slow-range run of nsq_osc at slow_hot, whose 180 ns window held only two cycles of a limit cycle near 11 MHz so that nsq_fc_fast and trim_table gave no value there, and the schematic item of nsq_fc_fast in signoff/nsq_core.toml, which the sampler's missing layout opens. Both were mended after the run (a 300 ns window for the slow range, and a pending row for the item), and nothing else moved. Every other failing item was on the pending list, and 88 pytest tests passed. The OTA, comparator, power, sampler bit-error and NSQ gain and mismatch rows are met with the drawn core, and the trim search agrees with the trim table at every corner. These rows are not met:
+The run ended in SIGNOFF FAIL in both configurations, on two items that were not on the pending list: the slow-range run of nsq_osc at slow_hot, whose 180 ns window after 120 ns of settling held only two whole cycles, so that nsq_fc_fast and trim_table gave no value there, and the schematic item of nsq_fc_fast in signoff/nsq_core.toml, which the sampler's missing layout opens. Both were mended after the run: the slow range now settles for 150 ns and measures over 300 ns, which at slow_hot gives fc_slow_mhz = 19.2 with trim_table met (`signoff sim` of nsq_osc at slow_hot after the run), and the item has its pending row. Nothing else moved. Every other failing item was on the pending list, and 88 pytest tests passed. The OTA, comparator, power, sampler bit-error and NSQ gain and mismatch rows are met with the drawn core, and the trim search agrees with the trim table at every corner. These rows are not met:
 
 - nsq_fc_fast. On the schematic every corner locks inside 123 to 200 MHz with the T_d trim, but the drawn core is much slower. The wiring of the delay chain, the comparator and the F and G nodes takes typ to 116.5 MHz and the slow corners near 80 MHz even at the shortest code (`doc/design_notes.md`, "Limit cycle on the extracted core").
 - sampler_aperture_area and modulator_sine_typical. The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot. Three regenerating captures were tried and none resolved in time at every corner. In the same loop, p_q integrated over each slot reads 58 to 60 dB (`doc/design_notes.md`, "Regenerating capture not found").

@@ -62,7 +62,7 @@ The run ended in SIGNOFF FAIL in both configurations, on two items that were not
 
 - nsq_fc_fast. On the schematic every corner locks inside 123 to 200 MHz with the T_d trim, but the drawn core is much slower. The wiring of the delay chain, the comparator and the F and G nodes takes typ to 116.5 MHz and the slow corners near 80 MHz even at the shortest code (`doc/design_notes.md`, "Limit cycle on the extracted core").
 - sampler_aperture_area and modulator_sine_typical. The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot. Three regenerating captures were tried and none resolved in time at every corner. In the same loop, p_q integrated over each slot reads 58 to 60 dB (`doc/design_notes.md`, "Regenerating capture not found").
-- modulator_dc_fast and modulator_dc_slow at the slow corners, where the drawn core's limit cycle runs near 80 MHz, and both start-up rows, whose 50 ns and 200 ns means still wander by about 1% after settling.
+- modulator_dc_fast at slow_cold and modulator_dc_slow at every corner but typ (up to 2.45% at fast_cold), and both start-up rows, whose 50 ns and 200 ns means still wander by about 1% after settling.
 - The model and decimator rows, which are not built yet.
 
 ![Output spectrum](doc/spectrum_fast.png)
@@ -71,7 +71,7 @@ The spectrum of the modulator_sine run above (Hann window, 512 clocks) was drawn
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen, Python 3 with NumPy, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed by CI.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen, Python 3 with NumPy (and matplotlib for the plots), and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed by CI.
 
 Run the whole modulator at typical, which prints SNDR (modulator_sine) and power (modulator_dc):
 

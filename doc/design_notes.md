@@ -95,6 +95,7 @@ The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the 
 
 - With the faster comparator and the trim at code 10, T_d from the A node to the driver outputs is 1.25 ns at typ. Declared at 1.25 ns the gain read 0.922 while the loop measured 0.941 (nsq_gain, typ, schematic), a ratio of 1.021, and the typical row was missed. The new comparator's edges differ by 0.6 ns (0.42 ns rising and 1.01 ns falling on the triangle testbench), and the leak estimate does not follow that.
 - nsq_td now declares the effective 0.95 ns that the same run implies, which gives a ratio of 1.001 from its duties (0.6274 and 0.3921). The typical row therefore confirms this declaration rather than an independent estimate until the model computes the gain.
+- On the drawn core at code 00, nsq_gain reads 0.9994 of the same declaration at typ (clean-clone CI run of 8f018df), and the 32 mismatch samples read 0.942 to 1.013.
 
 ## OTA output common mode low
 

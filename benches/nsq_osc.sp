@@ -3,11 +3,6 @@ NSQ limit cycle at zero input, with the sampler in the loop, fast and slow range
 .param tq=625p edge=50p rangelevel={vdd}
 * T_d trim code, 0 to 3 (2 is the code chosen at tt)
 .param td_code=2
-.csparam settle_fast=100n
-.csparam stop_fast=250n
-.csparam settle_slow=200n
-.csparam stop_slow=500n
-.csparam supply={vdd}
 
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
@@ -51,27 +46,4 @@ cs5 s5 0 3f
 cs6 s6 0 3f
 cs7 s7 0 3f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save p pq
-tran 10p $&stop_fast 0 20p
-wrdata nsq_zero.txt p pq
-
-alterparam tq=2.5n
-alterparam edge=200p
-alterparam rangelevel=0
-reset
-tran 20p $&stop_slow 0 100p
-wrdata nsq_zero_slow.txt p pq
-
-let settle = settle_fast*1e9
-let settle_s = settle_slow*1e9
-echo "settle_ns = $&settle"
-echo "settle_slow_ns = $&settle_s"
-echo "fq_fast_hz = 1.6e9"
-echo "fq_slow_hz = 4e8"
-echo "vdd = $&supply"
-.endc
 .end

@@ -1,10 +1,10 @@
 """Runs benches/modulator_dc.sp for the fast and the slow range at once, one ngspice each."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import modulator_dc
+import ngspice_run
 from nsq_trim import TRIM_CODES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +12,6 @@ DECK = ROOT / "benches" / "modulator_dc.sp"
 PARENTS = [ROOT / "cells" / "integrator.spice", ROOT / "cells" / "diltak.spice"]
 RANGE_LINE = ".param fast=1"
 TRIM_LINE = ".param td_code=2"
-FAILURES = ("error", "timestep too small", "aborted")
 
 
 def without_includes(path):
@@ -49,16 +48,8 @@ def main():
         run_folder = folder / name
         run_folder.mkdir(exist_ok=True)
         (run_folder / "run.sp").write_text(deck(fast, code, header, netlist))
-        log = open(run_folder / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (process, log) in runs.items():
-        code = process.wait()
-        log.close()
-        text = (folder / name / "run.log").read_text(errors="replace").lower()
-        if code != 0 or any(word in text for word in FAILURES):
-            failed.append(name)
+        runs[name] = ngspice_run.start(run_folder / "run.sp")
+    failed = [name for name, run in runs.items() if ngspice_run.finish(*run)]
     if failed:
         print(f"modulator_dc_run.py: ngspice failed in {', '.join(failed)} (see its run.log)", file=sys.stderr)
         return 1

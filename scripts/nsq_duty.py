@@ -55,29 +55,6 @@ def report_zero_cycles(folder, threshold, settle):
     return rising
 
 
-def measure_osc(folder, log):
-    threshold = waveform.logic_threshold(log)
-    settle = waveform.log_number(log, "settle_ns") * 1e-9
-    fq_fast = waveform.log_number(log, "fq_fast_hz")
-    slow_path = folder / "nsq_zero_slow.txt"
-    if slow_path.exists():
-        fq_slow = waveform.log_number(log, "fq_slow_hz")
-        settle_slow = settle
-        if "settle_slow_ns" in log:
-            settle_slow = waveform.log_number(log, "settle_slow_ns") * 1e-9
-
-    rising = report_zero_cycles(folder, threshold, settle)
-    fc_fast = cycle_frequency(rising, settle)
-    waveform.report("fc_fast_mhz", fc_fast / 1e6)
-    waveform.report("n_fast", fq_fast / fc_fast)
-
-    if slow_path.exists():
-        _, rising = rising_edges(slow_path, "p", threshold)
-        fc_slow = cycle_frequency(rising, settle_slow)
-        waveform.report("fc_slow_mhz", fc_slow / 1e6)
-        waveform.report("n_slow", fq_slow / fc_slow)
-
-
 def measure_gain(folder, log):
     threshold = waveform.logic_threshold(log)
     settle = waveform.log_number(log, "settle_ns") * 1e-9
@@ -125,12 +102,12 @@ def measure_steps(folder, log):
     waveform.report("duty_gain_ratio_fast", gain / design_gain)
 
 
-MODES = {"osc": measure_osc, "gain": measure_gain, "steps": measure_steps}
+MODES = {"gain": measure_gain, "steps": measure_steps}
 
 
 def measure(arguments):
     if len(arguments) != 1 or arguments[0] not in MODES:
-        raise MeasurementError("usage: nsq_duty.py osc|gain|steps")
+        raise MeasurementError("usage: nsq_duty.py gain|steps")
     folder = waveform.run_folder()
     MODES[arguments[0]](folder, waveform.read_log(folder / "run.log"))
 

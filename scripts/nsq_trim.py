@@ -1,10 +1,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import ngspice_run
 import waveform
 from nsq_duty import cycle_frequency, last_window_cycles, rising_edges
 from waveform import MeasurementError
@@ -79,6 +79,7 @@ def circuit_text(deck_path=DECK):
     text = Path(deck_path).read_text()
     body = text.split("\n", 1)[1]
     body = body.split("\n.control", 1)[0]
+    body = re.sub(r"^\.end\s*\Z", "", body, flags=re.MULTILINE)
     if not re.search(r"^\.param td_code=\d", body, flags=re.MULTILINE):
         raise MeasurementError(f"{deck_path}: no '.param td_code=' line")
     return body
@@ -111,10 +112,7 @@ def write_deck(folder, code, temperature, run):
 
 def simulate(folder, code, temperature, run):
     deck = write_deck(folder, code, temperature, run)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if status.returncode != 0 or re.search(r"^\s*error", text, flags=re.MULTILINE | re.IGNORECASE):
+    if not ngspice_run.run(deck):
         raise MeasurementError(f"{folder / 'run.log'}: ngspice failed")
     return folder / "osc.txt"
 

@@ -49,54 +49,27 @@ def gain_folder(run_folder, signals):
 
 # LIMIT CYCLE
 
-def test_limit_cycle_frequency_counts_rising_edges_after_settling(run_folder, signals):
-    run_folder.log(**LOG)
-    write_nsq(run_folder, signals, "nsq_zero.txt", zero_input(signals))
-    result = run_folder.run(nsq_duty.main, ["osc"])
-    assert result.code == 0, result.error
-    assert result.figures["fc_fast_mhz"] == pytest.approx(156.25, rel=1e-6)
-    assert result.figures["n_fast"] == pytest.approx(10.24, rel=1e-6)
-    # rising edges at 101 + 6.4 k ns, k = 32 to 45, lie in the last 100 ns
-    assert result.figures["cycles_fast"] == 13
-    assert "fc_slow_mhz" not in result.figures
+def test_limit_cycle_frequency_counts_rising_edges_after_settling():
+    # 10 ns period before 100 ns, 6.4 ns (156.25 MHz) after it
+    rising = np.concatenate([np.arange(1e-9, 100e-9, 10e-9), np.arange(101e-9, 400e-9, 6.4e-9)])
+    assert nsq_duty.cycle_frequency(rising, 100e-9) == pytest.approx(156.25e6, rel=1e-6)
+    # rising edges at 101 + 6.4 k ns, k = 32 to 46, lie in the last 100 ns
+    assert nsq_duty.last_window_cycles(rising, 100e-9, 400e-9) == 14
 
 
-def test_slow_range_file_adds_slow_figures(run_folder, signals):
-    run_folder.log(**LOG)
-    write_nsq(run_folder, signals, "nsq_zero.txt", zero_input(signals))
-    slow = pulse_train(signals, [(1e-9, 1000e-9, 25.6e-9, 0.3)], 1000e-9)
-    write_nsq(run_folder, signals, "nsq_zero_slow.txt", slow)
-    result = run_folder.run(nsq_duty.main, ["osc"])
-    assert result.code == 0, result.error
-    assert result.figures["fc_slow_mhz"] == pytest.approx(39.0625, rel=1e-6)
-    assert result.figures["n_slow"] == pytest.approx(10.24, rel=1e-6)
+def test_loop_that_stalls_before_the_last_window_gives_zero_cycles():
+    rising = np.arange(101e-9, 200e-9, 6.4e-9)
+    assert nsq_duty.last_window_cycles(rising, 100e-9, 400e-9) == 0
 
 
-def test_loop_that_stalls_before_the_last_window_gives_zero_cycles(run_folder, signals):
-    run_folder.log(**LOG)
-    wave = pulse_train(signals, [(101e-9, 200e-9, 6.4e-9, 0.5)], 400e-9)
-    write_nsq(run_folder, signals, "nsq_zero.txt", wave)
-    result = run_folder.run(nsq_duty.main, ["osc"])
-    assert result.code == 0, result.error
-    assert result.figures["cycles_fast"] == 0
+def test_too_few_cycles_after_settling_is_an_error():
+    with pytest.raises(nsq_duty.MeasurementError, match="whole cycles"):
+        nsq_duty.cycle_frequency(np.array([1e-9, 11e-9, 150e-9]), 100e-9)
 
 
-def test_loop_that_never_oscillates_prints_zero_cycles_then_fails(run_folder, signals):
-    run_folder.log(**LOG)
-    write_nsq(run_folder, signals, "nsq_zero.txt", signals.constant(0.0, 400e-9))
-    result = run_folder.run(nsq_duty.main, ["osc"])
-    assert result.code == 1
-    assert result.figures == {"cycles_fast": 0}
-    assert "whole cycles" in result.error
-
-
-def test_record_shorter_than_settling_plus_window_is_an_error(run_folder, signals):
-    run_folder.log(**LOG)
-    write_nsq(run_folder, signals, "nsq_zero.txt", zero_input(signals, stop=180e-9))
-    result = run_folder.run(nsq_duty.main, ["osc"])
-    assert result.code == 1
-    assert result.figures == {}
-    assert "100 ns" in result.error
+def test_record_shorter_than_settling_plus_window_is_an_error():
+    with pytest.raises(nsq_duty.MeasurementError, match="100 ns"):
+        nsq_duty.last_window_cycles(np.arange(101e-9, 180e-9, 6.4e-9), 100e-9, 180e-9)
 
 
 # DUTY-CYCLE GAIN

@@ -167,6 +167,17 @@ modulator_dc on the drawn core at code 00 (the whole run before the final CI run
 - The gain path alone predicts less: the 100 Ohm source against Rin = 20 kOhm gives -0.5%, the DAC drivers' level of 0.991 vref (split run) +0.9%, and the end resistance of the drawn rppd segments +0.4 to 0.8% on Rx and Rdac, and these nearly cancel. The even-order term follows the pulse rate of the limit cycle, which falls as (1 - x^2) away from zero, so the likelier causes are charges that come once a pulse: the sampler's late decisions, which leave the DAC and the bits unequal, and the rising and falling latencies of p_q, which differ by 6 ps fast and 19 ps slow at typ (sampler bench). They were not separated further.
 - The start-up rows fail for the reason recorded earlier: the 50 ns and 200 ns raised-cosine means of the bits keep wandering by about 1% after settling (startup_fast 398 to 405 ns, startup_slow 1158 ns at typ and 1545 to 1555 ns at the slow corners). That wander is the same sampler error seen in the bits' in-band floor.
 
+### What the 50 ns mean sees
+
+A rerun of modulator_dc at typ on the drawn core (code 00, schematic OTA and sampler) gave dc_error_fast_pct 0.71, dc_error_slow_pct 0.70, startup_fast_ns 398 and startup_slow_ns 1158. Its bit streams were read again with the raised-cosine means of the bench, stepped through each level:
+
+- At zero input the 50 ns mean settles by 150 ns and then repeats +0.9, 0.0 and -0.9% of full scale every 30 ns until the end of the level, with single excursions to 1.4%. The loop locks near f_Q/14 there (116 MHz), and a pulse pattern of 14 slots repeats in the clock frame every lcm(14, 8) = 56 slots, 7 clocks or 35 ns. That tone (28.6 MHz) lies inside the main lobe of the 50 ns window, whose first null is at 40 MHz, so it passes at about 0.9%. The start-up row's 1% band leaves almost no room for it, and the last crossing of the band comes at 443 ns.
+- At -0.5 of full scale the 50 ns mean holds within 1% for most of the level and then reads -44.5% for about 30 ns, 140 ns after the step. The bits there show p pulses of 5, 7 and 8 slots in turn. Four slots more than average inside one window move its mean by 5%. This is the quantizer's own error, shaped once by the NSQ and once by the integrator, which the 50 ns window passes up to about 20 MHz.
+- Means over 100 ns in the settled part of each fast level spread by 0.2 to 1.0% (one standard deviation), and over 400 ns in the slow levels by 0.05 to 0.16%. The DC error of a level is read from a 150 ns (fast) or 400 ns (slow) weighted mean, so in the fast range it carries a few tenths of a percent of this noise. A scratch run with 200 ns fast levels and 500 ns slow levels (100 and 250 ns windows) moved the -0.5 errors from 0.71 to 0.90% (fast) and from 0.70 to 0.06% (slow), which is why the levels were not shortened to save CPU time.
+- The gain error matches the source: 100 Ohm per side against Rin = 20 kOhm is -0.5%, and the two outer levels at typ read -0.24 and +0.71%, a gain error of -0.47% on an offset of +0.23%.
+
+So the start-up rows depend on the shaped noise below 20 MHz and on the idle pattern of the lock point, as well as on the sampler's late decisions. A lock at f_Q/10 (160 MHz) repeats every 5 clocks, so its tone falls on 40 MHz, the first null of the 50 ns window and of the sinc3 decimator by 5. The trim target of 155 MHz is close to that lock point, and the drawn core at code 00 is not.
+
 ## Regenerating capture not found
 
 The first cut's TSPC captures do not regenerate. Where a p edge falls close to a sampling instant, the capture's dynamic node hangs near the switching level and resolves late, so the p_q window shows part of the new level while the retimer reads the whole slot, or the other way round. In modulator_sine at typ (schematic, first sampler, idle bank fixed) five slots of 4096 disagreed, and p_q integrated over each slot read 59.7 dB while the bits read 37.2 dB (in-band timing error -37.5 dBc).
@@ -184,6 +195,26 @@ sampler_aperture now toggles p near all eight instants in every period, narrows 
 - In the whole loop (modulator_sine at typ, schematic) attempt 1 gave 37.8 dB from the bits and 59.9 dB from p_q integrated over each slot. No slot disagreed by more than half, but its slots' p_q edges spread by 51.6 ps inside the loop (pq_slot_spread_ps), and that fixed pattern of slot timing is an in-band error of -31.4 dBc on its own.
 - The first cut is kept: attempt 1 is 62 MOS larger, slower to simulate and its latency spreads over the corners twice as far, while it still misses the row at the slow corners.
 - The next step is a capture that regenerates at a high common mode for its whole course, such as a sense amplifier with precharged outputs whose inputs are held samples of p (taken through pass gates at the instant) rather than p itself, with the sampled difference made larger than the few mV per ps of p offset that the pass gates leave.
+
+## CI time
+
+The sign-off's CPU time is set by the PSP MOS model, which takes about 17 us of one core per device and Newton iteration on this machine with eight runs at once (`.option acct` on a 60 ns piece of nsq_gain at typ: 80% of the time in matrix load, 10% in factoring). A time point takes about four iterations, so each MOS costs about 68 us a point. The matrix load of the extracted core's 2,600 capacitors and 129 resistor segments is small beside it.
+
+| Bench | MOS in the run | Points a ns | Simulated a run | Runs | CPU s a run |
+|---|---|---|---|---|---|
+| modulator_dc, fast range | 392 | 36 | 1050 ns | 4 | 1020 |
+| modulator_dc, slow range | 392 | 11 | 3200 ns | 4 | 1020 |
+| modulator_sine | 392 | about 36 | 2862 ns | 1 | about 2450 |
+| nsq_mismatch | 274 | about 30 | 290 ns | 32 | about 160 |
+| nsq_osc (search, fast and slow) | 274 | 40 fast, 11 slow | 2 x 100 ns, 150 ns and 450 ns | 8 | about 250 |
+
+The modulator_dc rows are from the typ run above (GNU time, user CPU of both ngspice runs, 2042 s, and the time points in each file). The others are scaled from the per-run seconds of the last whole CI run in the README. The sampler (218 MOS) and the retimer (88) are 78% of the modulator's devices and the sampler 80% of the NSQ benches', so every long bench costs what the sampler costs. The cuts tried here did not reach the budget:
+
+- Tolerances: reltol 2e-3, trtol 14 or trap integration each saved about 25% of the points, and chgtol 1e-13 with looser abstol and vntol 44%, but they moved p_q edges by up to 21 to 36 ps against a run with a 20 ps maximum step (scratch runs of the same piece), which is the size of the timing errors the sampler rows look for. abstol 1e-10 or vntol 1e-5 alone saved nothing.
+- A maximum step of 50 ps in place of 20 ps in nsq_gain saves 25% of its points, with p edges within 8 ps. It was left as it is, since nsq_gain is 4% of the total.
+- Shorter DC levels add measurement noise of the same size as the row (previous section).
+
+The budget needs fewer devices in the loop, which comes with a smaller sampler.
 
 ## Integrator swing not verified
 

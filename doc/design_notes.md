@@ -176,6 +176,19 @@ A rerun of modulator_dc at typ on the drawn core (code 00, schematic OTA and sam
 - Means over 100 ns in the settled part of each fast level spread by 0.2 to 1.0% (one standard deviation), and over 400 ns in the slow levels by 0.05 to 0.16%. The DC error of a level is read from a 150 ns (fast) or 400 ns (slow) weighted mean, so in the fast range it carries a few tenths of a percent of this noise. A scratch run with 200 ns fast levels and 500 ns slow levels (100 and 250 ns windows) moved the -0.5 errors from 0.71 to 0.90% (fast) and from 0.70 to 0.06% (slow), which is why the levels were not shortened to save CPU time.
 - The gain error matches the source: 100 Ohm per side against Rin = 20 kOhm is -0.5%, and the two outer levels at typ read -0.24 and +0.71%, a gain error of -0.47% on an offset of +0.23%.
 
+The slow-range misses were split the same way. modulator_dc was rerun in the slow range alone at slow_cold and fast_cold with p, p_q, p_q's complement, the virtual grounds and the integrator outputs saved (scratch copy of the bench, same deck otherwise), and it gave the same figures to the last digit (1.6824 and 2.4525%). Per level, the bits were compared with what the DAC was fed, the raised-cosine time average of p_q:
+
+| Corner, level | Bits error (%) | p_q error (%) | Bits less p_q (%) |
+|---|---|---|---|
+| fast_cold, -0.5 | +2.45 | +0.34 | +2.11 |
+| fast_cold, +0.5 | -0.21 | -0.26 | +0.05 |
+| slow_cold, -0.5 | +1.68 | +0.96 | +0.72 |
+| slow_cold, +0.5 | +0.55 | +0.41 | +0.14 |
+
+- At fast_cold the loop itself is within 0.34%. Frame by frame the bits equal p_q sampled in the middle of each slot everywhere except one frame at 3015 ns, where p fell within a few ps of an instant and the bit reads 1 while p_q's slot holds 0. The slow-range window holds only 20 clocks (160 bits), so that one late decision is worth 1.4% of full scale, and about 2% with the raised-cosine weight near the middle of the window. This is the sampler's non-regenerating capture again (V1).
+- At slow_cold every frame agrees, and the difference comes from the noise of the window. 400 ns means slid over the settled part of each level scatter by 0.42 to 0.76% (one standard deviation, ranges of 1.6 to 3.3%) at slow_cold, against 0.05 to 0.16% at typ. The slow-range limit cycle runs near 19 MHz at the slow corners on the drawn core (nsq_osc, fc_slow_mhz 19.2 at slow_hot) against 40 MHz at typ and 39.9 MHz at fast_cold, so the window holds only about eight limit cycles and the NSQ shapes less.
+- The DC error of the slow range at the slow corners is therefore half noise of the measurement and half the loop's own offset and gain. A longer level would measure it better, and a slow-range share of the T_d trim that brings the slow corners back near 40 MHz would lower the noise itself.
+
 So the start-up rows depend on the shaped noise below 20 MHz and on the idle pattern of the lock point, as well as on the sampler's late decisions. A lock at f_Q/10 (160 MHz) repeats every 5 clocks, so its tone falls on 40 MHz, the first null of the 50 ns window and of the sinc3 decimator by 5. The trim target of 155 MHz is close to that lock point, and the drawn core at code 00 is not.
 
 ## Regenerating capture not found

@@ -3,7 +3,8 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator sine-split bench test pytest signoff lock clean layout layout-image extract
+.PHONY: all modulator sine-split bench test pytest signoff lock clean layout layout-image extract \
+	crossed crossed-blocks crossed-modulator
 
 all: modulator
 
@@ -33,6 +34,35 @@ signoff:
 
 lock:
 	signoff lock
+
+# CROSSED CORNERS
+# Outside CI. A run whose folder holds a done file is not repeated. modulator_dc runs one
+# corner at a time, because each of its runs holds both ranges at once.
+CROSSED_CONFIG ?= signoff/crossed/diltak.toml
+CROSSED_CORNERS ?= fast_hot_low slow_cold_bcs slow_hot_bcs fast_cold_wcs slow_cold_high
+CROSSED_BENCHES ?= integrator_loop comparator sampler nsq_osc
+CROSSED_MODULATOR ?= fast_hot_low slow_cold_bcs slow_hot_bcs
+
+define crossed_run
+build/crossed/$(1)_$(2)/done:
+	@mkdir -p build/crossed
+	@echo "$(1) at $(2)"
+	@signoff sim $(CROSSED_CONFIG) $(1) --corner $(2) -j 1 --out build/crossed/$(1)_$(2) \
+		> build/crossed/$(1)_$(2).log 2>&1; echo "exit status $$$$?" >> build/crossed/$(1)_$(2).log
+	@touch $$@
+endef
+
+$(foreach bench,$(CROSSED_BENCHES) modulator_dc,$(foreach corner,$(CROSSED_CORNERS),\
+	$(eval $(call crossed_run,$(bench),$(corner)))))
+
+crossed:
+	$(MAKE) -j 3 crossed-blocks
+	$(MAKE) -j 1 crossed-modulator
+	@grep -h "^row\|^exit status [^0]" build/crossed/*.log || true
+
+crossed-blocks: $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)_$(corner)/done))
+
+crossed-modulator: $(foreach corner,$(CROSSED_MODULATOR),build/crossed/modulator_dc_$(corner)/done)
 
 # nsq_core layout into build/layout/, and its picture for the docs
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -110,7 +110,9 @@ foreach range 0 1
   end
   let stop = clock_start + 19*8*slot
   let step = slot/25
-  tran $&step $&stop
+  * Start from rest, because the operating point fails to converge at ss, 1.32 V and -40 C.
+  * The two lead periods are not judged.
+  tran $&step $&stop uic
   let lead = 2
   let words_total = 15
   compose words values 1 2 4 8 16 32 64 128 240 15 60 255 85 170 0

@@ -83,6 +83,8 @@ Run the tests (pytest on the measurement scripts, the layout and its extraction,
 
 One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI).
 
+`make crossed` runs the block benches at the crossed corners of signoff/crossed/diltak.toml (supply, temperature, MOS process and passives set apart), and modulator_dc at three of them, outside CI. Their figures are in `doc/design_notes.md`, "Crossed corners".
+
 ## Blocks
 
 | Cell | Contents | MOS |

@@ -255,3 +255,127 @@ The first layout put about 15 fF on each RC node with its 14 um bank plate. The 
 - The delay chain costs the most. Its fixed capacitor is only 6 fF, so the 13 fF of wiring on d1, the 12.8 fF of the slow bank's floating plate (which reaches d1 through the 1.6 pF bank almost undivided) and the floating plates of the two trim units more than double its RC. The comparator's internal nodes carry 2 to 7 fF each against a few fF of device capacitance, and the F and G nodes about 24 and 29 fF against 79 fF of C_F. Together they add more than the sum of the parts, because the loop drops by whole lock steps.
 - The fix needs another pass of circuit and layout together, which this cut does not have: the slow bank switched on its d1 side (a transmission gate) so that its plate is off d1 in the fast range, the trim units the same way, a larger fixed capacitor with a smaller resistor so that wiring is a small part of the node, the comparator's second stage and the p net sized for their drawn loads, and F and G drawn with their nodes next to their capacitors. The design then has to keep enough margin at the slow corners for what the layout adds, which the schematic-only budget above did not include.
 - Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.
+
+## Crossed corners
+
+The four locked corners move supply, temperature, MOS process and the kit's passives together. The specification allows them to cross: supply 1.08 to 1.32 V, -40 to 85 C, ss, tt or ff MOS, and res, cap and hbt at bcs or wcs whatever the MOS. Before the corners are closed, each block's shortest bench is run once at the crossings below, with vref = 1.0 as at the locked corners.
+
+| Crossing | MOS | Supply (V) | Temperature (C) | res, cap, hbt | Nearest locked corner |
+|---|---|---|---|---|---|
+| fast_hot_low | ff | 1.08 | 85 | bcs | fast_cold in process and passives, slow_hot in supply and temperature |
+| slow_cold_bcs | ss | 1.08 | -40 | bcs | slow_cold |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | slow_hot |
+| fast_cold_wcs | ff | 1.32 | -40 | wcs | fast_cold |
+| slow_cold_high | ss | 1.32 | -40 | wcs | slow_cold |
+
+signoff/crossed/diltak.toml includes signoff/diltak.toml and adds these corners. It sits in a subfolder, so `make signoff` never runs it, and `signoff lock` still passes. `make crossed` runs integrator_loop, comparator (32 samples), sampler and nsq_osc at every crossing, three at a time, and then modulator_dc at fast_hot_low, slow_cold_bcs and slow_hot_bcs one corner at a time, since each of those runs both ranges at once. Every run has its folder build/crossed/BENCH_CORNER and its log beside it.
+
+### Results
+
+All figures below come from one `signoff sim` run of each bench at each crossing, on the drawn core (extracted) wherever nsq_core takes part, with the OTA, integrator, comparator, sampler and retimer as schematics. The sampler runs are those after the start-from-rest fix below. Rows whose limit holds only at typ (power) are printed for reference.
+
+| Row | Figure | Limit | fast_hot_low | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_high |
+|---|---|---|---|---|---|---|---|
+| ota_dc_gain | integrator_loop.dc_gain_db | at least 50 dB | 52.94 | 56.07 | 53.05 | 56.91 | 56.87 |
+| ota_unity_gain_bandwidth | integrator_loop.ugb_mhz | at least 200 MHz | 354.3 | 461.6 | 293.6 | 1534.5 | 1206.7 |
+| ota_phase_margin | integrator_loop.pm_deg | at least 55 deg | 92.9 | 96.2 | 92.6 | 105.7 | 104.7 |
+| ota_phase_margin_slow_range | integrator_loop.pm_slow_deg | at least 55 deg | 67.3 | 67.8 | 67.6 | 75.0 | 73.7 |
+| cmfb_phase_margin | integrator_loop.cm_pm_deg | at least 45 deg | 58.1 | 53.1 | 53.2 | 78.5 | 75.7 |
+| cmfb_phase_margin_slow_range | integrator_loop.cm_pm_slow_deg | at least 45 deg | 57.1 | 55.4 | 55.7 | 63.2 | 63.2 |
+| | integrator_loop.tail_headroom_mv | | 173.8 | 88.1 | 91.5 | 389.9 | 311.5 |
+| comparator_offset_sigma | comparator.offset_mv, sigma of 32 | at most 6 mV | 3.33 | 2.20 | 2.93 | 2.43 | 2.04 |
+| | comparator.offset_mv, range | | 5.4 to 18.6 | 5.7 to 16.4 | 18.5 to 31.2 | -6.8 to 3.3 | -2.0 to 6.4 |
+| sampler_bit_errors | sampler.bit_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 |
+| | sampler.latency_ps, fast and slow | | 541, 584 | 778, 832 | 805, 852 | 361, 399 | 488, 532 |
+| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 122.8 | no value | 79.9 | 158.7 | no value |
+| trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0 | 0 | 0 | 0 | 0 |
+| | nsq_osc.fc_slow_mhz | | 32.0 | no value | 21.9 | 33.2 | no value |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.88 | 1.81 | 0.90 | not run | not run |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 2.28 | 4.97 | 2.38 | not run | not run |
+| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 405 | 405 | 405 | not run | not run |
+| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1450 | 1555 | 1555 | not run | not run |
+| power_fast | modulator_dc.power_fast_mw | at most 5 mW at typ | 1.93 | 1.52 | 1.64 | not run | not run |
+| power_slow | modulator_dc.power_slow_mw | at most 2 mW at typ | 1.09 | 0.81 | 0.88 | not run | not run |
+
+The same figures at the locked corners, for comparison. integrator_loop, comparator and sampler were rerun here with `signoff sim signoff/diltak.toml` (build/sim). nsq_osc and modulator_dc were not rerun, and their figures are the ones recorded in the README and in "DC error and start-up on the drawn core".
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| integrator_loop.dc_gain_db | 55.13 | 53.64 | 56.47 | 56.38 |
+| integrator_loop.ugb_mhz | 495.0 | 293.2 | 758.2 | 1123.2 |
+| integrator_loop.pm_deg | 98.0 | 97.9 | 103.5 | 98.2 |
+| integrator_loop.pm_slow_deg | 69.2 | 71.1 | 73.5 | 67.3 |
+| integrator_loop.cm_pm_deg | 66.7 | 61.9 | 60.6 | 65.7 |
+| integrator_loop.cm_pm_slow_deg | 59.7 | 62.3 | 62.4 | 56.1 |
+| integrator_loop.tail_headroom_mv | 235.5 | 91.4 | 88.1 | 389.9 |
+| comparator.offset_mv, sigma of 32 | 2.66 | 2.55 | 2.00 | 2.55 |
+| comparator.offset_mv, range | -0.9 to 9.9 | 7.6 to 18.4 | 2.2 to 11.6 | -7.7 to 3.0 |
+| sampler.bit_errors | 0 | 0 | 0 | 0 |
+| sampler.latency_ps, fast and slow | 527, 570 | 805, 852 | 778, 832 | 361, 399 |
+| nsq_osc.fc_fast_mhz | 116.5 | 82.9 | 79.0 | 159.8 |
+| modulator_dc.dc_error_fast_pct | 0.71 | 0.85 | 1.03 | not recorded |
+| modulator_dc.dc_error_slow_pct | 0.70 | 1.07 | 1.68 | 2.45 |
+| modulator_dc.startup_fast_ns | 363 to 405 at every corner | | | |
+| modulator_dc.startup_slow_ns | 1158 | 1545 | 1555 | not recorded |
+
+### What the crossings change
+
+- The OTA meets every row at every crossing. The bcs passives cost the CMFB loop 7 to 9 deg against the same MOS corner (53.1 deg at slow_cold_bcs against 60.6 at slow_cold) and take the unity-gain frequency at slow_cold from 758 to 462 MHz. The lowest DC gain is 52.9 dB at fast_hot_low, and the lowest unity-gain frequency is 293.6 MHz at slow_hot_bcs, as at slow_hot.
+- The comparator's offset sigma stays between 2.0 and 3.3 mV. The bcs loads lower its gain (188 to 210 at fast_hot_low, 223 to 242 at slow_hot_bcs against 326 to 356 at slow_hot), and the offsets of the 32 samples move to 18.5 to 31.2 mV at slow_hot_bcs (7.6 to 18.4 mV at slow_hot). The integrator's gain holds that systematic part down in the loop.
+- The sampler and retimer contain only MOS, so the passives do not reach them. Their figures at slow_cold_bcs, slow_hot_bcs and fast_cold_wcs equal those of slow_cold, slow_hot and fast_cold, and no crossing has a bit error.
+- nsq_osc meets nsq_fc_fast at fast_hot_low (122.8 MHz) and fast_cold_wcs (158.7 MHz). At ss it misses the row as the locked slow corners do. slow_hot_bcs reads 79.9 MHz, 3 MHz below slow_hot, although the 27 C search at ss and 1.08 V with bcs passives reads 78.0 MHz at code 00, 2 MHz above the wcs search. At ff and 1.08 V the search reads 122.6 MHz at code 00, so fast_hot_low sits 2.8 MHz above the row's lower limit with no trim left.
+- modulator_dc at slow_cold_bcs misses both DC rows by far more than slow_cold does (1.81% against 1.03% fast, 4.97% against 1.68% slow). slow_hot_bcs meets the fast row (0.90% against 0.85% at slow_hot) and misses the slow one by more than slow_hot (2.38% against 1.07%). fast_hot_low reads 0.88% fast and 2.28% slow, close to slow_hot in the fast range and to fast_cold (2.45%) in the slow range.
+
+### No operating point at -40 C
+
+nsq_osc at slow_cold_bcs and slow_cold_high, and sampler at slow_cold_high, stopped before their transient with "Transient op failed, timestep too small" (trouble with node icomp in nsq_osc and clk0 in sampler). Dynamic gmin stepping, true gmin stepping and source stepping had failed first, and every node read nan. In both benches the circuit itself is sound:
+
+- An `op` alone on the failed nsq_osc deck at slow_cold_bcs converges through the same transient fallback, so the failure comes from the fallback at the run's own step. Started from rest (uic) in scratch runs of the fast-range deck, the core oscillates at 76.7 MHz with 6 cycles in the last window at slow_cold_bcs and at 114.6 MHz with 11 cycles at slow_cold_high, against 79.0 MHz at slow_cold. Both miss nsq_fc_fast, as slow_cold does.
+- The sampler deck started from rest at slow_cold_high gives no bit error, and latencies of 488 ps (fast) and 532 ps (slow).
+
+benches/sampler.sp now starts both ranges from rest, and its two lead periods are not judged. The four locked corners still give 0 bit errors with it (build/sim). The four crossings that had converged before print the same figures before and after the change, except the slow-range slot agreement at slow_cold_bcs (13.3 ps before, 11.5 ps after). nsq_osc builds its corner runs in scripts/nsq_trim.py, which is not changed here because the core and its trim search are being reworked. That script should start its corner runs from rest, as nsq_mismatch does, and until then nsq_osc gives no value at slow_cold_bcs and slow_cold_high.
+
+### DC error with bcs passives at ss
+
+modulator_dc at slow_cold_bcs and slow_hot_bcs loses gain, most of it in the slow range. The error of each level, output mean less input, in % of full scale:
+
+| Corner, range | 0 | +0.5 | -0.5 |
+|---|---|---|---|
+| slow_cold_bcs, fast | 0.01 | -1.81 | 0.61 |
+| slow_cold_bcs, slow | -0.19 | -4.54 | 4.97 |
+| slow_cold, slow (scratch rerun) | 0.08 | 0.55 | 1.68 |
+| slow_hot_bcs, fast | 0.00 | -0.90 | 0.66 |
+| slow_hot_bcs, slow | 0.00 | -1.90 | 2.38 |
+| slow_hot, slow (recorded) | 0.00 | -1.07 | 0.91 |
+| fast_hot_low, fast | 0.09 | -0.34 | 0.88 |
+| fast_hot_low, slow | 0.12 | -1.28 | 2.28 |
+
+To find the cause, both ranges at slow_cold_bcs and the slow range at slow_cold were rerun in scratch decks that also save the integrator outputs, the virtual grounds, p and p_q. The scratch runs give the same errors as the bench. Over the last half of each level:
+
+| Run | Level | Bits | p duty | p_q duty | vgp - vgn (mV) | Integrator outputs (V) |
+|---|---|---|---|---|---|---|
+| slow_cold_bcs, slow | 0 | -0.002 | 0.021 | 0.012 | 0.08 | 0.16 to 0.97 |
+| slow_cold_bcs, slow | +0.5 | 0.455 | 0.461 | 0.449 | 15.3 | 0.10 to 1.03 |
+| slow_cold_bcs, slow | -0.5 | -0.450 | -0.453 | -0.450 | -16.6 | 0.09 to 1.04 |
+| slow_cold, slow | +0.5 | 0.506 | 0.440 | 0.424 | 3.3 | 0.13 to 1.02 |
+| slow_cold, slow | -0.5 | -0.483 | -0.443 | -0.466 | -3.1 | 0.14 to 1.02 |
+| slow_cold_bcs, fast | 0 | 0.000 | 0.058 | 0.038 | -1.7 | 0.23 to 0.84 |
+| slow_cold_bcs, fast | +0.5 | 0.482 | 0.494 | 0.483 | 2.9 | 0.12 to 0.95 |
+| slow_cold_bcs, fast | -0.5 | -0.494 | -0.520 | -0.533 | 0.0 | 0.09 to 1.00 |
+
+Duties are 2d - 1 of the time that each signal spends above vdd/2.
+
+- At slow_cold_bcs in the slow range the bits, p and p_q agree to within 1% of full scale, so the sampler and retimer do not make this error. The loop itself settles at the wrong level.
+- The virtual grounds do not hold. At half scale they part by 15 to 17 mV against 3 mV at slow_cold, and the integrator outputs come within 0.09 V of ground and 0.05 V of the 1.08 V supply, where the output stage's devices leave saturation. The OTA therefore loses gain over part of each limit cycle, and the current that then flows through the virtual-ground difference (into Rin and the shunt resistors Rs) is missing from the balance of input and DAC.
+- The bcs passives make the swing larger. In the kit, bcs takes cap_cmim to 0.9 of nominal and rppd to 234 Ohm per square, against 1.1 and 286 at wcs, so Cint is 18% smaller and the DAC and input currents 22% larger, and the ripple on the integrator grows by about 1.5. The slow range has the largest ripple, because p runs near 10 MHz there inside the modulator (40 MHz in the fast range, scratch runs). At ss and -40 C the OTA also has the least room, with 88 mV of tail headroom (integrator_loop, slow_cold and slow_cold_bcs).
+- In the fast range the same mechanism is smaller. The difference of the virtual grounds moves by 4.5 mV between zero input and +0.5, and by 1.7 mV to -0.5, in step with the -1.81% and +0.61% errors.
+- Not explained here: at slow_cold in the slow range the bits read 0.506 at +0.5 while p_q's duty reads 0.424. That is the even-order error already on the pending list, and it was not followed further.
+
+### Open items
+
+- modulator_dc_fast and modulator_dc_slow miss at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reaches the OTA's output rails. The slow_hot_bcs run has the same signature of a gain loss, but its waveforms were not probed. A fix needs more integrator capacitance in the slow range or more output swing in the OTA at ss, 1.08 V and -40 C. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
+- modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%).
+- nsq_fc_fast misses at slow_hot_bcs (79.9 MHz) and, from rest, at slow_cold_bcs (76.7 MHz) and slow_cold_high (114.6 MHz). These are the same shortfall of the drawn core as at the locked slow corners. fast_hot_low passes by only 2.8 MHz, and the redesigned core should keep margin there too.
+- nsq_osc needs a start from rest in scripts/nsq_trim.py to give any value at slow_cold_bcs and slow_cold_high.
+- sampler_aperture, run once at slow_cold_high, stops on the same failed operating point. Its sweep was not given the start from rest, because its row is open for the capture and the locked corners would need the whole sweep again.
+- Not run: modulator_dc at fast_cold_wcs and slow_cold_high, nsq_gain, nsq_mismatch and modulator_sine at any crossing, sampler_aperture at the other crossings, and the tt process at any crossing. The other benches that start from an operating point may fail at -40 C in the same way.

@@ -268,7 +268,7 @@ The four locked corners move supply, temperature, MOS process and the kit's pass
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | fast_cold |
 | slow_cold_high | ss | 1.32 | -40 | wcs | slow_cold |
 
-signoff/crossed/diltak.toml includes signoff/diltak.toml and adds these corners. It sits in a subfolder, so `make signoff` never runs it, and `signoff lock` still passes. `make crossed` runs integrator_loop, comparator (32 samples), sampler and nsq_osc at every crossing, three at a time, and then modulator_dc at fast_hot_low, slow_cold_bcs and slow_hot_bcs one corner at a time, since each of those runs both ranges at once. Every run has its folder build/crossed/BENCH_CORNER and its log beside it.
+signoff/crossed/diltak.toml includes signoff/diltak.toml and adds these corners. It sits in a subfolder, so `make signoff` never runs it, and `signoff lock` still passes. `make crossed` runs integrator_loop, comparator (32 samples), sampler and nsq_osc at every crossing, three at a time, and then modulator_dc at fast_hot_low, slow_cold_bcs and slow_hot_bcs one corner at a time, since each of those runs both ranges at once. modulator_dc at fast_cold_wcs was run once more by its own target (`make build/crossed/modulator_dc_fast_cold_wcs/done`). Every run has its folder build/crossed/BENCH_CORNER and its log beside it.
 
 ### Results
 
@@ -290,12 +290,12 @@ All figures below come from one `signoff sim` run of each bench at each crossing
 | nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 122.8 | no value | 79.9 | 158.7 | no value |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0 | 0 | 0 | 0 | 0 |
 | | nsq_osc.fc_slow_mhz | | 32.0 | no value | 21.9 | 33.2 | no value |
-| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.88 | 1.81 | 0.90 | not run | not run |
-| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 2.28 | 4.97 | 2.38 | not run | not run |
-| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 405 | 405 | 405 | not run | not run |
-| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1450 | 1555 | 1555 | not run | not run |
-| power_fast | modulator_dc.power_fast_mw | at most 5 mW at typ | 1.93 | 1.52 | 1.64 | not run | not run |
-| power_slow | modulator_dc.power_slow_mw | at most 2 mW at typ | 1.09 | 0.81 | 0.88 | not run | not run |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.88 | 1.81 | 0.90 | 0.81 | not run |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 2.28 | 4.97 | 2.38 | 0.63 | not run |
+| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 405 | 405 | 405 | 398 | not run |
+| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1450 | 1555 | 1555 | 1448 | not run |
+| power_fast | modulator_dc.power_fast_mw | at most 5 mW at typ | 1.93 | 1.52 | 1.64 | 2.67 | not run |
+| power_slow | modulator_dc.power_slow_mw | at most 2 mW at typ | 1.09 | 0.81 | 0.88 | 1.50 | not run |
 
 The same figures at the locked corners, for comparison. integrator_loop, comparator and sampler were rerun here with `signoff sim signoff/diltak.toml` (build/sim). nsq_osc and modulator_dc were not rerun, and their figures are the ones recorded in the README and in "DC error and start-up on the drawn core".
 
@@ -324,7 +324,7 @@ The same figures at the locked corners, for comparison. integrator_loop, compara
 - The comparator's offset sigma stays between 2.0 and 3.3 mV. The bcs loads lower its gain (188 to 210 at fast_hot_low, 223 to 242 at slow_hot_bcs against 326 to 356 at slow_hot), and the offsets of the 32 samples move to 18.5 to 31.2 mV at slow_hot_bcs (7.6 to 18.4 mV at slow_hot). The integrator's gain holds that systematic part down in the loop.
 - The sampler and retimer contain only MOS, so the passives do not reach them. Their figures at slow_cold_bcs, slow_hot_bcs and fast_cold_wcs equal those of slow_cold, slow_hot and fast_cold, and no crossing has a bit error.
 - nsq_osc meets nsq_fc_fast at fast_hot_low (122.8 MHz) and fast_cold_wcs (158.7 MHz). At ss it misses the row as the locked slow corners do. slow_hot_bcs reads 79.9 MHz, 3 MHz below slow_hot, although the 27 C search at ss and 1.08 V with bcs passives reads 78.0 MHz at code 00, 2 MHz above the wcs search. At ff and 1.08 V the search reads 122.6 MHz at code 00, so fast_hot_low sits 2.8 MHz above the row's lower limit with no trim left.
-- modulator_dc at slow_cold_bcs misses both DC rows by far more than slow_cold does (1.81% against 1.03% fast, 4.97% against 1.68% slow). slow_hot_bcs meets the fast row (0.90% against 0.85% at slow_hot) and misses the slow one by more than slow_hot (2.38% against 1.07%). fast_hot_low reads 0.88% fast and 2.28% slow, close to slow_hot in the fast range and to fast_cold (2.45%) in the slow range.
+- modulator_dc at slow_cold_bcs misses both DC rows by far more than slow_cold does (1.81% against 1.03% fast, 4.97% against 1.68% slow). slow_hot_bcs meets the fast row (0.90% against 0.85% at slow_hot) and misses the slow one by more than slow_hot (2.38% against 1.07%). fast_hot_low reads 0.88% fast and 2.28% slow, close to slow_hot in the fast range and to fast_cold (2.45%) in the slow range. fast_cold_wcs meets both DC rows (0.81% and 0.63%), so at ff the slow-range error follows the passives, not the MOS.
 
 ### No operating point at -40 C
 
@@ -349,8 +349,10 @@ modulator_dc at slow_cold_bcs and slow_hot_bcs loses gain, most of it in the slo
 | slow_hot, slow (recorded) | 0.00 | -1.07 | 0.91 |
 | fast_hot_low, fast | 0.09 | -0.34 | 0.88 |
 | fast_hot_low, slow | 0.12 | -1.28 | 2.28 |
+| fast_cold_wcs, fast | 0.35 | -0.22 | 0.81 |
+| fast_cold_wcs, slow | 0.12 | 0.33 | 0.63 |
 
-To find the cause, both ranges at slow_cold_bcs and the slow range at slow_cold were rerun in scratch decks that also save the integrator outputs, the virtual grounds, p and p_q. The scratch runs give the same errors as the bench. Over the last half of each level:
+To find the cause, both ranges at slow_cold_bcs and the slow range at slow_cold and slow_hot_bcs were rerun in scratch decks that also save the integrator outputs, the virtual grounds, p and p_q. The scratch runs give the same errors as the bench. Over the last half of each level:
 
 | Run | Level | Bits | p duty | p_q duty | vgp - vgn (mV) | Integrator outputs (V) |
 |---|---|---|---|---|---|---|
@@ -359,6 +361,8 @@ To find the cause, both ranges at slow_cold_bcs and the slow range at slow_cold 
 | slow_cold_bcs, slow | -0.5 | -0.450 | -0.453 | -0.450 | -16.6 | 0.09 to 1.04 |
 | slow_cold, slow | +0.5 | 0.506 | 0.440 | 0.424 | 3.3 | 0.13 to 1.02 |
 | slow_cold, slow | -0.5 | -0.483 | -0.443 | -0.466 | -3.1 | 0.14 to 1.02 |
+| slow_hot_bcs, slow | +0.5 | 0.481 | 0.421 | 0.427 | 9.6 | 0.11 to 0.98 |
+| slow_hot_bcs, slow | -0.5 | -0.476 | -0.401 | -0.400 | -13.1 | 0.08 to 1.00 |
 | slow_cold_bcs, fast | 0 | 0.000 | 0.058 | 0.038 | -1.7 | 0.23 to 0.84 |
 | slow_cold_bcs, fast | +0.5 | 0.482 | 0.494 | 0.483 | 2.9 | 0.12 to 0.95 |
 | slow_cold_bcs, fast | -0.5 | -0.494 | -0.520 | -0.533 | 0.0 | 0.09 to 1.00 |
@@ -369,13 +373,14 @@ Duties are 2d - 1 of the time that each signal spends above vdd/2.
 - The virtual grounds do not hold. At half scale they part by 15 to 17 mV against 3 mV at slow_cold, and the integrator outputs come within 0.09 V of ground and 0.05 V of the 1.08 V supply, where the output stage's devices leave saturation. The OTA therefore loses gain over part of each limit cycle, and the current that then flows through the virtual-ground difference (into Rin and the shunt resistors Rs) is missing from the balance of input and DAC.
 - The bcs passives make the swing larger. In the kit, bcs takes cap_cmim to 0.9 of nominal and rppd to 234 Ohm per square, against 1.1 and 286 at wcs, so Cint is 18% smaller and the DAC and input currents 22% larger, and the ripple on the integrator grows by about 1.5. The slow range has the largest ripple, because p runs near 10 MHz there inside the modulator (40 MHz in the fast range, scratch runs). At ss and -40 C the OTA also has the least room, with 88 mV of tail headroom (integrator_loop, slow_cold and slow_cold_bcs).
 - In the fast range the same mechanism is smaller. The difference of the virtual grounds moves by 4.5 mV between zero input and +0.5, and by 1.7 mV to -0.5, in step with the -1.81% and +0.61% errors.
-- Not explained here: at slow_cold in the slow range the bits read 0.506 at +0.5 while p_q's duty reads 0.424. That is the even-order error already on the pending list, and it was not followed further.
+- slow_hot_bcs shows the same mechanism at a smaller scale: the virtual grounds part by 9.6 and 13.1 mV and the outputs come within 0.08 V of either rail.
+- Not explained here: in the slow range at slow_cold and slow_hot_bcs the bits read 0.48 to 0.51 at half scale while p_q's duty reads 0.40 to 0.47, so the bits and p_q disagree by up to 8% of full scale there (at slow_cold_bcs they agree). That belongs to the even-order error already on the pending list, and it was not followed further.
 
 ### Open items
 
-- modulator_dc_fast and modulator_dc_slow miss at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reaches the OTA's output rails. The slow_hot_bcs run has the same signature of a gain loss, but its waveforms were not probed. A fix needs more integrator capacitance in the slow range or more output swing in the OTA at ss, 1.08 V and -40 C. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
-- modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%).
+- modulator_dc_fast and modulator_dc_slow miss at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reaches the OTA's output rails. A fix needs more integrator capacitance in the slow range or more output swing from the OTA, sized for bcs passives at ss and 1.08 V. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
+- modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%). Both have bcs passives, while fast_cold_wcs meets the row at 0.63%, so the same swing is the likely cause. Their waveforms were not probed.
 - nsq_fc_fast misses at slow_hot_bcs (79.9 MHz) and, from rest, at slow_cold_bcs (76.7 MHz) and slow_cold_high (114.6 MHz). These are the same shortfall of the drawn core as at the locked slow corners. fast_hot_low passes by only 2.8 MHz, and the redesigned core should keep margin there too.
 - nsq_osc needs a start from rest in scripts/nsq_trim.py to give any value at slow_cold_bcs and slow_cold_high.
 - sampler_aperture, run once at slow_cold_high, stops on the same failed operating point. Its sweep was not given the start from rest, because its row is open for the capture and the locked corners would need the whole sweep again.
-- Not run: modulator_dc at fast_cold_wcs and slow_cold_high, nsq_gain, nsq_mismatch and modulator_sine at any crossing, sampler_aperture at the other crossings, and the tt process at any crossing. The other benches that start from an operating point may fail at -40 C in the same way.
+- Not run: modulator_dc at slow_cold_high, nsq_gain, nsq_mismatch and modulator_sine at any crossing, sampler_aperture at the other crossings, and the tt process at any crossing. The other benches that start from an operating point may fail at -40 C in the same way.

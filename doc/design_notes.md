@@ -418,13 +418,13 @@ Duties are 2d - 1 of the time that each signal spends above vdd/2.
 - The bcs passives make the swing larger. In the kit, bcs takes cap_cmim to 0.9 of nominal and rppd to 234 Ohm per square, against 1.1 and 286 at wcs, so Cint is 18% smaller and the DAC and input currents 22% larger, and the ripple on the integrator grows by about 1.5. The slow range has the largest ripple, because p runs near 10 MHz there inside the modulator (40 MHz in the fast range, scratch runs). At ss and -40 C the OTA also has the least room, with 88 mV of tail headroom (integrator_loop, slow_cold and slow_cold_bcs).
 - In the fast range the same mechanism is smaller. The difference of the virtual grounds moves by 4.5 mV between zero input and +0.5, and by 1.7 mV to -0.5, in step with the -1.81% and +0.61% errors.
 - slow_hot_bcs shows the same mechanism at a smaller scale: the virtual grounds part by 9.6 and 13.1 mV and the outputs come within 0.08 V of either rail.
-- Not explained here: in the slow range at slow_cold and slow_hot_bcs the bits read 0.48 to 0.51 at half scale while p_q's duty reads 0.40 to 0.47, so the bits and p_q disagree by up to 8% of full scale there (at slow_cold_bcs they agree). That belongs to the even-order error already on the pending list, and it was not followed further.
+- In the slow range at slow_cold and slow_hot_bcs the bits read 0.48 to 0.51 at half scale while p_q's duty reads 0.40 to 0.47 in this table. These are plain means over about 20 clocks and a few limit cycles. A frame-by-frame comparison of the slow_cold run ("DC error and start-up on the drawn core") found the bits equal to p_q in the middle of every slot, so the difference is the plain window's noise and not a disagreement of bits and p_q.
 
 ### Open items
 
 - modulator_dc_fast and modulator_dc_slow miss at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reaches the OTA's output rails. A fix needs more integrator capacitance in the slow range or more output swing from the OTA, sized for bcs passives at ss and 1.08 V. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
-- modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%). Both have bcs passives, while fast_cold_wcs meets the row at 0.63%, so the same swing is the likely cause. Their waveforms were not probed.
+- modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%). Both have bcs passives, while fast_cold_wcs meets the row at 0.63%. At fast_cold the split in "DC error and start-up on the drawn core" puts the miss on one late sampler decision inside the 20-clock window, with p_q itself within 0.34%, so the passives may only have moved that event. fast_hot_low was not probed.
 - nsq_fc_fast misses at slow_hot_bcs (79.9 MHz) and, from rest, at slow_cold_bcs (76.7 MHz) and slow_cold_high (114.6 MHz). These are the same shortfall of the drawn core as at the locked slow corners. fast_hot_low passes by only 2.8 MHz, and the redesigned core should keep margin there too.
-- nsq_osc needs a start from rest in scripts/nsq_trim.py to give any value at slow_cold_bcs and slow_cold_high.
+- nsq_osc needed a start from rest in scripts/nsq_trim.py to give any value at slow_cold_bcs and slow_cold_high. The trim search now starts every run from rest ("Limit cycle on the extracted core"), and the crossings were not rerun with it.
 - sampler_aperture, run once at slow_cold_high, stops on the same failed operating point. Its sweep was not given the start from rest, because its row is open for the capture and the locked corners would need the whole sweep again.
 - Not run: modulator_dc at slow_cold_high, nsq_gain, nsq_mismatch and modulator_sine at any crossing, sampler_aperture at the other crossings, and the tt process at any crossing. The other benches that start from an operating point may fail at -40 C in the same way.

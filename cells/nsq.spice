@@ -22,26 +22,30 @@ xsinkref sinkbias icomp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p 
 xsinkdiode sinkbias sinkbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DELAY CHAIN
-* small first stage so the comparator's high-impedance output slews fast
-xd1p d1o cout vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd1n d1o cout vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* first stage drives r1 and the drawn d1 wiring
+xd1p d1o cout vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd1n d1o cout vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * one RC stage, so the trimmed part of T_d follows rppd and cap_cmim
-xr1 d1o d1 vss rppd w=1u l=10u                    $ 2.6 kOhm
-xc1 d1 vss cap_cmim w=2u l=2u                      $ 6 fF, shortest T_d at code 00
-* slow range bank
-xc1s d1 d1s cap_cmim w=33u l=33u                   $ 1.6 pF, slow f_c near 40 MHz at typ
-xs1 d1s rangeb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr1 d1o d1 vss rppd w=1u l=5u                     $ 1.3 kOhm
+xc1 d1 vss cap_cmim w=2u l=2u                      $ 6 fF
+* Slow range bank behind a transmission gate, so that neither of its plates loads d1 in the
+* fast range. The local inverter saves routing range up from the pin.
+xchainrangep chainrange rangeb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xchainrangen chainrange rangeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1n d1 rangeb d1s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1p d1 chainrange d1s vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc1s d1s vss cap_cmim w=33u l=33u                  $ 1.6 pF, slow f_c near 40 MHz at typ
 * T_d trim, binary units on grounded-plate switches
-xct0 d1 dt0 cap_cmim w=5u l=5u                     $ 38 fF unit, about 0.19 ns at typ
+xct0 d1 dt0 cap_cmim w=5u l=5u                     $ 38 fF unit
 xst0 dt0 td0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small junction when off
 xct1a d1 dt1 cap_cmim w=5u l=5u                    $ two units for td1
 xct1b d1 dt1 cap_cmim w=5u l=5u
 xst1 dt1 td1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice xst0
-* sharp edges again for the sampler and the drivers
-xd3p pn d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd3n pn d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd4p p pn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd4n p pn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sharp edges again; p and pn each run about 140 um down to the drivers
+xd3p pn d1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xd3n pn d1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xd4p p pn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xd4n p pn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PULSE DRIVERS
 * vref-supplied, so the feedback charge does not follow vdd

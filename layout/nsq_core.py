@@ -363,8 +363,8 @@ def comparator_group():
 
     # NMOS mirror, output inverter and first chain inverter
     yn, yp = 125.8, 129.8
-    first_n, first_p, d1o = inverter(0.5, 1, -11.0, yn, yp, 125.3, 131.5, "right")
-    gain, load, cout = inverter(0.5, 1, -8.5, yn, yp, 125.3, 131.5, "right")
+    first_n, first_p, d1o = inverter(1, 2, -11.0, yn, yp, 125.3, 131.5, "right")
+    gain, load, cout = inverter(0.5, 1, -8.0, yn, yp, 125.3, 131.5, "right")
     mirrorout = Mos("nmos", 3, 0.75, -5.6, yn)
     mirror = Mos("nmos", 3, 0.75, -1.2, yn)
     for device in (mirrorout, mirror):
@@ -386,58 +386,79 @@ def comparator_group():
     via(-2.3, 113.45, M1, M5, False)
     route([(-11.3, 131.75), (-16.4, 131.75), (-16.4, 144.95)], [M4, M3], M1, M1)
 
-    # RC stage: r1 straight up into the slow bank's top plate
-    r_bottom, r_top = resistor(1, 1, 10, -14.0, 126.0)
+    # RC stage: r1 above the comparator, d1 up to the inverter row left of the bank
+    r_bottom, r_top = resistor(1, 1, 5, -14.0, 126.0)
     route([r_bottom, (r_bottom[0], 127.2), (d1o, 127.2)], [M2, M2], M1)
-    route([r_top, (r_top[0], 139.0)], [TM1], M1)
-    cap(33, -17.1, 137.6)                                 # slow bank, d1 on TopMetal1
+    route([r_top, (r_top[0], 136.3), (-18.3, 136.3), (-18.3, 147.7), (25.1, 147.7)], [M3, M2, M3, M4], M1, TM1)
 
-    # T_d trim, c1 and the switches right of the bank
+    # slow bank: d1s on TopMetal1, vss on Metal5
+    cap(33, -17.1, 137.6)
+    via(-12.1, 138.25, M3, M5, False)
+
+    # inverter row left of the bank and under its edge: d4, d3, the bank's transmission gate, local range
+    d4n, d4p, p = inverter(2, 4, -29.5, 139.0, 143.0, 138.5, 144.7, "right")
+    d3n, d3p, pn = inverter(1.5, 3, -24.0, 139.0, 143.0, 138.5, 144.7, "right")
+    gate_n = Mos("nmos", 2, 0.13, -16.8, 139.0, "right")
+    gate_p = Mos("pmos", 4, 0.13, -18.8, 143.0, "right")
+    range_n, range_p, chain_range = inverter(0.3, 0.5, -13.3, 139.0, 143.0, 138.5, 144.7)
+    ptap(-31.9, -12.3, 138.0)
+    ntap(-31.9, -12.3, 144.7)
+    box(NWELL, -32.3, 142.4, -12.0, 145.5)
+    route([(-19.3, 138.25), (-12.1, 138.25), (-12.1, 125.05)], [M2, M3], M1, M1)
+    route([(pn, 141.0), (d4n.gate_u, 141.0)], [M1], M2)
+
+    # transmission gate: d1 on the outer strips, d1s on the inner ones and up to the bank plate
+    gate_n.strap("bottom", -18.3)
+    gate_p.strap("top", -18.3)
+    gate_n.strap("top", -19.3)
+    gate_p.strap("bottom", -19.3)
+    wire(M2, (-19.3, gate_n.top), (-19.3, gate_p.bottom), 0.29)
+    via(-18.3, gate_n.bottom, M2, M3, False)
+    via(-18.3, gate_p.top, M2, M3, False)
+    via(-19.3, 141.4, M2, TM1)
+    box(METAL[TM1], -20.12, 140.58, -16.0, 142.22)
+    route([d3n.gate, (d3n.gate_u, 140.3), (-18.3, 140.3)], [M1, M4], None, M3)
+
+    # range copies: rangeb up the axis, range from the local inverter to the PMOS gate
+    box(METAL[M1], gate_n.gate_u, gate_n.gate_y - 0.155, range_n.gate_u, gate_n.gate_y + 0.155)
+    route([(0.0, Y_RANGEB), (0.0, 135.5), (0.0, 142.3), (range_n.gate_u, 142.3)], [M5, M3, M4], M2, M1)
+    route([(chain_range, 141.4), (gate_p.gate_u, 141.4), gate_p.gate], [M3, M3], M2, M1)
+
+    # T_d trim and c1 right of the bank; d1 comes in under the bank, where its Metal5 plate is vss
     cap(5, 18.0, 137.6)                                   # td1 unit a
     cap(5, 18.0, 144.6)                                   # td1 unit b
     cap(5, 18.0, 151.6)                                   # td0 unit
     cap(2, 18.0, 159.4)                                   # c1
     for y in (140.7, 147.7, 154.7):
-        box(METAL[TM1], 16.0, y - 0.82, 19.0, y + 0.82)
-    box(METAL[TM1], 16.0, 160.18, 20.4, 161.82)
+        via(20.6, y, TM1, TM2)
+    via(19.6, 161.0, TM1, TM2)
+    wire(TM2, (20.6, 140.7), (20.6, 161.0))
+    box(METAL[TM1], 23.0, 146.88, 25.1, 148.52)
     box(METAL[M5], 22.0, 143.8, 24.2, 144.6)
     ptap(18.2, 31.6, 158.4)
     via(19.6, 158.65, M1, M5)
     box(METAL[M5], 19.29, 158.65, 19.91, 159.4)
     switches = []
-    for w, y, plate_u in ((2, 141.0, 23.9), (1, 152.0, 23.9), (2, 165.5, 16.9)):
+    for w, y in ((2, 141.0), (1, 152.0)):
         switch = Mos("nmos", w, 0.13, 26.0, y, "right")
         ptap(25.5, 31.6, y - 1.0)
         switch.tie("bottom", y - 0.5)
         switch.strap("top")
-        route([(plate_u, switch.top), (26.5, switch.top)], [M5], None, M2)
+        route([(23.9, switch.top), (26.5, switch.top)], [M5], None, M2)
         switches.append(switch)
     for switch, name in zip(switches, ("td1", "td0")):
         route([switch.gate, (29.4, switch.gate_y)], [M2], M1)
         label(name, M2, 29.4, switch.gate_y)
     # vss of the switches from the C_G plate below
-    route([(31.3, 164.75), (31.3, 120.0)], [M3], M1, M5)
-    for y in (140.25, 151.25, 158.65):
+    route([(31.3, 158.65), (31.3, 120.0)], [M3], M1, M5)
+    for y in (140.25, 151.25):
         via(31.3, y, M1, M3, False)
-    route([(15.3, Y_RANGEB), (15.3, 136.9), (30.5, 136.9), (30.5, switches[2].gate_y), switches[2].gate],
-          [M3, M4, M3, M2], M2, M1)
 
-    # output inverters left of the bank, gates next to its plate
-    d3n, d3p, pn = inverter(1, 2, -22.0, 139.0, 143.0, 138.5, 144.7, "right")
-    d4n, d4p, p = inverter(1, 2, -25.5, 139.0, 143.0, 138.5, 144.7, "right")
-    ptap(-26.5, -19.0, 138.0)
-    route([(-19.3, 138.25), (-12.1, 138.25), (-12.1, 125.05)], [M2, M3], M1, M1)
-    ntap(-26.5, -16.1, 144.7)
-    box(NWELL, -27.0, 142.4, -15.8, 145.5)
-    via(d3n.gate_u, 141.4, M1, TM1, False)
-    box(METAL[TM1], d3n.gate_u - 0.82, 140.58, -16.0, 142.22)
-    route([(pn, 141.0), (d4n.gate_u, 141.0)], [M1], M2)
-
-    # p and pn down to the drivers
-    route([(p, d4n.top), (p, 136.9), (-15.2, 136.9), (-15.2, 71.0), (-5.6, 71.0), (-5.6, 3.3)],
-          [M3, M4, M3, M4, M3], M2)
+    # p down the left edge of the comparator, pn down the right edge, each to its own half's drivers
+    route([(p, d4n.top), (p, 137.2), (-15.2, 137.2), (-15.2, 71.0), (-5.6, 71.0), (-5.6, 3.3)],
+          [M3, M2, M3, M4, M3], M2)
     label("p", M4, -10.0, 71.0)
-    route([(pn, d3n.top), (pn, 136.3), (-15.8, 136.3), (-15.8, 70.2), (5.6, 70.2), (5.6, 3.3)],
+    route([(pn, d3n.top), (pn, 136.3), (15.2, 136.3), (15.2, 71.0), (5.6, 71.0), (5.6, 3.3)],
           [M3, M4, M3, M4, M3], M2)
 
 

@@ -26,14 +26,16 @@ xsinkdiode sinkbias sinkbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.6
 xd1p d1o cout vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd1n d1o cout vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * one RC stage, so the trimmed part of T_d follows rppd and cap_cmim
-xr1 d1o d1 vss rppd w=1u l=5u                     $ 1.3 kOhm
+xr1 d1o d1 vss rppd w=1u l=10u                    $ 2.6 kOhm
 xc1 d1 vss cap_cmim w=2u l=2u                      $ 6 fF
 * Slow range bank behind a transmission gate, so that neither of its plates loads d1 in the
-* fast range. The local inverter saves routing range up from the pin.
+* fast range. The gate's resistance divides the step at d1 against r1 and the first stage, so
+* it is wide: at half the width d1 jumped past the trip point and the slow range ran at f_Q/4.
+* The local inverter saves routing range up from the pin.
 xchainrangep chainrange rangeb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xchainrangen chainrange rangeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xs1n d1 rangeb d1s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs1p d1 chainrange d1s vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1n d1 rangeb d1s vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1p d1 chainrange d1s vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xc1s d1s vss cap_cmim w=33u l=33u                  $ 1.6 pF, slow f_c near 40 MHz at typ
 * T_d trim, binary units on grounded-plate switches
 xct0 d1 dt0 cap_cmim w=5u l=5u                     $ 38 fF unit
@@ -66,16 +68,18 @@ xsinkp ap sinkbias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=
 xcap ap vss cap_cmim w=28.28u l=28.28u
 xcaps ap aps cap_cmim w=48.99u l=48.99u
 xsap aps rangeb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* F(s) = 0.66 s tau/(1 + s tau), tau = 6 ns, as a series RC
-xrfp pdb fp vss rppd w=0.5u l=145.77u
-xcfp fp ap cap_cmim w=7.26u l=7.26u
+* F(s) = 0.66 s tau/(1 + s tau), tau = 6 ns, as a series RC. The drawn fp carries about 18 fF to
+* ground (its wiring and the idle bank plate), so R_F is 0.82 of its design value and C_F 4%
+* smaller, which restores both the high-frequency gain and tau.
+xrfp pdb fp vss rppd w=0.5u l=119.6u
+xcfp fp ap cap_cmim w=7.1u l=7.1u
 xcfps fp fps cap_cmim w=12.57u l=12.57u
 xsfp fps rangeb ap vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * G(s) = 0.34 + 0.66/(1 + s tau): direct branch and RC tee
 xrgdp pqdb ap vss rppd w=0.5u l=282.69u
 xrgap pqdb gp vss rppd w=0.5u l=72.88u
 xrgbp gp ap vss rppd w=0.5u l=72.88u
-xcgp gp vss cap_cmim w=14.53u l=14.53u
+xcgp gp vss cap_cmim w=13.99u l=13.99u                $ 23 fF less than the design value for the drawn gp
 xcgps gp gps cap_cmim w=25.17u l=25.17u
 xsgp gps rangeb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * R_ELD, trim switches on the driver side
@@ -93,14 +97,14 @@ xsinkn an sinkbias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=
 xcan an vss cap_cmim w=28.28u l=28.28u
 xcans an ans cap_cmim w=48.99u l=48.99u
 xsan ans rangeb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrfn pd fn vss rppd w=0.5u l=145.77u
-xcfn fn an cap_cmim w=7.26u l=7.26u
+xrfn pd fn vss rppd w=0.5u l=119.6u
+xcfn fn an cap_cmim w=7.1u l=7.1u
 xcfns fn fns cap_cmim w=12.57u l=12.57u
 xsfn fns rangeb an vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrgdn pqd an vss rppd w=0.5u l=282.69u
 xrgan pqd gn vss rppd w=0.5u l=72.88u
 xrgbn gn an vss rppd w=0.5u l=72.88u
-xcgn gn vss cap_cmim w=14.53u l=14.53u
+xcgn gn vss cap_cmim w=13.99u l=13.99u
 xcgns gn gns cap_cmim w=25.17u l=25.17u
 xsgn gns rangeb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xreln pqd an vss rppd w=0.5u l=769.23u

@@ -324,7 +324,8 @@ def comparator_group():
     for u in [-14.36] + pretail.gates + tail.gates:
         square(CONT, u, top, 0.16)
     box(METAL[M1], -14.515, top - 0.155, tail.gates[-1] + 0.155, top + 0.155)
-    route([bias.gate, (bias.gate_u, top)], [M3], M1, M1)
+    # icomp rises in Metal4, a layer above p, which runs beside it and kicked the tail bias
+    route([bias.gate, (bias.gate_u, top)], [M4], M1, M1)
 
     # preamp and second stage, each a common-centroid pair
     preamp, pre_top, pre_bottom = pair(4, 2.6, 115.2)
@@ -336,8 +337,8 @@ def comparator_group():
     preamp.strap([4, 6], 117.8, 12.8)                      # pren
     tail.strap([1, 3, 5, 7], 121.1)
     second.strap([0, 1, 3, 5, 7, 9, 10], 121.1, tail.strips[7])
-    second.strap([2, 8], 121.7, -4.0)                      # first
-    second.strap([4, 6], 122.3, 0.6)                       # mirror
+    second.strap([2, 8], 122.3, -4.0)                      # first, away from the tail strap
+    second.strap([4, 6], 121.7, 0.6)                       # mirror
 
     # inputs, crossed: inp is an, inn is ap
     preamp.bar(3, 6, pre_bottom, low=2.0)
@@ -376,8 +377,8 @@ def comparator_group():
     route([mirror.gate, mirrorout.gate], [M2], M1, M1)
     mirrorout.strap("top", gain.gate_u)
     via(gain.gate_u, mirrorout.top, M1, M2)
-    route([(-4.0, 121.7), (-4.0, mirrorout.top)], [M3], M2, M2)
-    route([(0.6, 122.3), (0.6, mirror.top)], [M3], M2, M2)
+    route([(-4.0, 122.3), (-4.0, mirrorout.top)], [M3], M2, M2)
+    route([(0.6, 121.7), (0.6, mirror.top)], [M3], M2, M2)
     route([(cout, 128.0), (first_n.gate_u, 128.0)], [M1], M2)
 
     # supplies
@@ -386,10 +387,10 @@ def comparator_group():
     via(-2.3, 113.45, M1, M5, False)
     route([(-11.3, 131.75), (-16.4, 131.75), (-16.4, 144.95)], [M4, M3], M1, M1)
 
-    # RC stage: r1 above the comparator, d1 up to the inverter row left of the bank
-    r_bottom, r_top = resistor(1, 1, 5, -14.0, 126.0)
+    # RC stage: r1 beside the comparator, d1 up to the inverter row left of the bank
+    r_bottom, r_top = resistor(1, 1, 10, -14.0, 126.0)
     route([r_bottom, (r_bottom[0], 127.2), (d1o, 127.2)], [M2, M2], M1)
-    route([r_top, (r_top[0], 136.3), (-18.3, 136.3), (-18.3, 147.7), (25.1, 147.7)], [M3, M2, M3, M4], M1, TM1)
+    route([r_top, (-18.3, r_top[1]), (-18.3, 147.7), (25.1, 147.7)], [M2, M3, M4], M1, TM1)
 
     # slow bank: d1s on TopMetal1, vss on Metal5
     cap(33, -17.1, 137.6)
@@ -398,12 +399,12 @@ def comparator_group():
     # inverter row left of the bank and under its edge: d4, d3, the bank's transmission gate, local range
     d4n, d4p, p = inverter(2, 4, -29.5, 139.0, 143.0, 138.5, 144.7, "right")
     d3n, d3p, pn = inverter(1.5, 3, -24.0, 139.0, 143.0, 138.5, 144.7, "right")
-    gate_n = Mos("nmos", 2, 0.13, -16.8, 139.0, "right")
-    gate_p = Mos("pmos", 4, 0.13, -18.8, 143.0, "right")
-    range_n, range_p, chain_range = inverter(0.3, 0.5, -13.3, 139.0, 143.0, 138.5, 144.7)
-    ptap(-31.9, -12.3, 138.0)
-    ntap(-31.9, -12.3, 144.7)
-    box(NWELL, -32.3, 142.4, -12.0, 145.5)
+    gate_n = Mos("nmos", 4, 0.13, -14.8, 139.0, "right")
+    gate_p = Mos("pmos", 8, 0.13, -18.8, 143.0, "right")
+    range_n, range_p, chain_range = inverter(0.3, 0.5, -9.3, 139.0, 143.0, 138.5, 144.7)
+    ptap(-31.9, -8.3, 138.0)
+    ntap(-31.9, -8.3, 144.7)
+    box(NWELL, -32.3, 142.4, -8.0, 145.5)
     route([(-19.3, 138.25), (-12.1, 138.25), (-12.1, 125.05)], [M2, M3], M1, M1)
     route([(pn, 141.0), (d4n.gate_u, 141.0)], [M1], M2)
 
@@ -471,7 +472,7 @@ def half(side):
 
     # resistor field
     xin, ap_rx = resistor(1, 3, 76.92, 6.0, Y_RES)
-    pdb_rf, fp_rf = resistor(0.5, 3, 145.77, 12.0, Y_RES)
+    pdb_rf, fp_rf = resistor(0.5, 3, 119.6, 12.0, Y_RES)
     pqdb_rga, gp_rga = resistor(0.5, 3, 72.88, 16.5, Y_RES)
     gp_rgb, ap_rgb = resistor(0.5, 2, 72.88, 21.0, Y_RES, "top")
     pqdb_rgd, ap_rgd = resistor(0.5, 7, 282.69, 24.5, Y_RES)
@@ -569,10 +570,10 @@ def half(side):
     wire(M2, (sap.gate_u, Y_RANGEB), (0.0, Y_RANGEB))
 
     # capacitors: C_A, F and G with their slow-range banks
-    cap(7.26, 16.0, Y_CAP1)            # C_F
+    cap(7.1, 16.0, Y_CAP1)             # C_F
     cap(25.17, 25.7, Y_CAP1)           # C_G bank
     cap(28.28, 53.3, Y_CAP1)           # C_A
-    cap(14.53, 16.0, Y_CAP2)           # C_G
+    cap(13.99, 16.0, Y_CAP2)           # C_G
     cap(12.57, 16.0, Y_CAP2 + 17.0)    # C_F bank
     cap(48.99, 32.6, Y_CAP2)           # C_A bank
     route([(66.0, Y_AP), (66.0, 76.0)], [TM1], M5)

@@ -28,11 +28,13 @@ STOP_FAST = 150e-9
 SETTLE_SLOW = 150e-9
 STOP_SLOW = 450e-9
 
+# Every run starts from rest (uic). The loop oscillates and has no operating point, and on
+# the drawn core at slow_cold the solver found none. The loop settles within 30 ns.
 # The search only needs f_c to pick a code, so its runs are short.
-SEARCH_RUN = f"""tran 10p {STOP_SEARCH:g} 0 20p
+SEARCH_RUN = f"""tran 10p {STOP_SEARCH:g} 0 20p uic
 wrdata osc.txt p pq"""
 
-FAST_RUN = f"""tran 10p {STOP_FAST:g} 0 20p
+FAST_RUN = f"""tran 10p {STOP_FAST:g} 0 20p uic
 wrdata osc.txt p pq"""
 
 # slow range, 50 MHz clock
@@ -40,7 +42,7 @@ SLOW_RUN = f"""alterparam tq=2.5n
 alterparam edge=200p
 alterparam rangelevel=0
 reset
-tran 20p {STOP_SLOW:g} 0 100p
+tran 20p {STOP_SLOW:g} 0 100p uic
 wrdata osc.txt p pq"""
 
 

@@ -85,8 +85,9 @@ The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the 
 - The comparator draws 575 uA (0.69 mW) at typ with its 20 uA bias diode (operating point), up from 0.11 mW. The delay chain adds about 0.03 mW at 170 MHz (triangle testbench, code 10). Both are inside the 3.4 mW left under the fast-range power limit.
 - Its offset sigma over 32 samples is 2.66 mV at typ, 2.55 mV at slow_hot, 2.00 mV at slow_cold and 2.55 mV at fast_cold (comparator bench, schematic). The mean offset moves from -2.5 mV at fast_cold to 11.9 mV at slow_hot (4.1 mV at typ), because the low-gain preamp leaves the output inverter's trip point visible. It shifts the duty at zero input and is held down by the integrator's gain inside the modulator.
 - nsq has 52 MOS and nsq_core 56 (50 and 54 before): three more in the comparator, two trim switches, and one inverter pair and one bank switch fewer in the chain.
+- On the drawn core the bank's transmission gate and its local range inverter add three more: nsq has 55 MOS and nsq_core 59.
 - The trim search runs two or three fast-range simulations of 100 ns at 27 C before a 150 ns fast-range run and a 300 ns slow-range run at the corner's temperature. signoff/nsq_core.toml skips the search and runs its fast-range f_c at the code of the trim table.
-- The figures above are schematic. On the drawn core the search picks 00 at every process and the loop runs far slower ("Limit cycle on the extracted core" below).
+- The figures above are schematic. On the drawn core the search picks 00 at tt and ss and 11 at ff, and the slow corners stay near 98 MHz ("Limit cycle on the extracted core" below).
 
 ## Declared duty-cycle gain
 
@@ -212,22 +213,25 @@ The comparator sits in |x| < 15.5 um, stacked so that its output inverter ends n
 - The preamp's rppd loads stand side by side under one implant and block outline, next to the pair.
 - The NMOS mirror, the output inverter and the first chain inverter form one row above them. The bias diode and the A-node sink bias stay at the bottom of the region, and icomp runs up to the tails in Metal3.
 
-The 1.6 pF slow bank (33 um square) does not fit between the F and G capacitor columns, so it sits above them on the axis and the cell grew from 165.6 x 155.3 um (25,700 um^2) to 165.6 x 171.8 um (28,438 um^2). Its TopMetal1 plate is d1. r1 rises straight into it, and the trim units, c1 and the gate of the next inverter join the plate through TopMetal1 stubs of 2 to 4 um. The trim caps, c1 and the three switches (td1, td0 and rangeb) are to the right of the bank, and the last two inverters to its left, from where p and pn run down in Metal3 at x = -15.2 and -15.8 um to the driver band. DRC gives no violation in the kit's KLayout deck, and LVS matches 94 devices and 16 ports (`signoff run signoff/nsq_core.toml --only drc,lvs`).
+The 1.6 pF slow bank (33 um square) does not fit between the F and G capacitor columns, so it sits above them on the axis and the cell grew from 165.6 x 155.3 um (25,700 um^2) to 165.6 x 171.8 um (28,438 um^2). Its Metal5 plate is vss and its TopMetal1 plate is d1s, which a transmission gate joins to d1 in the slow range only. The gate, the local range inverter for its PMOS and the last two inverters form one row along the bank's lower left edge, partly under its plate. r1 stands beside the comparator's output row, and d1 runs from its top to that row and on in Metal4 under the bank, where the wiring sees only vss, to the trim caps and c1 on the right. Their TopMetal1 plates are joined in TopMetal2. p runs down the left edge of the comparator in Metal3 at x = -15.2 um and pn down the right edge at x = 15.2 um, each to its own half's drivers, and rangeb comes up the axis in Metal5. DRC gives no violation in the kit's KLayout deck, and LVS matches 97 devices and 16 ports (`signoff run signoff/nsq_core.toml --only drc,lvs`).
 
 Wiring capacitance in Magic's extraction (`make extract`, build/extracted/nsq_core.spice, all capacitors of each net summed):
 
 | Net | Wiring (fF) | Of which to vss (fF) | Note |
 |---|---|---|---|
-| d1 | 13.0 | 6.5 | 3.3 fF to its own bank plate d1s, 1.9 fF to the trim plates |
-| d1s | 17.9 | 12.8 | bottom plate of the slow bank |
-| cout | 1.6 | 0.8 | |
-| first | 6.6 | 1.0 | |
+| d1 | 23.0 | 11.3 | 6.7 fF to d1s, 2.4 fF to the trim plates |
+| d1s | 15.7 | 7.9 | TopMetal1 plate of the slow bank, held to vss by the bank |
+| cout | 1.6 | 0.7 | |
+| first | 5.4 | 1.1 | 1.9 fF to mirror, 1.2 fF to the tail |
 | prep, pren | 5.6 | 0.5 to 1.0 | |
-| fp, fn | 11.8, 11.6 | 5.6, 5.8 | halves not redrawn |
-| gp, gn | 16.8, 16.8 | 8.4, 8.4 | halves not redrawn |
-| fps, gps | 11.8, 12.5 | 7.0, 8.9 | |
+| fp, fn | 12.5, 12.4 | 6.3, 6.6 | |
+| gp, gn | 16.9, 16.9 | 8.5, 8.6 | |
+| fps, gps | 11.4, 12.4 | 6.1, 8.9 | idle bank plates |
+| p, pn | 16.9, 19.8 | 9.8, 13.9 | 0.4 fF between them |
 
-The first layout put about 15 fF on each RC node with its 14 um bank plate. The new d1 carries 13 fF and its 33 um bank plate 17.9 fF. d1s floats in the fast range, so its 12.8 fF to ground reaches d1 through the 1.6 pF bank almost undivided. Together that is about 26 fF, near 0.13 ns of T_d at typ against one 38 fF trim unit, and it is not in the schematic. The F and G wiring is that of the first layout, since the halves were not redrawn.
+In the previous cut d1 was the bank's TopMetal1 plate. It carried 13 fF of wiring, and the bank's floating Metal5 plate added its 12.8 fF to ground through the 1.6 pF bank almost undivided. p and pn ran side by side for 70 um with 12 fF between them, which their opposite edges double, and p had 3.5 fF to icomp, so each p edge kicked the comparator's tail bias. d1 now carries 23 fF, all of it held to ground in the fast range, and the junctions of the wide gate add about 8 fF. The node is therefore no lighter than the 24 fF it effectively carried before, because the Metal4 run to the trim caps and the gate cost what the bank plate saved. What the chain gained came from its stronger inverters and from taking p away from pn and icomp.
+
+The floating bank plates of F and G are left as they were. Together with their wiring they put about 18 fF to ground on fp and 23 fF on gp. R_F, C_F and C_G are sized for that load (cells/nsq.spice), so that F keeps its high-frequency gain and both keep their time constants on the drawn core.
 
 - Resistor segments at a 1 um pitch left gaps of 0.3 um between their own pSD, EXTBlock and SalBlock, which broke pSD.b, EXTB.b, EXTB.c and Sal.b on every segment. Each series resistor now has one box of each layer over all its segments. SalBlock spans the bodies only, because Rppd.c fixes its distance to the head contacts.
 - Via stacks on a transistor's gate pad put a Metal2 pad 0.17 um from the strap on the nearer strip (M2.b). The straps now stop 0.05 um inside the gate side of the device. Pickups on a strap draw no Metal2 pad of their own, since the 0.39 um pad reached the other strip's strap.
@@ -237,6 +241,8 @@ The first layout put about 15 fF on each RC node with its 14 um bank plate. The 
 - In the redrawn comparator the tail n-tap ended 0.1 um inside its NWell (NW.e, 0.24 um). The tap was shortened by 0.4 um.
 - The p-tap above the preamp loads came 0.14 um from their pSD and EXTBlock outline (pSD.b and EXTB.c, 0.31 um). The loads moved down by 0.2 um.
 - The p-taps of the trim and bank switches and of the last two inverters reached vss only through the substrate, which LVS refuses. They are joined in Metal3 to the C_G bottom plate and to the comparator's tap row.
+- A d1 link in TopMetal2 over the bank put 7.4 fF between d1 and d1s. It runs in Metal4 under the bank instead.
+- The bank's plates first sat behind a gate of 2 um and 4 um. Its resistance was about 1.9 kOhm, more than half of r1 and the first stage together, so in the slow range d1 jumped past the trip point on each edge and the loop locked at f_Q/4. The gate is now 4 um and 8 um wide, with r1 at 2.6 kOhm again.
 
 ## Limit cycle on the extracted core
 
@@ -253,5 +259,18 @@ The first layout put about 15 fF on each RC node with its 14 um bank plate. The 
 | all | 165.3 |
 
 - The delay chain costs the most. Its fixed capacitor is only 6 fF, so the 13 fF of wiring on d1, the 12.8 fF of the slow bank's floating plate (which reaches d1 through the 1.6 pF bank almost undivided) and the floating plates of the two trim units more than double its RC. The comparator's internal nodes carry 2 to 7 fF each against a few fF of device capacitance, and the F and G nodes about 24 and 29 fF against 79 fF of C_F. Together they add more than the sum of the parts, because the loop drops by whole lock steps.
-- The fix needs another pass of circuit and layout together, which this cut does not have: the slow bank switched on its d1 side (a transmission gate) so that its plate is off d1 in the fast range, the trim units the same way, a larger fixed capacitor with a smaller resistor so that wiring is a small part of the node, the comparator's second stage and the p net sized for their drawn loads, and F and G drawn with their nodes next to their capacitors. The design then has to keep enough margin at the slow corners for what the layout adds, which the schematic-only budget above did not include.
+- A pass of circuit and layout together followed, in three recorded attempts below. Each row is one nsq_osc run at each corner on the drawn core, extracted (fc_fast_mhz / fc_slow_mhz, with the trim code that the search picked in parentheses). Attempt 0 is the previous cut.
+
+| Attempt | Change | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| 0 | previous cut | 116.5 / 28.6 (00) | 82.9 (00) | 79.0 (00) | 159.8 (00) |
+| 1 | slow bank's plates behind a 2 um and 4 um transmission gate with the Metal5 plate on vss, r1 1.3 kOhm, chain inverters 2/1, 3/1.5 and 4/2 um (PMOS/NMOS), p and pn down opposite edges of the comparator | 130.6 / 98.3 (00) | not run | no operating point at -40 C (the search at 27 C read 91.2 at 00) | 159.9 / 99.9 (10) |
+| 2 | gate 4 um and 8 um, r1 2.6 kOhm again, the first node's strap moved off the tail strap, every trim run starts from rest | 131.6 / 50.5 (00) | not run | 86.2 / 51.7 (00) | 159.8 / 66.6 (01) |
+| 3 | icomp riser in Metal4, away from p; R_F at 0.82 of its design value, C_F 4% and C_G 7% smaller for the drawn fp and gp | 142.8 / 66.1 (00) | 96.0 / 63.7 (00) | 97.8 / 64.7 (00) | 159.9 / 66.5 (11) |
+
+- The row is still missed at the slow corners after three attempts. The best figures are those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picks 00 at tt and ss and 11 at ff, which is now the trim table of scripts/nsq_trim.py. At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
+- In attempt 1 the slow range locked at f_Q/4, as described under "nsq_core layout". In attempt 3 it runs near f_Q/6 at every corner, against f_Q/10 on the schematic, because the chain and the feedback are faster while the bank stayed at 1.6 pF. The slow range oscillates cleanly, but its f_c was not sized again.
+- nsq_osc at slow_cold found no operating point in attempt 1 (the transient fallback failed on icomp), as nsq_mismatch did before. The trim script now starts every run from rest, and the loop settles within 30 ns, well inside the 40 and 50 ns that the search and the fast run skip.
+- Scratch runs on the attempt-1 netlist at ss and 27 C, code 00, show where the rest goes (100 ns runs from rest, not part of the project): 91.2 MHz as drawn, 92.7 MHz with c1 removed, r1 halved and the first node's coupling to the tail cut, 97.4 MHz without the F, G and driver wiring, 100.0 MHz without the comparator's wiring and 128.4 MHz without any wiring in the core. Earlier scratch runs on the previous cut's netlist, edited to the attempt-1 circuit, at ss and -40 C: chain inverters 1.5 times wider gained nothing (97.1 against 97.2 MHz), twice the current in the comparator's second stage gained 1.4%, and twice the current in both stages lost 11%. The loss is spread over every node and compounds, because a slower loop gives the comparator a flatter A-node slope (9.5 mV/ns at the crossing in that netlist against 13.4 mV/ns on the schematic).
+- Closing the slow corners needs a comparator that is faster on the drawn core than the schematic's is on its own, for example one whose first node carries far less than its 5.4 fF of wiring, about half of that node's load (estimate), and the F and G banks switched at their node side so that their idle plates leave fp and gp.
 - Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.

@@ -5,9 +5,9 @@
 .param nsq_keld = 0.25
 .param nsq_gx = {1/20k}
 .param nsq_ca = 1.2p
-* Effective loop delay of the leak estimate, fast range, trim code 10. The A node to driver
-* delay is 1.25 ns, but the comparator's unequal edge delays leave less leak (nsq_gain at typ).
-.param nsq_td = 0.95n
+* Effective loop delay of the leak estimate, fast range, code 00 on the drawn core, as implied
+* by nsq_gain at typ. The comparator's unequal edge delays leave less leak than T_d itself.
+.param nsq_td = 0.69n
 * differential NSQ input for a duty of 1, set by Rx against the DC feedback conductance
 .param nsq_full_scale = {vref*nsq_g0*(1+nsq_keld)/nsq_gx}
 * DC duty-cycle gain over the resistor-ratio gain: the A node leaks for about T_d each half cycle

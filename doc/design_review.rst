@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work, and a second
    * - V3
      - blocker
      - The comparator and the merge are gate delays, so f_c spread 1.88 over the corners against the 1.63 of the lock points inside the row.
-     - A preamp comparator, one RC stage and a two-bit static T_d trim (td1, td0) with a trim search at 27 C for each process. On the schematic every corner locks inside 123 to 200 MHz (126 to 200 MHz). On the extracted core the wiring of the delay chain, the comparator and the F and G nodes slows the loop to 116 MHz at tt and 76 MHz at ss with the shortest code, and the row is missed (design notes, "Limit cycle on the extracted core").
+     - A preamp comparator, one RC stage and a two-bit static T_d trim (td1, td0) with a trim search at 27 C for each process. On the schematic every corner locks inside 123 to 200 MHz (126 to 200 MHz). On the extracted core the wiring of the delay chain, the comparator and the F and G nodes slowed the loop to 116 MHz at tt and 76 MHz at ss with the shortest code. Three recorded attempts of circuit and layout together (slow bank behind a transmission gate, chain and icomp rerouted, F and G resized for their drawn nodes) brought the corners to 142.8 MHz at typ, 96.0 and 97.8 MHz at the slow corners and 159.9 MHz at fast_cold, so the row is still missed at ss (design notes, "Limit cycle on the extracted core").
      - nsq_osc on the extracted core at every corner, in both configurations; the project row trim_table ties the modulator benches' codes to the search.
    * - V4
      - blocker

@@ -193,6 +193,22 @@ The slow-range misses were split the same way. modulator_dc was rerun in the slo
 
 So the start-up rows depend on the shaped noise below 20 MHz and on the idle pattern of the lock point, as well as on the sampler's late decisions. A lock at f_Q/10 (160 MHz) repeats every 5 clocks, so its tone falls on 40 MHz, the first null of the 50 ns window and of the sinc3 decimator by 5. The trim target of 155 MHz is close to that lock point, and the drawn core at code 00 is not.
 
+### On the redrawn core
+
+After the delay-chain pass ("Limit cycle on the extracted core", attempt 3) modulator_dc was run at every corner with `signoff sim` (build/sim/dc_CORNER, codes 00 at tt and ss and 11 at ff, drawn core extracted, OTA, sampler and retimer schematic):
+
+| Corner | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
+|---|---|---|---|---|---|---|
+| typ | 0.69 | 0.62 | 98 | 942 | 2.16 | 1.24 |
+| slow_hot | 0.65 | 0.72 | 364 | 205 | 1.64 | 0.92 |
+| slow_cold | 0.95 | 0.51 | 405 | 1555 | 1.53 | 0.86 |
+| fast_cold | 0.81 | 0.88 | 374 | 208 | 2.69 | 1.56 |
+
+- Both DC rows are met at every corner. The slow range now runs near f_Q/6 (64 to 66 MHz) at every corner instead of 19 to 40 MHz, so the 400 ns window of a slow level holds about 26 limit cycles and its noise fell (slow_cold from 1.68 to 0.51%, fast_cold from 2.45 to 0.88%). slow_cold in the fast range, at 0.95%, has the least margin.
+- startup_slow reads 1555 ns at slow_cold, which is the end of the first level less t90, so the 200 ns mean was outside the band at the end. Stepped through that record, the mean sits at exactly 0.0% for 200 to 250 ns at a time and then swings through +1.2 and -1.0% for about 300 ns, with the pattern recurring every 520 ns. That is an idle pattern of the loop at zero input beating against the window, not a slow settling.
+- startup_fast at slow_cold dips to -5.2% at 360 ns after settling to within 1.3%, and the fast-range misses at slow_hot and fast_cold (364 and 374 ns) are of the same kind. At typ the 50 ns mean settles by 140 ns and stays within 1.2% of zero, so startup_fast_ns reads 98 ns there.
+- The start-up rows need the idle patterns at zero input below 1% in those windows. Dither, or a lock point whose pattern repeats in a whole number of 50 ns and 200 ns windows at every corner, are the candidates. Neither was tried.
+
 ## Regenerating capture not found
 
 The first cut's TSPC captures do not regenerate. Where a p edge falls close to a sampling instant, the capture's dynamic node hangs near the switching level and resolves late, so the p_q window shows part of the new level while the retimer reads the whole slot, or the other way round. In modulator_sine at typ (schematic, first sampler, idle bank fixed) five slots of 4096 disagreed, and p_q integrated over each slot read 59.7 dB while the bits read 37.2 dB (in-band timing error -37.5 dBc).

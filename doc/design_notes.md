@@ -457,6 +457,22 @@ Duties are 2d - 1 of the time that each signal spends above vdd/2.
 - slow_hot_bcs shows the same mechanism at a smaller scale: the virtual grounds part by 9.6 and 13.1 mV and the outputs come within 0.08 V of either rail.
 - In the slow range at slow_cold and slow_hot_bcs the bits read 0.48 to 0.51 at half scale while p_q's duty reads 0.40 to 0.47 in this table. These are plain means over about 20 clocks and a few limit cycles. A frame-by-frame comparison of the slow_cold run ("DC error and start-up on the drawn core") found the bits equal to p_q in the middle of every slot, so the difference is the plain window's noise and not a disagreement of bits and p_q.
 
+### On the redrawn core
+
+nsq_osc was run again at every crossing after the delay-chain pass, with the trim search starting every run from rest (`make crossed` targets, build/crossed):
+
+| Crossing | Search code | Table code | fc_fast_mhz | fc_slow_mhz | cycles_fast |
+|---|---|---|---|---|---|
+| fast_hot_low | 00 | 11 | 151.8 | 64.4 | 15 |
+| slow_cold_bcs | 00 | 00 | 93.9 | 52.0 | 9 |
+| slow_hot_bcs | 00 | 00 | 97.2 | 55.0 | 9 |
+| fast_cold_wcs | 01 | 11 | 160.0 | 50.5 | 15 |
+| slow_cold_high | 00 | 00 | 136.4 | 66.7 | 13 |
+
+- Every crossing now gives a value, so the start from rest cures the failed operating points at -40 C.
+- nsq_fc_fast holds at fast_hot_low, fast_cold_wcs and slow_cold_high, and misses at the two ss crossings with 1.08 V (93.9 and 97.2 MHz), as at the locked slow corners (96.0 and 97.8 MHz).
+- At ff the search picks other codes than the trim table once supply or passives cross: 00 at 1.08 V with bcs passives and 01 at 1.32 V with wcs passives, against 11 at fast_cold. The table holds one code per process for the benches. On a chip the code is searched at test, so this is a note on the benches' table and not a fault of the trim, but the modulator benches at those crossings run a slower code than the search would pick.
+
 ### Open items
 
 - modulator_dc_fast and modulator_dc_slow miss at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reaches the OTA's output rails. A fix needs more integrator capacitance in the slow range or more output swing from the OTA, sized for bcs passives at ss and 1.08 V. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.

@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - A plain 50 ns mean at f_c = f_Q/12 swings by 4 to 5% of full scale for ever, so the start-up rows fail however fast the loop settles.
      - The 50 ns and 200 ns means are raised-cosine weighted, and so are the DC-error and settled-value means.
-     - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is not covered yet.
+     - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is not covered yet. On the drawn core the weighted means still carry idle patterns of about 1% after settling, so startup_fast misses at every corner but typ and startup_slow at slow_cold (design notes, "DC error and start-up on the drawn core").
    * - V1
      - blocker
      - The TSPC captures do not regenerate, so a capture still deciding moves a p_q edge while the retimer reads a whole slot. Five of 492 p_q edges of a typical record came 100 to 243 ps off their slot, and the bits read 39 dB against 59.7 dB for p_q integrated over each slot.
@@ -95,7 +95,7 @@ The plan was reviewed against the specification before design work, and a second
    * - V4
      - blocker
      - The first cut's CI took 285 CPU minutes, over what a 2-core machine finishes in 120 minutes.
-     - nsq_mismatch is one stepped record of 250 ns with 100 ps steps, modulator_dc runs its two ranges at once as a command bench, the trim search uses 100 ns runs, the analog configuration runs nsq_osc once at its table's code, and the extracted core has its coupling capacitors under 1 fF lumped to ground (a run with all of Magic's coupling capacitors took four times as long). The budget of 180 CPU minutes is not met (CPU table in the README).
+     - nsq_mismatch is one stepped record of 250 ns with 100 ps steps, modulator_dc runs its two ranges at once as a command bench, the trim search uses 100 ns runs, the analog configuration runs nsq_osc once at its table's code, and the extracted core has its coupling capacitors under 1 fF lumped to ground (a run with all of Magic's coupling capacitors took four times as long). The budget of 180 CPU minutes is not met: the CI run of 00fcfc7 took 372 CPU minutes. Matrix load of the PSP MOS model is about 80% of each run, looser tolerances move p_q edges by 20 to 36 ps, and shorter DC levels add noise of the row's size, so the cut that is left is fewer devices in the sampler (design notes, "CI time").
      - CPU seconds of each bench from the final CI run, in the README.
    * - V5
      - major

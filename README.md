@@ -19,14 +19,14 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
 
 nsq_core is drawn, and every bench that uses it simulates its extracted netlist: Magic's extraction of `build/layout/nsq_core.gds` with coupling capacitors under 1 fF lumped to ground (`make extract`). The OTA, integrator, sampler and retimer are schematics with junction areas and estimated wire loads. All runs are ngspice through `signoff`. The noise of the clocked loop is not in these runs, because ngspice's devices are silent in transient.
 
-The table below comes from the whole `.ci/run` on a clean clone of commit 8f018df (`signoff run` on signoff/diltak.toml and signoff/nsq_core.toml, corners typ, slow_hot, slow_cold and fast_cold, mismatch where a row has samples), tabulated by `scripts/results_table.py`. Rows not met stand in `signoff/pending` with their reasons. Where is the corner of the worst value.
+The table below comes from the whole `.ci/run` on a clean clone of commit 00fcfc7 (`signoff run` on signoff/diltak.toml and signoff/nsq_core.toml, corners typ, slow_hot, slow_cold and fast_cold, mismatch where a row has samples), tabulated by `scripts/results_table.py`. Rows not met stand in `signoff/pending` with their reasons. Where is the corner of the worst value.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 79.01 | slow_cold | not met |
-| nsq_duty_gain_typical | nsq_gain.duty_gain_ratio_fast | 0.99 to 1.01 ratio | 0.9994 | typ | met |
-| nsq_duty_gain_mismatch | nsq_mismatch.duty_gain_ratio_fast | 0.909 to 1.089 ratio | 0.9418 | slow_hot sample 8 | met |
-| nsq_oscillates_mismatch | nsq_mismatch.cycles_fast | at least 4 cycles | 6 | slow_cold sample 12 | met |
+| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 95.96 | slow_hot | not met |
+| nsq_duty_gain_typical | nsq_gain.duty_gain_ratio_fast | 0.99 to 1.01 ratio | 1 | typ | met |
+| nsq_duty_gain_mismatch | nsq_mismatch.duty_gain_ratio_fast | 0.909 to 1.089 ratio | 0.9194 | slow_hot sample 9 | met |
+| nsq_oscillates_mismatch | nsq_mismatch.cycles_fast | at least 4 cycles | 8 | slow_cold sample 1 | met |
 | comparator_offset_sigma | comparator.offset_mv | at most 6 mV | 2.659 | typ, sigma of 32 samples | met |
 | ota_dc_gain | integrator_loop.dc_gain_db | at least 50 dB | 53.64 | slow_hot | met |
 | ota_unity_gain_bandwidth | integrator_loop.ugb_mhz | at least 200 MHz | 293.2 | slow_hot | met |
@@ -34,13 +34,13 @@ The table below comes from the whole `.ci/run` on a clean clone of commit 8f018d
 | ota_phase_margin_slow_range | integrator_loop.pm_slow_deg | at least 55 deg | 67.31 | fast_cold | met |
 | cmfb_phase_margin | integrator_loop.cm_pm_deg | at least 45 deg | 60.59 | slow_cold | met |
 | cmfb_phase_margin_slow_range | integrator_loop.cm_pm_slow_deg | at least 45 deg | 56.1 | fast_cold | met |
-| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % of full scale | 1.027 | slow_cold | not met |
-| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % of full scale | 2.452 | fast_cold | not met |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % of full scale | 0.9457 | slow_cold | met |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % of full scale | 0.8763 | fast_cold | met |
 | startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 405 | slow_cold | not met |
 | startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1555 | slow_cold | not met |
-| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 40.19 | typ | not met |
-| power_fast | modulator_dc.power_fast_mw | at most 5 mW | 2.124 | typ | met |
-| power_slow | modulator_dc.power_slow_mw | at most 2 mW | 1.184 | typ | met |
+| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 38.94 | typ | not met |
+| power_fast | modulator_dc.power_fast_mw | at most 5 mW | 2.157 | typ | met |
+| power_slow | modulator_dc.power_slow_mw | at most 2 mW | 1.237 | typ | met |
 | sndr_fast | model.sndr_fast_db | at least 58 dB | not measured | | |
 | sndr_slow | model.sndr_slow_db | at least 58 dB | not measured | | |
 | sndr_slow_stretch | model.sndr_slow_db | at least 66 dB | not measured | | |
@@ -55,19 +55,19 @@ The table below comes from the whole `.ci/run` on a clean clone of commit 8f018d
 | decimator_hold_fast | decimator_flow.hold_slack_fast_ns | at least 0 ns | not measured | | |
 | sampler_bit_errors | sampler.bit_errors | at most 0 bits | 0 | typ | met |
 | sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 626.3 | slow_hot | not met |
-| trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0 | typ (slow_hot printed 0, then its slow-range run failed, so the sign-off took no value there) | not met in this run |
-| nsq_fc_fast (nsq_core configuration) | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 79.01 | slow_cold | not met |
+| trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0 | typ | met |
+| nsq_fc_fast (nsq_core configuration) | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 95.96 | slow_hot | not met |
 
-The run ended in SIGNOFF FAIL in both configurations, on two items that were not on the pending list: the slow-range run of nsq_osc at slow_hot, whose 180 ns window after 120 ns of settling held only two whole cycles, so that nsq_fc_fast and trim_table gave no value there, and the schematic item of nsq_fc_fast in signoff/nsq_core.toml, which the sampler's missing layout opens. Both were mended after the run: the slow range now settles for 150 ns and measures over 300 ns, which at slow_hot gives fc_slow_mhz = 19.2 with trim_table met (`signoff sim` of nsq_osc at slow_hot after the run), and the item has its pending row. Nothing else moved. Every other failing item was on the pending list, and 88 pytest tests passed. The OTA, comparator, power, sampler bit-error and NSQ gain and mismatch rows are met with the drawn core, and the trim search agrees with the trim table at every corner. These rows are not met:
+The run ended in SIGNOFF OPEN in both configurations: every failing item is on the pending list, and 95 pytest tests passed. The OTA, comparator, NSQ gain and mismatch, power, sampler bit-error, trim table and both DC rows are met with the drawn core. The limit cycle of nsq_osc runs at 142.8 MHz at typ (code 00), 96.0 and 97.8 MHz at slow_hot and slow_cold (00) and 159.9 MHz at fast_cold (11), and the slow range at 63.7 to 66.5 MHz. Inside the modulator at typ it runs at 88.5 MHz (fc_loop_mhz of modulator_sine). These rows are not met:
 
-- nsq_fc_fast. On the schematic every corner locks inside 123 to 200 MHz with the T_d trim, but the drawn core is much slower. The wiring of the delay chain, the comparator and the F and G nodes takes typ to 116.5 MHz and the slow corners near 80 MHz even at the shortest code (`doc/design_notes.md`, "Limit cycle on the extracted core").
-- sampler_aperture_area and modulator_sine_typical. The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot. Three regenerating captures were tried and none resolved in time at every corner. In the same loop, p_q integrated over each slot reads 58 to 60 dB (`doc/design_notes.md`, "Regenerating capture not found").
-- modulator_dc_fast at slow_cold and modulator_dc_slow at every corner but typ (up to 2.45% at fast_cold), and both start-up rows, whose 50 ns and 200 ns means still wander by about 1% after settling.
+- nsq_fc_fast at the slow corners. The schematic locks inside 123 to 200 MHz at every corner with the trim, but the drawn core's wiring slows the loop. Three recorded attempts of circuit and layout together took the slow corners from about 80 to 96 MHz (`doc/design_notes.md`, "Limit cycle on the extracted core").
+- sampler_aperture_area and modulator_sine_typical (38.9 dB). The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot (pq_edge_deviation_ps 259). Three regenerating captures were tried and none resolved in time at every corner (`doc/design_notes.md`, "Regenerating capture not found").
+- startup_fast at every corner but typ (364 to 405 ns, 98 ns at typ) and startup_slow at slow_cold (1555 ns). The 50 ns and 200 ns means carry idle patterns of the loop of about 1% after settling (`doc/design_notes.md`, "DC error and start-up on the drawn core").
 - The model and decimator rows, which are not built yet.
 
 ![Output spectrum](doc/spectrum_fast.png)
 
-The spectrum of the modulator_sine run above (Hann window, 512 clocks) was drawn by `scripts/plot_spectrum.py` from that run's folder.
+The spectrum of the modulator_sine run above (Hann window, 512 clocks, drawn core) was drawn by `scripts/plot_spectrum.py` from that run's folder.
 
 ## Set-up
 
@@ -135,25 +135,25 @@ signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 97 | 1 |
-| integrator_loop | 4 | 18 | 4 |
-| modulator_dc | 8 | 9898 | 1237 |
-| modulator_sine | 1 | 2864 | 2864 |
-| nsq_gain | 1 | 900 | 900 |
-| nsq_mismatch | 32 | 6090 | 190 |
-| nsq_osc | 16 | 2047 | 128 |
-| sampler | 4 | 1073 | 268 |
-| sampler_aperture | 4 | 1093 | 273 |
-| total | 198 | 24079 | |
+| comparator | 128 | 100 | 1 |
+| integrator_loop | 4 | 15 | 4 |
+| modulator_dc | 8 | 10770 | 1346 |
+| modulator_sine | 1 | 3060 | 3060 |
+| nsq_gain | 1 | 930 | 930 |
+| nsq_mismatch | 32 | 6288 | 196 |
+| nsq_osc | 17 | 2226 | 131 |
+| sampler | 4 | 1064 | 266 |
+| sampler_aperture | 4 | 1046 | 262 |
+| total | 199 | 25499 | |
 
 signoff/nsq_core.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| nsq_osc | 4 | 587 | 147 |
-| total | 4 | 587 | |
+| nsq_osc | 4 | 662 | 165 |
+| total | 4 | 662 | |
 
-The run took 70 minutes of wall time, and `time` gave 352 minutes of user CPU for the whole `.ci/run`. By the table it is 411 CPU minutes, because with eight runs at once each run's wall time is longer than its CPU time. Either way it is far over the budget of 180 CPU minutes, which a 2-core machine needs to finish inside 120 minutes, and it stands in `signoff/pending` as ci_cpu_budget. The extracted core costs about 1.3 times the schematic per time point, nsq_mismatch (32 samples of 290 ns) and modulator_dc (8 runs of 1 to 3.2 us) take two thirds of it, and modulator_sine alone runs 48 minutes.
+The run took 74 minutes of wall time, and GNU time gave 372 minutes of user CPU for the whole `.ci/run`. During its last 25 minutes, while modulator_sine ran alone, other simulations outside CI shared the machine. That is about twice the budget of 180 CPU minutes, which a 2-core machine needs to finish inside 120 minutes, and it stands in `signoff/pending` as ci_cpu_budget. Matrix load, almost all of it the PSP MOS model, takes about 80% of every run, the sampler and retimer are 78% of the modulator's devices, and tolerances loose enough to matter move p_q edges by 20 to 36 ps (`doc/design_notes.md`, "CI time").
 
 ## Documents
 

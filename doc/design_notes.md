@@ -473,9 +473,19 @@ nsq_osc was run again at every crossing after the delay-chain pass, with the tri
 - nsq_fc_fast holds at fast_hot_low, fast_cold_wcs and slow_cold_high, and misses at the two ss crossings with 1.08 V (93.9 and 97.2 MHz), as at the locked slow corners (96.0 and 97.8 MHz).
 - At ff the search picks other codes than the trim table once supply or passives cross: 00 at 1.08 V with bcs passives and 01 at 1.32 V with wcs passives, against 11 at fast_cold. The table holds one code per process for the benches. On a chip the code is searched at test, so this is a note on the benches' table and not a fault of the trim, but the modulator benches at those crossings run a slower code than the search would pick.
 
+modulator_dc was run again at slow_cold_bcs and fast_hot_low on the redrawn core (the trim table's codes, 00 at ss and 11 at ff):
+
+| Crossing | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
+|---|---|---|---|---|---|---|
+| slow_cold_bcs | 1.22 | 0.13 | 405 | 205 | 1.53 | 0.86 |
+| fast_hot_low | 0.88 | 1.24 | 405 | 250 | 1.94 | 1.13 |
+
+- The slow range at slow_cold_bcs fell from 4.97 to 0.13%. Its limit cycle now runs at 52 MHz there instead of near 20 MHz, so the integrator ripple that took the outputs to the OTA's rails is about 2.5 times smaller. Its waveforms were not probed again.
+- The fast range at slow_cold_bcs still misses (1.22%), and the slow range at fast_hot_low misses (1.24%). fast_hot_low runs code 11 from the table where its own search picks 00, so its loop is slower than a trimmed die would be. Neither run was split by cause.
+
 ### Open items
 
-- modulator_dc_fast and modulator_dc_slow miss at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reaches the OTA's output rails. A fix needs more integrator capacitance in the slow range or more output swing from the OTA, sized for bcs passives at ss and 1.08 V. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
+- On the core before the delay-chain pass, modulator_dc_fast and modulator_dc_slow missed at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reached the OTA's output rails. On the redrawn core slow_cold_bcs misses only in the fast range (1.22%) and fast_hot_low in the slow range (1.24%), and slow_hot_bcs was not rerun. A fix needs more integrator capacitance in the slow range or more output swing from the OTA, sized for bcs passives at ss and 1.08 V. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
 - modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%). Both have bcs passives, while fast_cold_wcs meets the row at 0.63%. At fast_cold the split in "DC error and start-up on the drawn core" puts the miss on one late sampler decision inside the 20-clock window, with p_q itself within 0.34%, so the passives may only have moved that event. fast_hot_low was not probed.
 - nsq_fc_fast misses at slow_hot_bcs (79.9 MHz) and, from rest, at slow_cold_bcs (76.7 MHz) and slow_cold_high (114.6 MHz). These are the same shortfall of the drawn core as at the locked slow corners. fast_hot_low passes by only 2.8 MHz, and the redesigned core should keep margin there too.
 - nsq_osc needed a start from rest in scripts/nsq_trim.py to give any value at slow_cold_bcs and slow_cold_high. The trim search now starts every run from rest ("Limit cycle on the extracted core"), and the crossings were not rerun with it.

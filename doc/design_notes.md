@@ -485,9 +485,8 @@ modulator_dc was run again at slow_cold_bcs and fast_hot_low on the redrawn core
 
 ### Open items
 
-- On the core before the delay-chain pass, modulator_dc_fast and modulator_dc_slow missed at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reached the OTA's output rails. On the redrawn core slow_cold_bcs misses only in the fast range (1.22%) and fast_hot_low in the slow range (1.24%), and slow_hot_bcs was not rerun. A fix needs more integrator capacitance in the slow range or more output swing from the OTA, sized for bcs passives at ss and 1.08 V. Either changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again, so it was not made here. The start-up rows miss at every crossing that was run, as at the locked corners.
-- modulator_dc_slow at fast_hot_low (2.28%) misses as fast_cold does (2.45%). Both have bcs passives, while fast_cold_wcs meets the row at 0.63%. At fast_cold the split in "DC error and start-up on the drawn core" puts the miss on one late sampler decision inside the 20-clock window, with p_q itself within 0.34%, so the passives may only have moved that event. fast_hot_low was not probed.
-- nsq_fc_fast misses at slow_hot_bcs (79.9 MHz) and, from rest, at slow_cold_bcs (76.7 MHz) and slow_cold_high (114.6 MHz). These are the same shortfall of the drawn core as at the locked slow corners. fast_hot_low passes by only 2.8 MHz, and the redesigned core should keep margin there too.
-- nsq_osc needed a start from rest in scripts/nsq_trim.py to give any value at slow_cold_bcs and slow_cold_high. The trim search now starts every run from rest ("Limit cycle on the extracted core"), and the crossings were not rerun with it.
+- On the core before the delay-chain pass, modulator_dc_fast and modulator_dc_slow missed at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reached the OTA's output rails. On the redrawn core slow_cold_bcs misses only in the fast range (1.22%) and fast_hot_low in the slow range (1.24%), and slow_hot_bcs was not rerun. If the fast-range miss at slow_cold_bcs is the same swing, the fix is more integrator capacitance or more output swing from the OTA, sized for bcs passives at ss and 1.08 V, which changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again. The start-up rows miss at every crossing that was run, as at most locked corners.
+- At fast_cold the split in "DC error and start-up on the drawn core" put the old slow-range miss on one late sampler decision inside the 20-clock window, with p_q itself within 0.34%. fast_hot_low's slow-range miss on the redrawn core was not probed.
+- nsq_fc_fast misses at slow_hot_bcs (97.2 MHz) and slow_cold_bcs (93.9 MHz) on the redrawn core, the same shortfall as at the locked slow corners. fast_hot_low (151.8 MHz) and slow_cold_high (136.4 MHz) meet it.
 - sampler_aperture, run once at slow_cold_high, stops on the same failed operating point. Its sweep was not given the start from rest, because its row is open for the capture and the locked corners would need the whole sweep again.
 - Not run: modulator_dc at slow_cold_high, nsq_gain, nsq_mismatch and modulator_sine at any crossing, sampler_aperture at the other crossings, and the tt process at any crossing. The other benches that start from an operating point may fail at -40 C in the same way.

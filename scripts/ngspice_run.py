@@ -28,4 +28,5 @@ def finish(process, log):
 
 
 def run(deck):
-    return not finish(*start(deck))
+    """Runs ngspice on deck and returns True when it failed."""
+    return finish(*start(deck))

@@ -114,7 +114,7 @@ def write_deck(folder, code, temperature, run):
 
 def simulate(folder, code, temperature, run):
     deck = write_deck(folder, code, temperature, run)
-    if not ngspice_run.run(deck):
+    if ngspice_run.run(deck):
         raise MeasurementError(f"{folder / 'run.log'}: ngspice failed")
     return folder / "osc.txt"
 

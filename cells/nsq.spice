@@ -36,7 +36,7 @@ xchainrangep chainrange rangeb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p
 xchainrangen chainrange rangeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1n d1 rangeb d1s vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs1p d1 chainrange d1s vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xc1s d1s vss cap_cmim w=33u l=33u                  $ 1.6 pF, slow f_c near 40 MHz at typ
+xc1s d1s vss cap_cmim w=33u l=33u                  $ 1.6 pF, slow range near f_Q/6 on the drawn core
 * T_d trim, binary units on grounded-plate switches
 xct0 d1 dt0 cap_cmim w=5u l=5u                     $ 38 fF unit
 xst0 dt0 td0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small junction when off

@@ -8,7 +8,7 @@ import pytest
 
 import nsq_duty
 
-LOG = dict(vdd=1.2, settle_ns=100, fq_fast_hz=1.6e9, fq_slow_hz=4e8, level=0.25, design_gain=0.8)
+LOG = dict(vdd=1.2, settle_ns=100, level=0.25, design_gain=0.8)
 
 
 def pulse_train(signals, spans, stop, end_high=False):

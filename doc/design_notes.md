@@ -207,7 +207,29 @@ After the delay-chain pass ("Limit cycle on the extracted core", attempt 3) modu
 - Both DC rows are met at every corner. The slow range now runs near f_Q/6 (64 to 66 MHz) at every corner instead of 19 to 40 MHz, so the 400 ns window of a slow level holds about 26 limit cycles and its noise fell (slow_cold from 1.68 to 0.51%, fast_cold from 2.45 to 0.88%). slow_cold in the fast range, at 0.95%, has the least margin.
 - startup_slow reads 1555 ns at slow_cold, which is the end of the first level less t90, so the 200 ns mean was outside the band at the end. Stepped through that record, the mean sits at exactly 0.0% for 200 to 250 ns at a time and then swings through +1.2 and -1.0% for about 300 ns, with the pattern recurring every 520 ns. That is an idle pattern of the loop at zero input beating against the window, not a slow settling.
 - startup_fast at slow_cold dips to -5.2% at 360 ns after settling to within 1.3%, and the fast-range misses at slow_hot and fast_cold (364 and 374 ns) are of the same kind. At typ the 50 ns mean settles by 140 ns and stays within 1.2% of zero, so startup_fast_ns reads 98 ns there.
-- The start-up rows need the idle patterns at zero input below 1% in those windows. Dither, or a lock point whose pattern repeats in a whole number of 50 ns and 200 ns windows at every corner, are the candidates. Neither was tried.
+- The start-up rows need the idle patterns at zero input below 1% in those windows. Dither, or a lock point whose pattern repeats in a whole number of 50 ns and 200 ns windows at every corner, are the candidates.
+
+### Start-up wander, three attempts
+
+The zero-input level of the clean-clone CI run of 00fcfc7 (modulator_dc, drawn core) was read again. Inside the loop the p pulses repeat every 16.8 slots at typ and 17.0 at fast_cold (about 95 MHz), against 142.8 and 159.9 MHz for the NSQ alone in nsq_osc, and every 26.2 to 26.8 slots (60 MHz) at the slow corners. After 150 ns the 50 ns raised-cosine mean wanders about its settled value by 0.39% (one standard deviation) at typ, 0.52% at fast_cold, 0.87% at slow_hot and 1.47% at slow_cold. In the slow range every corner repeats every 9.1 to 9.4 slots and the 200 ns mean wanders by 0.21 to 0.60%.
+
+Each attempt below is a scratch run of the first level only (450 ns fast, 1600 ns slow) from the same decks, with one change. The baseline rerun at slow_cold gave the CI figure again (405 ns).
+
+| Attempt | Change | Corner, range | Slots a pulse | Wander (%) | Start-up (ns) |
+|---|---|---|---|---|---|
+| 1 | R_ELD code 11 (01 in the benches) | typ, fast | 17.3 | 1.67 | 399 (98) |
+| 1 | R_ELD code 11 | fast_cold, fast | 17.0 | 0.62 | 301 (374) |
+| 1 | R_ELD code 11 | slow_hot, fast | 26.1 | 1.29 | 162 (364) |
+| 1 | R_ELD code 10 | slow_hot, fast | 25.0 | 1.83 | 405 |
+| 1 | R_ELD codes 00, 10, 11 | slow_cold, fast | 25.3, 24.6, 26.5 | 0.83, 1.54, 0.71 | 405 each |
+| 1 | R_ELD codes 00, 10, 11 | slow_cold, slow | 8.0, 8.6, 9.3 | 0.73, 0.76, 0.60 | 1500, 1515, 1523 (1555) |
+| 2 | Cint twice and four times larger, a weaker outer loop | slow_cold, fast | 20.8, 18.7 | 0.83, 1.11 | 318, 405 |
+| 3 | T_d trim code 00 and 01 in place of 11, a faster NSQ | fast_cold, fast | 11.7, 12.9 | 2.11, 1.72 | 380, 405 |
+
+- The outer loop is what slows the limit cycle inside the loop: with Cint four times larger the slow_cold loop ran every 18.7 slots instead of 26.8. A faster limit cycle did not calm the means, though. At fast_cold a shorter T_d brought the loop to 11.7 slots and the wander rose to 2.1%.
+- The one start-up that passed (slow_hot at R_ELD code 11, 162 ns) settled into a nearly fixed pattern of 26 slots, and the same code made typ fail (399 ns). Trim codes chosen per corner for a lucky pattern would not hold over mismatch, so none was adopted.
+- The wander is shaped quantization noise below the window's first null. The spectrum of the modulator_sine record at typ (same CI run, bits, Hann window) predicts a 0.86% standard deviation for the 50 ns mean, of which 78% comes from 0 to 20 MHz. Ideal noise transfer functions that give exactly 58 dB in 5 MHz at -6 dBFS (the model rows) put 1.5% into the 50 ns mean with second-order shaping and 0.3% with first-order shaping (a rough estimate from the slopes alone, capped at the stream's white level, not a run). The more noise the loop moves from the signal band to 10 to 40 MHz, the more the 50 ns mean wanders, so the start-up rows and the SNDR rows pull the loop filter in opposite directions. A 1% band over the 250 ns that follow the row's limit then holds only where the shaping above the band is gentle or the idle pattern happens to be regular.
+- The rows stay pending with their CI figures (startup_fast 364 to 405 ns at three corners, startup_slow 1555 ns at slow_cold). The model's time-domain loop can sweep the outer loop gain, T_d and the ELD gain against these means far faster than transistor runs. It is the place to look for a loop that meets both the start-up and the SNDR rows.
 
 ## Regenerating capture not found
 

@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - A plain 50 ns mean at f_c = f_Q/12 swings by 4 to 5% of full scale for ever, so the start-up rows fail however fast the loop settles.
      - The 50 ns and 200 ns means are raised-cosine weighted, and so are the DC-error and settled-value means.
-     - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is not covered yet. On the drawn core the weighted means still carry idle patterns of about 1% after settling, so startup_fast misses at every corner but typ and startup_slow at slow_cold (design notes, "DC error and start-up on the drawn core").
+     - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is not covered yet. On the drawn core the weighted means still carry shaped noise of 0.4 to 1.5% after settling, so startup_fast misses at every corner but typ and startup_slow at slow_cold, after three recorded attempts (design notes, "Start-up wander, three attempts").
    * - V1
      - blocker
      - The TSPC captures do not regenerate, so a capture still deciding moves a p_q edge while the retimer reads a whole slot. Five of 492 p_q edges of a typical record came 100 to 243 ps off their slot, and the bits read 39 dB against 59.7 dB for p_q integrated over each slot.

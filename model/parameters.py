@@ -1,0 +1,189 @@
+import math
+from dataclasses import dataclass, field, replace
+
+BOLTZMANN = 1.380649e-23
+ROOM_KELVIN = 300.15
+NETWORK_UNIT = 50e3                        # 1/nsq_g0 in cells/nsq_design.spice
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Block figures of one range at one corner, in SI units, differential where it matters."""
+
+    name: str
+    f_q: float                             # sampling rate, eight instants a clock
+    band: float                            # signal band of the SNDR figure
+
+    # INTEGRATOR
+    r_in: float
+    r_source: float
+    r_shunt: float
+    c_int: float
+    c_ground: float                        # virtual-ground node to ground, per side
+    ota_gain: float                        # DC gain, V/V
+    ota_bandwidth: float                   # unity-gain frequency, Hz
+
+    # DAC
+    r_dac: float
+    dac_level: float                       # high level of the drivers, V
+
+    # A NODE AND NETWORKS
+    r_x: float
+    c_a: float
+    g_sink: float                          # output conductance of the A-node sink
+    r_g_direct: float
+    r_g_tee: float                         # each of the two tee resistors
+    c_g: float
+    r_f: float
+    c_f: float
+    r_eld: float
+    drive_level: float                     # high level of the F and G pulse drivers, V
+
+    # COMPARATOR AND DELAY CHAIN
+    comparator_offset: float               # A-node threshold, V
+    comparator_rise: float                 # delay to a rising p at the reference slope
+    comparator_fall: float
+    reference_slope: float                 # V/s, differential
+    slope_exponent: float                  # delay scales as (reference slope / slope) ** exponent
+    chain_delay: float                     # comparator output to the pulse drivers
+
+    # SAMPLER
+    latency_rise: float
+    latency_fall: float
+    slot_offsets: tuple = field(default=(0.0,) * 8)
+
+    # INPUT NOISE
+    noise_density: float = 0.0             # input-referred, differential, V/sqrt(Hz); an estimate
+
+    @property
+    def t_q(self):
+        return 1 / self.f_q
+
+    @property
+    def f_s(self):
+        return self.f_q / 8
+
+    @property
+    def full_scale(self):
+        """Differential input that drives the output to all ones."""
+        return self.dac_level * (self.r_in + self.r_source) / self.r_dac
+
+    @property
+    def g_network(self):
+        """DC conductance from the G and R_ELD drivers into the A node."""
+        return 1 / self.r_g_direct + 1 / (2 * self.r_g_tee) + 1 / self.r_eld
+
+    @property
+    def g_leak(self):
+        return 1 / self.r_x + self.g_network + self.g_sink
+
+    @property
+    def omega_a(self):
+        return self.g_leak / self.c_a
+
+    @property
+    def k_eld(self):
+        return (1 / self.r_eld) / (1 / self.r_g_direct + 1 / (2 * self.r_g_tee))
+
+    @property
+    def nsq_full_scale(self):
+        """Differential integrator output for a p_q duty of 1, from the resistor ratio."""
+        return self.drive_level * self.g_network * self.r_x
+
+    @property
+    def network_tau(self):
+        return self.c_g * self.r_g_tee / 2
+
+    @property
+    def loop_delay(self):
+        """Mean delay from an A-node crossing to the pulse drivers at the reference slope."""
+        return (self.comparator_rise + self.comparator_fall) / 2 + self.chain_delay
+
+
+def resistor_noise_density(r_in, r_dac, r_shunt, kelvin=ROOM_KELVIN):
+    """Input-referred differential density of 4kTR in Rin, Rdac and Rs, both sides.
+
+    Hand estimate in place of .noise, which has not been run: it leaves out the OTA.
+    """
+    per_side = r_in + r_dac * (r_in / r_dac) ** 2 + r_in ** 2 / r_shunt
+    return math.sqrt(4 * BOLTZMANN * kelvin * 2 * per_side)
+
+
+def typical_fast():
+    r_in, r_dac, r_shunt = 20e3, 20e3, 23.3e3
+    return Blocks(
+        name="typ fast",
+        f_q=1.6e9,
+        band=5e6,
+        # cells/integrator.spice, 100 Ohm source of the benches
+        r_in=r_in,
+        r_source=100.0,
+        r_shunt=r_shunt,
+        c_int=0.5e-12,
+        # estimate: the feedback factor of about 0.5 seen under the DAC steps (design notes)
+        c_ground=0.5e-12,
+        # integrator_loop at typ: dc_gain_db 55.13, ugb_mhz 495.0
+        ota_gain=10 ** (55.13 / 20),
+        ota_bandwidth=495.0e6,
+        # cells/dac.spice, driver level of 0.991 vref from the sine split run
+        r_dac=r_dac,
+        dac_level=0.991,
+        # cells/nsq.spice and cells/nsq_design.spice at eld = 01
+        r_x=20e3,
+        c_a=1.2e-12,
+        # estimate for the 2 um NMOS sink at 16 uA, not simulated
+        g_sink=1e-6,
+        r_g_direct=NETWORK_UNIT / 0.34,
+        r_g_tee=NETWORK_UNIT / 0.66 / 2,
+        c_g=6e-9 / (NETWORK_UNIT / 0.66 / 4),
+        r_f=NETWORK_UNIT / 0.66,
+        c_f=6e-9 / (NETWORK_UNIT / 0.66),
+        r_eld=NETWORK_UNIT / 0.25,
+        drive_level=1.0,
+        # comparator triangle testbench at 15 mV/ns, schematic (design notes, declared gain);
+        # the square-root law is the slope limit of its first stage
+        comparator_offset=0.0,
+        comparator_rise=0.42e-9,
+        comparator_fall=1.01e-9,
+        reference_slope=15e6,
+        slope_exponent=0.5,
+        # fitted so that the NSQ alone runs at 142.8 MHz, as nsq_osc at typ on the extracted core
+        # (code 00); the drawn chain has no block run of its own
+        chain_delay=0.804e-9,
+        # sampler_aperture at typ, first-cut sampler: 522 ps rising, 516 ps falling
+        latency_rise=522e-12,
+        latency_fall=516e-12,
+        noise_density=resistor_noise_density(r_in, r_dac, r_shunt),
+    )
+
+
+def typical_slow():
+    fast = typical_fast()
+    return replace(
+        fast,
+        name="typ slow",
+        f_q=400e6,
+        band=1e6,
+        # 0.5 pF and the 1.5 pF bank
+        c_int=2.0e-12,
+        # estimate: a quarter of the bias, no slow-range gain run
+        ota_bandwidth=fast.ota_bandwidth / 4,
+        # banks of cells/nsq.spice: C_A 1.2 + 3.6 pF, C_G and C_F about four times
+        c_a=4.8e-12,
+        c_g=4 * fast.c_g,
+        c_f=4 * fast.c_f,
+        # fitted so that the NSQ alone runs at 66.1 MHz, as nsq_osc's slow range at typ
+        chain_delay=1.75e-9,
+        # sampler bench at typ: latency_slow_ps 570, the falling edge taken 19 ps earlier
+        latency_rise=570e-12,
+        latency_fall=551e-12,
+    )
+
+
+def typical():
+    return {"fast": typical_fast(), "slow": typical_slow()}
+
+
+def parameters_from_runs(corner, run_folders):
+    """Blocks of both ranges at a corner, read from the block runs of the model bench."""
+    raise NotImplementedError("the block runs of the model bench are not wired yet")

@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator sine-split bench test pytest signoff lock clean layout layout-image extract \
+.PHONY: all modulator model sine-split bench test pytest signoff lock clean layout layout-image extract \
 	crossed crossed-blocks crossed-modulator
 
 all: modulator
@@ -12,6 +12,10 @@ all: modulator
 modulator:
 	signoff sim $(CONFIG) modulator_sine --corner typ
 	signoff sim $(CONFIG) modulator_dc --corner typ
+
+# Model figures of both ranges at typical parameters
+model:
+	$(PYTHON) -m model
 
 # In-band error of the sine record split into sampler timing, DAC drive and loop shaping (schematic)
 sine-split:

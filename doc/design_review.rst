@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work, and a second
      - blocker
      - The A node leaks, so the DC duty-cycle gain is below the resistor-ratio gain and a row held to the resistor ratio fails at typical.
      - The nsq netlist declares ``nsq_duty_gain`` from its resistor ratio, vref and the leak (1 - omega_a T_d), and nsq_gain divides by it. Duty is taken on p_q over whole cycles at +-0.25 of the NSQ full scale. With C_A = 1.2 pF the declared gain is 0.906 and the measured ratio 1.008 at typ.
-     - nsq_gain at typ, nsq_mismatch at slow_hot and slow_cold. The model test of the leak is not covered yet, because the model is not built.
+     - nsq_gain at typ, nsq_mismatch at slow_hot and slow_cold. tests/test_model.py holds the time-domain NSQ's gain within 0.02 of 1 - omega_a T_d at omega_a T_d = 0.1, and the typical NSQ's gain (0.931 in the model, 0.957 in nsq_gain) below the resistor ratio.
    * - R2
      - blocker
      - An active-RC integrator has no DC feedback, so a loop probe reads a plateau of about 20 dB and a 50 dB gain row fails for any OTA.
@@ -35,12 +35,12 @@ The plan was reviewed against the specification before design work, and a second
    * - R5
      - major
      - With sampled feedback the limit cycle locks to f_Q/N, and the closed formula reads 19% high, so a model using it misses the 8% agreement row.
-     - T_d was sized on the transistor loop with the sampler in place (nsq_osc). A per-corner budget showed that the comparator and the sampler latency alone span more than the lock points f_Q/13 to f_Q/8 allow, after three recorded attempts with a faster comparator and more RC. A static T_d trim (td1, td0) and a trim search at 27 C hold f_c at 126.3 to 199.9 MHz over the corners (schematic, 152.3 MHz at typ). The model with the f_Q grid is not built yet.
-     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner, once the configuration runs it. model_fc_agreement is pending.
+     - T_d was sized on the transistor loop with the sampler in place (nsq_osc). A per-corner budget showed that the comparator and the sampler latency alone span more than the lock points f_Q/13 to f_Q/8 allow, after three recorded attempts with a faster comparator and more RC. A static T_d trim (td1, td0) and a trim search at 27 C hold f_c at 126.3 to 199.9 MHz over the corners (schematic, 152.3 MHz at typ). The model's time-domain loop has the f_Q grid and the sampler's rising and falling latencies, and its linearized loop reads 136 MHz at typ where the time-domain NSQ reads 143.5 MHz and equation (3) 171 MHz (doc/model.md). Its chain delay is still fitted to nsq_osc.
+     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner, once the configuration runs it. The f_Q/N staircase test of the model. model_fc_agreement is pending, since the model has no block runs at the corners yet.
    * - R6
      - major
      - Equation (9) of the time-based modulator paper gives 55 to 58 dB at slow-corner f_c.
-     - Not covered yet: the model that must show 61 dB at the worst corner is not built.
+     - Not covered yet. The model at typical parameters gives 54.2 dB fast and 60.2 dB slow, with equation (9) at 56.9 and 71.6 dB beside them, and has no corner parameters yet (doc/model.md).
      - Pending (sndr_fast, sndr_slow).
    * - R7
      - major
@@ -50,7 +50,7 @@ The plan was reviewed against the specification before design work, and a second
    * - R8
      - major
      - The plain count per clock folds the carrier's harmonics into the band.
-     - Not covered yet: the decimator and the model's decimator-input figures are not built.
+     - The model prints the SNDR of both decimator inputs: 43.3 dB from the count and 54.6 dB from the weighted word at typ in the fast range, against 54.2 dB from the bits. The decimator rows are pending.
      - Pending (decimator rows).
    * - R9
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - A plain 50 ns mean at f_c = f_Q/12 swings by 4 to 5% of full scale for ever, so the start-up rows fail however fast the loop settles.
      - The 50 ns and 200 ns means are raised-cosine weighted, and so are the DC-error and settled-value means.
-     - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is not covered yet. On the drawn core the weighted means still carry idle patterns of about 1% after settling, so startup_fast misses at every corner but typ and startup_slow at slow_cold (design notes, "DC error and start-up on the drawn core").
+     - Unit tests of scripts/modulator_dc.py with a carrier at f_Q/12. The model check at every planned N is a listed miss: at f_Q/9 to f_Q/13 its 50 ns mean wanders by 1.09 to 1.66% (fast) and its 200 ns mean by 0.97 to 2.06% (slow) at zero input. On the drawn core the weighted means still carry idle patterns of about 1% after settling, so startup_fast misses at every corner but typ and startup_slow at slow_cold (design notes, "DC error and start-up on the drawn core").
    * - V1
      - blocker
      - The TSPC captures do not regenerate, so a capture still deciding moves a p_q edge while the retimer reads a whole slot. Five of 492 p_q edges of a typical record came 100 to 243 ps off their slot, and the bits read 39 dB against 59.7 dB for p_q integrated over each slot.
@@ -105,7 +105,7 @@ The plan was reviewed against the specification before design work, and a second
    * - V6
      - major
      - With 5 ps slot agreement and 10 ps between rising and falling latencies, a 61 dB model loop falls to 54.5 to 57.8 dB.
-     - Not met: the first cut's slots agree within 5 to 13 ps and its rising and falling latencies within 6 to 20 ps (sampler bench). The model, which is to carry the measured offsets, is not built yet.
+     - Not met: the first cut's slots agree within 5 to 13 ps and its rising and falling latencies within 6 to 20 ps (sampler bench). The model carries per-slot offsets and the rising and falling latencies, at typ 522 and 516 ps with zero offsets, because the per-slot figures are not recorded.
      - sampler at every corner (slot_agreement_ps, latency_rise_ps, latency_fall_ps), model (pending).
    * - V7
      - major
@@ -115,8 +115,8 @@ The plan was reviewed against the specification before design work, and a second
    * - V8
      - minor
      - Inside the loop the limit cycle runs at 96 MHz against 132 MHz for the NSQ alone.
-     - modulator_sine prints the loop's f_c (fc_loop_mhz). The model that must reproduce both is not built yet.
-     - modulator_sine at typ; model (pending).
+     - modulator_sine prints the loop's f_c (fc_loop_mhz). The model's loop slows from 11.15 to 13.2 slots at typ against 11.2 to 16.8 on transistors, and with a slow_cold estimate from 16.4 to 24.9, 19.5 and 18.0 slots for C_int times 1, 2 and 4 against 26.8, 20.8 and 18.7. The typ case is a listed miss (doc/model.md).
+     - modulator_sine at typ; tests/test_model.py.
    * - V9
      - minor
      - scripts/results_table.py dropped a row when one of its runs printed no figure.

@@ -20,10 +20,10 @@ SEED = 1
 
 LEVEL_SINE_DBFS = -6.0
 LEVEL_SWING_DBFS = -2.0
-OUTPUT_COMMON_MODE = 0.6
 ALLOWED_SWING = 0.3                        # each OTA output within 0.6 +- 0.3 V
 L_EFF = 2
 WINDOW = {"fast": 50e-9, "slow": 200e-9}
+NOISE_LABEL = "estimate, 4kTR of Rin, Rdac and Rs at the input without the OTA, seeded"
 
 
 class FigureError(Exception):
@@ -114,6 +114,20 @@ def limit_cycles(blocks, seed=SEED):
     return alone, looped
 
 
+def duty_gain(blocks, level=0.25):
+    """DC duty-cycle gain of the NSQ alone over the resistor ratio, from p_q over whole limit cycles
+    at +-level of the NSQ full scale, as nsq_gain measures it."""
+    duties = []
+    for sign in (1, -1):
+        bits = simulate(blocks, clocks=OSCILLATOR_CLOCKS, settle_clocks=SETTLE_CLOCKS // 4, integrator=False,
+                        dc=sign * level * blocks.nsq_full_scale).bits
+        rising = np.flatnonzero((bits[1:] > 0) & (bits[:-1] < 0)) + 1
+        if len(rising) < 4:
+            raise FigureError(f"{blocks.name}: NSQ alone does not oscillate at {sign * level:+} of its full scale")
+        duties.append(float(np.mean(bits[rising[0]:rising[-1]] > 0)))
+    return (duties[0] - duties[1]) / level
+
+
 def sine_figures(blocks, seed=SEED):
     amplitude = blocks.full_scale * 10 ** (LEVEL_SINE_DBFS / 20)
     frequency = sine_frequency(blocks, SINE_CLOCKS, SINE_CYCLES)
@@ -128,6 +142,7 @@ def sine_figures(blocks, seed=SEED):
         "sndr_db": sndr(stream, SINE_CYCLES, band_bin),
         "sndr_count_db": sndr(sinc3(count_word(bits))[-decimated:], SINE_CYCLES, decimated_band),
         "sndr_weighted_db": sndr(sinc3(weighted_word(bits))[-decimated:], SINE_CYCLES, decimated_band),
+        "fc_mhz": record.f_c / 1e6,
     }
 
 
@@ -142,38 +157,42 @@ def swing_figures(blocks, seed=SEED):
 
 
 def range_figures(blocks, window, seed=SEED):
+    """Figures of one range, each name holding {} where the range goes."""
     alone, looped = limit_cycles(blocks, seed)
-    window_samples = int(round(window / blocks.t_q))
     omega_loop = 2 * math.pi * looped.f_c
-    figures = {
-        "fc_alone_mhz": alone.f_c / 1e6,
-        "n_alone": alone.slots_per_cycle,
-        "fc_loop_mhz": looped.f_c / 1e6,
-        "n_loop": looped.slots_per_cycle,
-        "fc_formula_mhz": linear.omega_c(blocks.loop_delay, blocks.omega_a) / (2 * math.pi) / 1e6,
-        "fc_linear_alone_mhz": linear.limit_cycle(blocks, integrator=False)[0] / (2 * math.pi) / 1e6,
-        "fc_linear_loop_mhz": linear.limit_cycle(blocks, integrator=True)[0] / (2 * math.pi) / 1e6,
-        "k_app": linear.k_app(omega_loop, blocks.omega_a),
-        "ntf_slope_db_decade": linear.ntf_slope(blocks, omega_loop),
-        "mean_wander_pct": worst_wander(looped.bits, window_samples),
-        "mean_window_ns": window * 1e9,
-        "equation_9_db": 10 * math.log10(linear.snr_equation_9(
+    sine = sine_figures(blocks, seed)
+    swing = swing_figures(blocks, seed)
+    return {
+        "sndr_{}_db": sine["sndr_db"],
+        "equation_9_{}_db": 10 * math.log10(linear.snr_equation_9(
             10 ** (LEVEL_SINE_DBFS / 20), L_EFF, blocks.f_q, looped.f_c, blocks.band)),
+        "sndr_count_{}_db": sine["sndr_count_db"],
+        "sndr_weighted_{}_db": sine["sndr_weighted_db"],
+        "fc_alone_{}_mhz": alone.f_c / 1e6,
+        "n_alone_{}": alone.slots_per_cycle,
+        "fc_loop_{}_mhz": looped.f_c / 1e6,
+        "n_loop_{}": looped.slots_per_cycle,
+        "fc_loop_sine_{}_mhz": sine["fc_mhz"],
+        "fc_formula_{}_mhz": linear.omega_c(blocks.loop_delay, blocks.omega_a) / (2 * math.pi) / 1e6,
+        "fc_linear_alone_{}_mhz": linear.limit_cycle(blocks, integrator=False)[0] / (2 * math.pi) / 1e6,
+        "fc_linear_loop_{}_mhz": linear.limit_cycle(blocks, integrator=True)[0] / (2 * math.pi) / 1e6,
+        "k_app_{}": linear.k_app(omega_loop, blocks.omega_a),
+        "duty_gain_{}": duty_gain(blocks),
+        "duty_gain_leak_estimate_{}": 1 - blocks.omega_a * blocks.loop_delay,
+        "ntf_slope_{}_db_decade": linear.ntf_slope(blocks, omega_loop),
+        "swing_{}_v": swing["swing_v"],
+        "one_over_k_{}": swing["one_over_k"],
+        f"mean_{window * 1e9:.0f}ns_wander_{{}}_pct": worst_wander(looped.bits, int(round(window / blocks.t_q))),
+        "noise_estimate_{}_nv_rthz": blocks.noise_density * 1e9,
     }
-    figures.update(sine_figures(blocks, seed))
-    figures.update(swing_figures(blocks, seed))
-    figures["noise_density_nv"] = blocks.noise_density * 1e9
-    return figures
 
 
 def run(blocks=None, seed=SEED):
-    """Figures of both ranges, keyed NAME_RANGE_UNIT as the model bench prints them."""
+    """Figures of both ranges as the model bench prints them."""
     blocks = blocks or typical()
     results = {}
     for range_name in ("fast", "slow"):
         for name, value in range_figures(blocks[range_name], WINDOW[range_name], seed).items():
-            head, _, unit = name.rpartition("_")
-            results[f"{head}_{range_name}_{unit}" if unit in ("db", "mhz", "pct", "v", "ns", "nv", "decade")
-                    else f"{name}_{range_name}"] = value
-    results["thermal_noise"] = "estimate"
+            results[name.format(range_name)] = value
+    results["thermal_noise"] = NOISE_LABEL
     return results

@@ -123,7 +123,9 @@ def test_typical_nsq_gain_below_resistor_ratio():
     level = 0.25 * blocks.nsq_full_scale
     duties = [duty_over_cycles(simulate(blocks, clocks=1000, settle_clocks=100, integrator=False, dc=dc).bits)
               for dc in (level, -level)]
-    assert 0.85 < (duties[0] - duties[1]) / 0.25 < 0.99
+    gain = (duties[0] - duties[1]) / 0.25
+    assert 0.85 < gain < 0.99
+    assert figures.duty_gain(blocks) == pytest.approx(gain, abs=0.01)
 
 
 def test_ntf_of_the_nsq_alone():
@@ -214,6 +216,7 @@ def test_command_prints_both_ranges(capsys):
     assert model_main([]) == 0
     lines = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
     for name in ("sndr_fast_db", "sndr_slow_db", "fc_loop_fast_mhz", "n_alone_slow", "equation_9_fast_db",
-                 "sndr_count_fast_db", "sndr_weighted_slow_db", "mean_wander_fast_pct", "swing_fast_v"):
+                 "sndr_count_fast_db", "sndr_weighted_slow_db", "mean_50ns_wander_fast_pct",
+                 "mean_200ns_wander_slow_pct", "swing_fast_v", "ntf_slope_slow_db_decade"):
         assert math.isfinite(float(lines[name]))
-    assert lines["thermal_noise"] == "estimate"
+    assert lines["thermal_noise"].startswith("estimate")

@@ -63,7 +63,8 @@ The run ended in SIGNOFF OPEN in both configurations: every failing item is on t
 - nsq_fc_fast at the slow corners. The schematic locks inside 123 to 200 MHz at every corner with the trim, but the drawn core's wiring slows the loop. Three recorded attempts of circuit and layout together took the slow corners from about 80 to 96 MHz (`doc/design_notes.md`, "Limit cycle on the extracted core").
 - sampler_aperture_area and modulator_sine_typical (38.9 dB). The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot (pq_edge_deviation_ps 259). Three regenerating captures were tried and none resolved in time at every corner (`doc/design_notes.md`, "Regenerating capture not found").
 - startup_fast at every corner but typ (364 to 405 ns, 98 ns at typ) and startup_slow at slow_cold (1555 ns). The 50 ns and 200 ns means carry idle patterns of the loop of about 1% after settling (`doc/design_notes.md`, "DC error and start-up on the drawn core").
-- The model and decimator rows, which are not built yet.
+- The model rows. The model is built (`python3 -m model`, `doc/model.md`), but its block runs at each corner and its bench are not, so sndr_fast, sndr_slow and model_fc_agreement are not judged.
+- The decimator rows, whose bench and flow script are not built yet.
 
 ![Output spectrum](doc/spectrum_fast.png)
 
@@ -71,7 +72,7 @@ The spectrum of the modulator_sine run above (Hann window, 512 clocks, drawn cor
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen, Python 3 with NumPy (and matplotlib for the plots), and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed by CI.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen, Python 3 with NumPy (and matplotlib for the plots), SciPy and numba for the model, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed by CI.
 
 Run the whole modulator at typical, which prints SNDR (modulator_sine) and power (modulator_dc):
 
@@ -159,3 +160,4 @@ The run took 74 minutes of wall time, and GNU time gave 372 minutes of user CPU 
 
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/design_notes.md`: design failures met while building, with cause and fix.
+- `doc/model.md`: the Python model, its equations, parameters and figures at typ.

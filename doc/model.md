@@ -1,0 +1,140 @@
+# Python model
+
+The model in `model/` describes the modulator twice. A linearized NSQ gives the limit cycle, k_app, the NTF and STF and equation (9) in closed form. A time-domain loop, compiled with numba, runs the differential circuit of the netlists on a fine time grid with the sampler's f_Q grid, and gives SNDR, f_c, the decimator inputs, the integrator swing and the raised-cosine means. Both read one set of block figures (`model/parameters.py`), one set a range. The papers cited are M. Tamaddon and M. Yavari, "High-performance time-based continuous-time sigma-delta modulators using single-opamp resonator and noise-shaped quantizer" (2016), called the time-based modulator paper below, and the conference paper on limiting the input swing of integrators in sigma-delta modulators by 1/k scaling, called the 1/k scaling paper.
+
+    python3 -m model             # figures of both ranges at typ, name = value
+    python3 -m model slowdown    # limit cycle alone and in the loop for C_int times 1, 2 and 4
+    python3 -m pytest -q tests/test_model.py tests/test_model_faults.py
+
+## Linearized NSQ
+
+Each equation is one function of `model/linear.py`, named as the paper writes it.
+
+| Function | Equation | Time-based modulator paper |
+|---|---|---|
+| `phase_condition`, `omega_c` | omega_c T_d = pi - atan(omega_c/omega_a), equation (2), solved without the omega_c >> omega_a approximation of equation (3) | Section 2.3, Analysis of the asynchronous oscillatory VTC |
+| `omega_c_large_ratio` | omega_c = pi/(2 T_d), equation (3) | Section 2.3 |
+| `delay_tustin` | E(s) = (2 - s T_d)/(2 + s T_d) | Section 2.3, Table 1 |
+| `k_app` | k_app = sqrt(1 + (omega_c/omega_a)^2), equation (5) | Section 2.4, Approximation of the comparator gain |
+| `ntf_nsq` | NTF of the NSQ alone, equation (6) | Section 2.5, Noise-shaping concept in the oscillatory VTC |
+| `ntf_loop`, `stf_loop` | NTF = (1 + k A E F)/(1 + k A E (F + S (G + k_ELD + H))), STF = S k A E H over the same denominator | Section 3.2, Table 5, with L_f = 1 |
+| `snr_equation_9` | SNR of equation (9) with L_eff = 2 | Section 3.2 |
+| `one_over_k`, `scaled_integrator` | k = peak swing over the allowed swing, C_int times k and R_x over k | 1/k scaling paper, Section II |
+
+Table 5 feeds the input forward to the NSQ as well, so its STF has 1 + H where ours has H. We add k_ELD beside G, and S(s), the sampler's mean latency plus half a slot, on every path that p_q drives (G, R_ELD and the DAC). A(s) = omega_a/(s + omega_a) takes omega_a from all the DC conductance on the A node (R_x, G, R_ELD and the sink) over C_A. H(s) is the integrator from p_q to the A node in units of the G driver's current, with the OTA's finite DC gain.
+
+`limit_cycle` solves the phase condition of the whole linearized loop, A E (F + S (G + k_ELD + H)) = -1/k_app, as equation (1) does for the VTC alone, with or without H. `ntf_slope` fits |NTF| over the upper decade of the band.
+
+`model/tustin.py` maps the first-order low-pass L(z) = 1/(1 - z^-1) to L(s) by z = (1 + sT/2)/(1 - sT/2), takes G = L/(1 + L) as equation (8) does and F = 1 - G. Normalized (T = 1) this gives G = (s/3 + 2/3)/(s + 2/3) and F = (2s/3)/(s + 2/3), Table 2 of Section 2.5 to its rounding. scipy's `bilinear` maps L(s) back to L(z) in the tests. `denormalize` scales s by the network period T, and T = tau/1.5 = 4 ns puts the pole on the 6 ns of cells/nsq.spice (16 ns and 24 ns in the slow range).
+
+## Time-domain loop
+
+`model/loop.py` builds the differential state-space model of the netlists with five states: the integrator output w (outn - outp, which drives the A node through R_x), the virtual-ground difference, the A node, the middle node of the G tee and the voltage on C_F. It is discretized exactly (matrix exponential) over steps of T_Q/32, and a driver edge inside a step enters as the mean level over the step.
+
+- The integrator is Rin (with the 100 Ohm source), Rdac, Rs and C_int around a single-pole OTA of the given DC gain and unity-gain frequency, with a capacitance at each virtual ground.
+- The A node carries R_x, C_A, the sink's output conductance, the direct G branch and the RC tee, R_ELD and the series R_F C_F.
+- The comparator decides where the A node crosses its offset. Its delay is the reference delay times (reference slope / A-node slope)^0.5, separately for a rising and a falling p, plus the chain delay. A crossing back before the last edge has left the chain swallows that pulse.
+- The sampler reads p at each of the eight instants a clock (with per-slot offsets) and moves p_q after the rising or the falling latency.
+- G, R_ELD and the DAC take p_q and F takes p. The DAC level is the driver level into Rdac. Without the integrator the A node's input is a fixed voltage, as in nsq_osc.
+- Thermal noise enters at the input as a seeded white sequence, one value a slot, of the given density. The density is an estimate, and every output says so.
+
+Runs start from rest and are repeatable for one seed. Records are counted in clocks.
+
+## Parameters
+
+One frozen dataclass, `Blocks`, holds one range at one corner. `typical_fast()` and `typical_slow()` fill it from the netlists and from recorded runs. `parameters_from_runs(corner, run_folders)` is the boundary for the block runs of the model bench at each corner and raises NotImplementedError until they exist.
+
+| Figure | Fast | Slow | Source |
+|---|---|---|---|
+| f_Q, band | 1.6 GHz, 5 MHz | 400 MHz, 1 MHz | operating points |
+| Rin, Rs, source | 20 kOhm, 23.3 kOhm, 100 Ohm | same | cells/integrator.spice, benches |
+| C_int | 0.5 pF | 2.0 pF | cells/integrator.spice (with the 1.5 pF bank) |
+| Virtual-ground capacitance | 0.5 pF | 0.5 pF | estimate from the feedback factor of about 0.5 in the design notes |
+| OTA DC gain, unity-gain frequency | 55.13 dB, 495 MHz | 55.13 dB, 124 MHz | integrator_loop at typ; slow a quarter of the fast figure, estimate from the bias |
+| Rdac, DAC level | 20 kOhm, 0.991 V | same | cells/dac.spice, level from the sine split run |
+| R_x, C_A | 20 kOhm, 1.2 pF | 20 kOhm, 4.8 pF | cells/nsq.spice, cells/nsq_design.spice |
+| Sink output conductance | 1 uS | same | estimate, not simulated |
+| G direct, tee, C_G | 147 kOhm, 2 x 37.9 kOhm, 317 fF | C_G 1.27 pF | cells/nsq.spice at its design values |
+| R_F, C_F | 75.8 kOhm, 79 fF | C_F 317 fF | cells/nsq.spice at its design values |
+| R_ELD | 200 kOhm (k_ELD = 0.25, eld = 01) | same | cells/nsq_design.spice |
+| Comparator at 15 mV/ns | 0.42 ns to a rising p, 1.01 ns to a falling p | same | triangle testbench, schematic (design notes) |
+| Chain delay | 0.804 ns | 1.75 ns | fitted, see below |
+| Sampler latency, rising and falling | 522 ps, 516 ps | 570 ps, 551 ps | sampler_aperture at typ (first cut); slow latency_slow_ps with the 19 ps difference of the sampler bench |
+| Slot offsets | 0 | 0 | the eight slots agree within 5.2 ps, not recorded per slot |
+| Input noise | 43.5 nV/sqrt(Hz) | same | estimate, 4kTR of Rin, Rdac and Rs, no OTA |
+
+No block run of the drawn delay chain exists, so its delay is fitted. The fast chain is set so that the NSQ alone runs at 142.8 MHz, as nsq_osc at typ on the extracted core (code 00), and the slow chain so that it runs near the 66.1 MHz of the same run's slow range. Any delay from 1.5 to 2.0 ns locks the slow NSQ at f_Q/6, and 1.75 ns is the middle of that step. The f_c of the NSQ alone is therefore not an independent check yet. The limit cycle inside the loop, the duty-cycle gain and every other figure are.
+
+## Figures at typ
+
+Model figures from `python3 -m model` (typical parameters, seed 1, 20480 output clocks for SNDR after 512 to settle, -6 dBFS at 1.24 MHz fast and 310 kHz slow):
+
+| Figure | Fast | Slow |
+|---|---|---|
+| SNDR at -6 dBFS, bit stream, ideal band filter | 54.2 dB | 60.2 dB |
+| Equation (9) at the loop's own f_c | 56.9 dB | 71.6 dB |
+| SNDR after sinc3 by 5, count per clock | 43.3 dB | 42.1 dB |
+| SNDR after sinc3 by 5, weighted word | 54.6 dB | 60.4 dB |
+| f_c of the NSQ alone, N | 143.5 MHz, 11.15 | 66.7 MHz, 6.00 |
+| f_c in the loop at zero input, N | 120.9 MHz, 13.23 | 64.4 MHz, 6.21 |
+| f_c in the loop with the -6 dBFS sine | 104.5 MHz | 56.4 MHz |
+| f_c from equation (3) with T_d = comparator at 15 mV/ns plus chain | 170.8 MHz | 103.0 MHz |
+| f_c of the linearized loop, alone and in the loop | 136.2, 110.0 MHz | 77.1, 71.4 MHz |
+| k_app (equation (5) at the loop's f_c) | 12.0 | 25.6 |
+| NTF slope over the upper decade of the band | 26.9 dB/decade | 29.6 dB/decade |
+| DC duty-cycle gain of the NSQ alone, and 1 - omega_a T_d | 0.931, 0.904 | 0.968, 0.961 |
+| Peak of each OTA output from 0.6 V at -2 dBFS, and the 1/k factor for 0.3 V | 0.371 V, 1.24 | 0.261 V, 0.87 |
+| Worst wander of the raised-cosine mean at zero input after settling (50 ns fast, 200 ns slow) | 1.33% | 1.18% |
+
+What this first cut shows:
+
+- The fast range reads 54.2 dB at typ, under the 58 dB row, and the slow range 60.2 dB. These are single records at one setting. In scratch runs of the same record the fast figure moved between 54 and 61 dB when the chain delay moved by 0.2 ns or the comparator's edges were made equal, because the in-band error of a loop locked near f_Q/N comes and goes with the lock pattern. The row needs a sweep over the corner's spread rather than one setting.
+- The NTF rises by 27 to 30 dB a decade in band, not 40. k_app is only 12 in the fast range (omega_c/omega_a near 12 in the loop), so the zero of 1 + k_app A E F that gives the NSQ its own order sits near the top of the band. Equation (9) assumes a full L_eff = 2 and reads 2.7 dB above the fast figure and 11 dB above the slow one.
+- The count per clock loses 11 to 18 dB to the carrier's fold, and the weighted word recovers it.
+- The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside.
+- The NSQ alone gives a DC duty-cycle gain of 0.931 against 0.957 in nsq_gain at typ on the extracted core (duties 0.6276 and 0.3884). The first-order leak estimate with the model's whole delay reads 0.904.
+- With the -6 dBFS sine the fast loop runs at 104.5 MHz, against 88.5 MHz (fc_loop_mhz) in modulator_sine at typ on the extracted core.
+- The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.09 to 1.66% fast, 0.97 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n), as the start-up rows on transistors miss by about 1%.
+
+## Why the loop slows the limit cycle
+
+The integrator output carries the carrier as a triangle, the integral of the p_q square wave, and R_x adds it to the A node. Against the G and R_ELD current that p_q drives directly, this path has the gain f_h/f with f_h = 39 MHz at typ in the fast range (H is 0.33 at 121 MHz against 0.63 for G + k_ELD), and it lags that current by 90 degrees. The NSQ's phase condition is therefore met at a lower frequency: the linearized loop moves from 136 to 110 MHz and the time-domain loop from 143 to 121 MHz. The path's gain grows as 1/f, so a loop that is already slow loses more, and the slowing compounds. It shrinks faster than 1/C_int for the same reason.
+
+`python3 -m model slowdown` runs this at typ and with a slow_cold estimate (integrator_loop's 56.47 dB and 758 MHz at slow_cold, the comparator 1.46 times slower as on the triangle testbench, the sampler's 778 ps, and the chain fitted to nsq_osc's 97.8 MHz at slow_cold; the passives' corner is not in it). Slots a cycle at zero input:
+
+| Case | NSQ alone | Loop, C_int x1 | x2 | x4 |
+|---|---|---|---|---|
+| Model, typ | 11.15 | 13.23 | 12.10 | 11.91 |
+| Model, slow_cold estimate | 16.36 | 24.93 | 19.50 | 17.98 |
+| Transistors, slow_cold | 16.4 | 26.8 | 20.8 | 18.7 |
+| Transistors, typ | 11.2 | 16.8 | | |
+
+The transistor figures of the NSQ alone are nsq_osc on the extracted core (142.8 and 97.8 MHz). Those in the loop come from scratch runs of the whole modulator at zero input on the drawn core, which are not part of the project.
+
+The comparator does not cause it. Its mean delay moves from 1.43 to 1.49 ns at typ and stays at 2.31 ns at slow_cold, while the A-node slope at the crossings changes by less than 15%.
+
+The model follows the transistors at slow_cold within 7%, but at typ it gives 13.2 slots against 16.8, so it explains only 2.1 of the 5.6 slots that the transistor loop adds there. A faster OTA in the model slows its loop further (14.2 slots with an ideal amplifier, scratch run), so the missing part is not the OTA's bandwidth. The OTA's second pole, its output impedance and the virtual-ground steps coupled through C_int to its output are not modelled, and they are the next candidates. That case is a listed miss in the tests (test_loop_limit_cycle_at_typ_against_transistors).
+
+## Tests
+
+`tests/test_model.py` takes about 16 s after numba's compile:
+
+- normalized F against 0.67s/(s + 0.67) within 1% in magnitude and phase from 0.01 to 10 rad/s, and G + F = 1;
+- normalized G against (0.34s + 0.67)/(s + 0.67): a listed miss, because Tustin's method gives a high-frequency gain of 1/3 that the closed form rounds to 0.34, so |G| reads 1.9% low at 10 rad/s and more than 1% low above 1.6 rad/s;
+- the denormalized poles on the netlist's 6 ns and R_F C_F;
+- equation (3) against pi/(2 T_d) at omega_c/omega_a = 100, and the time-domain NSQ (one direct feedback branch, fixed delay, fine sampling) within 2% of pi/(2 T_d) and 1% of equation (3);
+- the f_Q/N staircase of the sampled NSQ alone over a sweep of the chain delay;
+- the DC duty-cycle gain within 0.02 of 1 - omega_a T_d at omega_a T_d = 0.1, and the typical NSQ's gain below the resistor ratio;
+- the loop slower than the NSQ alone in both ranges, and the slow_cold estimate within 8% of the transistor runs at C_int times 1, 2 and 4;
+- the raised-cosine means within 1% at every planned N: a listed miss with its figures;
+- the time-domain SNDR within 6 dB of equation (9) at typ in the fast range.
+
+`tests/test_model_faults.py` copies `model/` into a temporary folder, applies `tests/faults/model_double_td.patch` or `tests/faults/model_inverted_comparator.patch` there, runs the tests that should catch it and requires each of them to fail. A doubled T_d fails the pi/(2 T_d) and duty-gain tests, and an inverted comparator stops the NSQ from oscillating.
+
+## What the model leaves out
+
+- OTA slew, output limits, second pole and output impedance, and any nonlinearity of the integrator. The integrator's swing is read from the linear model.
+- Sampler timing errors: late capture decisions near an instant (the first cut's non-regenerating captures) are not modelled, so the model's bits are the bit stream of an ideal capture with the measured latencies. The transistor SNDR of modulator_sine (38.9 dB) is held down by exactly that error, which this model cannot show.
+- Mismatch of the two halves, the A node's common mode and the comparator's offset (set to zero at typ).
+- Device noise other than the input-referred estimate. Its density comes from the resistors alone, because .noise has not been run.
+- Corners. Only typical figures exist, partly from the schematic before the delay-chain pass, and the chain delay is fitted. parameters_from_runs is not wired, so no figure here comes from the block runs at a corner, and the model rows of the specification (sndr_fast, sndr_slow, model_fc_agreement) are not judged yet.

@@ -181,6 +181,7 @@ def range_figures(blocks, window, seed=SEED):
         "duty_gain_leak_estimate_{}": 1 - blocks.omega_a * blocks.loop_delay,
         "ntf_slope_{}_db_decade": linear.ntf_slope(blocks, omega_loop),
         "swing_{}_v": swing["swing_v"],
+        "swing_estimate_{}_v": linear.integrator_swing(blocks, 10 ** (LEVEL_SWING_DBFS / 20), looped.f_c),
         "one_over_k_{}": swing["one_over_k"],
         f"mean_{window * 1e9:.0f}ns_wander_{{}}_pct": worst_wander(looped.bits, int(round(window / blocks.t_q))),
         "noise_estimate_{}_nv_rthz": blocks.noise_density * 1e9,

@@ -142,6 +142,17 @@ def ntf_slope(blocks, omega_c_loop, points=41):
 
 # INTEGRATOR SWING
 
+def integrator_swing(blocks, level, f_c):
+    """Peak of each OTA output from its common mode at a sine of `level` of full scale.
+
+    The signal needs level times the NSQ full scale at the A node's input, and the carrier adds
+    a triangle of I_dac/(2 C_int f_c) peak to peak. Near full scale the pulses narrow and the
+    limit cycle slows by about 1 - x^2 alike, so the triangle keeps its zero-input size.
+    """
+    ripple = blocks.dac_level / blocks.r_dac / (2 * blocks.c_int * f_c)
+    return (level * blocks.nsq_full_scale + ripple / 2) / 2
+
+
 def one_over_k(peak_swing, allowed_swing):
     """Scaling factor k of the 1/k scaling paper (Section II): the swing over the allowed one."""
     return peak_swing / allowed_swing

@@ -24,8 +24,9 @@ class Blocks:
     ota_bandwidth: float                   # unity-gain frequency, Hz
 
     # DAC
+    vref: float
     r_dac: float
-    dac_level: float                       # high level of the drivers, V
+    dac_ratio: float                       # high level of the drivers over vref
 
     # A NODE AND NETWORKS
     r_x: float
@@ -37,7 +38,7 @@ class Blocks:
     r_f: float
     c_f: float
     r_eld: float
-    drive_level: float                     # high level of the F and G pulse drivers, V
+    drive_ratio: float                     # high level of the F and G pulse drivers over vref
 
     # COMPARATOR AND DELAY CHAIN
     comparator_offset: float               # A-node threshold, V
@@ -62,6 +63,14 @@ class Blocks:
     @property
     def f_s(self):
         return self.f_q / 8
+
+    @property
+    def dac_level(self):
+        return self.dac_ratio * self.vref
+
+    @property
+    def drive_level(self):
+        return self.drive_ratio * self.vref
 
     @property
     def full_scale(self):
@@ -125,9 +134,10 @@ def typical_fast():
         # integrator_loop at typ: dc_gain_db 55.13, ugb_mhz 495.0
         ota_gain=10 ** (55.13 / 20),
         ota_bandwidth=495.0e6,
-        # cells/dac.spice, driver level of 0.991 vref from the sine split run
+        # vref of the corners, cells/dac.spice, driver level of 0.991 vref from the sine split run
+        vref=1.0,
         r_dac=r_dac,
-        dac_level=0.991,
+        dac_ratio=0.991,
         # cells/nsq.spice and cells/nsq_design.spice at eld = 01
         r_x=20e3,
         c_a=1.2e-12,
@@ -139,7 +149,7 @@ def typical_fast():
         r_f=NETWORK_UNIT / 0.66,
         c_f=6e-9 / (NETWORK_UNIT / 0.66),
         r_eld=NETWORK_UNIT / 0.25,
-        drive_level=1.0,
+        drive_ratio=1.0,
         # comparator triangle testbench at 15 mV/ns, schematic (design notes, declared gain);
         # the square-root law is the slope limit of its first stage
         comparator_offset=0.0,

@@ -156,6 +156,23 @@ def test_loop_limit_cycle_at_typ_against_transistors():
     assert abs(looped.slots_per_cycle / 16.8 - 1) < 0.08
 
 
+def test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop():
+    blocks = typical_fast()
+    swing = figures.swing_figures(blocks)
+    scaled = linear.scaled_integrator(blocks, swing["one_over_k"])
+    assert figures.swing_figures(scaled)["swing_v"] == pytest.approx(figures.ALLOWED_SWING, rel=0.03)
+    before, after = (figures.limit_cycles(case)[1].slots_per_cycle for case in (blocks, scaled))
+    assert after == pytest.approx(before, rel=0.02)
+
+
+def test_integrator_swing_estimate_against_the_loop():
+    for blocks in (typical_fast(), typical_slow()):
+        _, looped = figures.limit_cycles(blocks)
+        estimate = linear.integrator_swing(blocks, 10 ** (figures.LEVEL_SWING_DBFS / 20), looped.f_c)
+        assert estimate == pytest.approx(figures.swing_figures(blocks)["swing_v"], rel=0.25)
+    assert linear.integrator_swing(typical_fast(), 0.0, 1e8) == pytest.approx(0.991 / 20e3 / (2 * 0.5e-12 * 1e8) / 4)
+
+
 def test_raised_cosine_means_match_modulator_dc():
     stream = np.sign(np.random.default_rng(3).normal(size=500))
     assert np.allclose(figures.hann_mean(stream, 80), modulator_dc.hann_mean(stream, 80))

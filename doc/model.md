@@ -19,6 +19,7 @@ Each equation is one function of `model/linear.py`, named as the paper writes it
 | `ntf_nsq` | NTF of the NSQ alone, equation (6) | Section 2.5, Noise-shaping concept in the oscillatory VTC |
 | `ntf_loop`, `stf_loop` | NTF = (1 + k A E F)/(1 + k A E (F + S (G + k_ELD + H))), STF = S k A E H over the same denominator | Section 3.2, Table 5, with L_f = 1 |
 | `snr_equation_9` | SNR of equation (9) with L_eff = 2 | Section 3.2 |
+| `integrator_swing` | peak of each OTA output: level times the NSQ full scale, plus half the carrier triangle I_dac/(2 C_int f_c), over two | our estimate, no paper |
 | `one_over_k`, `scaled_integrator` | k = peak swing over the allowed swing, C_int times k and R_x over k | 1/k scaling paper, Section II |
 
 Table 5 feeds the input forward to the NSQ as well, so its STF has 1 + H where ours has H. We add k_ELD beside G, and S(s), the sampler's mean latency plus half a slot, on every path that p_q drives (G, R_ELD and the DAC). A(s) = omega_a/(s + omega_a) takes omega_a from all the DC conductance on the A node (R_x, G, R_ELD and the sink) over C_A. H(s) is the integrator from p_q to the A node in units of the G driver's current, with the OTA's finite DC gain.
@@ -51,13 +52,13 @@ One frozen dataclass, `Blocks`, holds one range at one corner. `typical_fast()` 
 | C_int | 0.5 pF | 2.0 pF | cells/integrator.spice (with the 1.5 pF bank) |
 | Virtual-ground capacitance | 0.5 pF | 0.5 pF | estimate from the feedback factor of about 0.5 in the design notes |
 | OTA DC gain, unity-gain frequency | 55.13 dB, 495 MHz | 55.13 dB, 124 MHz | integrator_loop at typ; slow a quarter of the fast figure, estimate from the bias |
-| Rdac, DAC level | 20 kOhm, 0.991 V | same | cells/dac.spice, level from the sine split run |
+| vref, Rdac, DAC level | 1.0 V, 20 kOhm, 0.991 vref | same | corners, cells/dac.spice, level from the sine split run |
 | R_x, C_A | 20 kOhm, 1.2 pF | 20 kOhm, 4.8 pF | cells/nsq.spice, cells/nsq_design.spice |
 | Sink output conductance | 1 uS | same | estimate, not simulated |
-| G direct, tee, C_G | 147 kOhm, 2 x 37.9 kOhm, 317 fF | C_G 1.27 pF | cells/nsq.spice at its design values |
+| G direct, tee, C_G, pulse drivers | 147 kOhm, 2 x 37.9 kOhm, 317 fF, vref | C_G 1.27 pF | cells/nsq.spice at its design values |
 | R_F, C_F | 75.8 kOhm, 79 fF | C_F 317 fF | cells/nsq.spice at its design values |
 | R_ELD | 200 kOhm (k_ELD = 0.25, eld = 01) | same | cells/nsq_design.spice |
-| Comparator at 15 mV/ns | 0.42 ns to a rising p, 1.01 ns to a falling p | same | triangle testbench, schematic (design notes) |
+| Comparator at 15 mV/ns | 0.42 ns to a rising p, 1.01 ns to a falling p | same | triangle testbench, schematic (design notes), which names the edges rising and falling without saying of which node; we take them as edges of p |
 | Chain delay | 0.804 ns | 1.75 ns | fitted, see below |
 | Sampler latency, rising and falling | 522 ps, 516 ps | 570 ps, 551 ps | sampler_aperture at typ (first cut); slow latency_slow_ps with the 19 ps difference of the sampler bench |
 | Slot offsets | 0 | 0 | the eight slots agree within 5.2 ps, not recorded per slot |
@@ -84,6 +85,7 @@ Model figures from `python3 -m model` (typical parameters, seed 1, 20480 output 
 | NTF slope over the upper decade of the band | 26.9 dB/decade | 29.6 dB/decade |
 | DC duty-cycle gain of the NSQ alone, and 1 - omega_a T_d | 0.931, 0.904 | 0.968, 0.961 |
 | Peak of each OTA output from 0.6 V at -2 dBFS, and the 1/k factor for 0.3 V | 0.371 V, 1.24 | 0.261 V, 0.87 |
+| The same peak from `integrator_swing` at the loop's f_c | 0.301 V | 0.247 V |
 | Worst wander of the raised-cosine mean at zero input after settling (50 ns fast, 200 ns slow) | 1.33% | 1.18% |
 
 What this first cut shows:
@@ -91,7 +93,7 @@ What this first cut shows:
 - The fast range reads 54.2 dB at typ, under the 58 dB row, and the slow range 60.2 dB. These are single records at one setting. In scratch runs of the same record the fast figure moved between 54 and 61 dB when the chain delay moved by 0.2 ns or the comparator's edges were made equal, because the in-band error of a loop locked near f_Q/N comes and goes with the lock pattern. The row needs a sweep over the corner's spread rather than one setting.
 - The NTF rises by 27 to 30 dB a decade in band, not 40. k_app is only 12 in the fast range (omega_c/omega_a near 12 in the loop), so the zero of 1 + k_app A E F that gives the NSQ its own order sits near the top of the band. Equation (9) assumes a full L_eff = 2 and reads 2.7 dB above the fast figure and 11 dB above the slow one.
 - The count per clock loses 11 to 18 dB to the carrier's fold, and the weighted word recovers it.
-- The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside.
+- The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside. Scaled so, the loop swings 0.300 V and keeps its limit cycle within 2% (test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop), as the 1/k scaling paper has it. The closed estimate reads 19% low in the fast range, where the virtual-ground steps and the noise add to the peak.
 - The NSQ alone gives a DC duty-cycle gain of 0.931 against 0.957 in nsq_gain at typ on the extracted core (duties 0.6276 and 0.3884). The first-order leak estimate with the model's whole delay reads 0.904.
 - With the -6 dBFS sine the fast loop runs at 104.5 MHz, against 88.5 MHz (fc_loop_mhz) in modulator_sine at typ on the extracted core.
 - The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.09 to 1.66% fast, 0.97 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n), as the start-up rows on transistors miss by about 1%.
@@ -117,7 +119,7 @@ The model follows the transistors at slow_cold within 7%, but at typ it gives 13
 
 ## Tests
 
-`tests/test_model.py` takes about 16 s after numba's compile:
+`tests/test_model.py` takes about 13 s after numba's compile:
 
 - normalized F against 0.67s/(s + 0.67) within 1% in magnitude and phase from 0.01 to 10 rad/s, and G + F = 1;
 - normalized G against (0.34s + 0.67)/(s + 0.67): a listed miss, because Tustin's method gives a high-frequency gain of 1/3 that the closed form rounds to 0.34, so |G| reads 1.9% low at 10 rad/s and more than 1% low above 1.6 rad/s;
@@ -126,6 +128,7 @@ The model follows the transistors at slow_cold within 7%, but at typ it gives 13
 - the f_Q/N staircase of the sampled NSQ alone over a sweep of the chain delay;
 - the DC duty-cycle gain within 0.02 of 1 - omega_a T_d at omega_a T_d = 0.1, and the typical NSQ's gain below the resistor ratio;
 - the loop slower than the NSQ alone in both ranges, and the slow_cold estimate within 8% of the transistor runs at C_int times 1, 2 and 4;
+- the 1/k factor bringing the swing to 0.3 V within 3% with the limit cycle kept, and the closed swing estimate within 25% of the loop in both ranges;
 - the raised-cosine means within 1% at every planned N: a listed miss with its figures;
 - the time-domain SNDR within 6 dB of equation (9) at typ in the fast range.
 

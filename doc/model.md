@@ -93,7 +93,7 @@ What this first cut shows:
 - The fast range reads 54.2 dB at typ, under the 58 dB row, and the slow range 60.2 dB. These are single records at one setting. In scratch runs of the same record the fast figure moved between 54 and 61 dB when the chain delay moved by 0.2 ns or the comparator's edges were made equal, because the in-band error of a loop locked near f_Q/N comes and goes with the lock pattern. The row needs a sweep over the corner's spread rather than one setting.
 - The NTF rises by 27 to 30 dB a decade in band, not 40. k_app is only 12 in the fast range (omega_c/omega_a near 12 in the loop), so the zero of 1 + k_app A E F that gives the NSQ its own order sits near the top of the band. Equation (9) assumes a full L_eff = 2 and reads 2.7 dB above the fast figure and 11 dB above the slow one.
 - The count per clock loses 11 to 18 dB to the carrier's fold, and the weighted word recovers it.
-- The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside. Scaled so, the loop swings 0.300 V and keeps its limit cycle within 2% (test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop), as the 1/k scaling paper has it. The closed estimate reads 19% low in the fast range, where the virtual-ground steps and the noise add to the peak.
+- The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside. Scaled so, the loop swings 0.300 V and keeps its limit cycle within 2% (test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop), as the 1/k scaling paper has it. The closed estimate reads 19% low in the fast range and 5% low in the slow range. Neither the noise nor the OTA explains the difference (0.368 V without noise, 0.398 V with an ideal amplifier, scratch runs), and it was not split further.
 - The NSQ alone gives a DC duty-cycle gain of 0.931 against 0.957 in nsq_gain at typ on the extracted core (duties 0.6276 and 0.3884). The first-order leak estimate with the model's whole delay reads 0.904.
 - With the -6 dBFS sine the fast loop runs at 104.5 MHz, against 88.5 MHz (fc_loop_mhz) in modulator_sine at typ on the extracted core.
 - The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.09 to 1.66% fast, 0.97 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n), as the start-up rows on transistors miss by about 1%.

@@ -96,7 +96,7 @@ What this first cut shows:
 - The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside. Scaled so, the loop swings 0.300 V and keeps its limit cycle within 2% (test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop), as the 1/k scaling paper has it. The closed estimate reads 19% low in the fast range and 5% low in the slow range. Neither the noise nor the OTA explains the difference (0.368 V without noise, 0.398 V with an ideal amplifier, scratch runs), and it was not split further.
 - The NSQ alone gives a DC duty-cycle gain of 0.931 against 0.957 in nsq_gain at typ on the extracted core (duties 0.6276 and 0.3884). The first-order leak estimate with the model's whole delay reads 0.904.
 - With the -6 dBFS sine the fast loop runs at 104.5 MHz, against 88.5 MHz (fc_loop_mhz) in modulator_sine at typ on the extracted core.
-- The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.09 to 1.66% fast, 0.97 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n), as the start-up rows on transistors miss by about 1%.
+- The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.09 to 1.66% fast, 0.97 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n). The start-up rows on transistors miss on idle patterns of the same size.
 
 ## Why the loop slows the limit cycle
 

@@ -105,7 +105,7 @@ def discretize(a_matrix, b_matrix, step):
 
 # TIME-DOMAIN LOOP
 
-@numba.njit(cache=True)
+@numba.njit
 def _advance(times, levels, head, count, level, t0, t1):
     """Mean of a +-1 signal over (t0, t1] as its queued edges apply, the new queue state and
     the time of a rising edge in the step (-1 if none)."""
@@ -125,7 +125,7 @@ def _advance(times, levels, head, count, level, t0, t1):
     return total / (t1 - t0), level, head, count, rise
 
 
-@numba.njit(cache=True)
+@numba.njit
 def _level_at(times, levels, head, count, level, t):
     for k in range(count):
         slot = (head + k) % times.size
@@ -135,7 +135,7 @@ def _level_at(times, levels, head, count, level, t):
     return level
 
 
-@numba.njit(cache=True)
+@numba.njit
 def _simulate(phi, gamma, index_a, index_w, state, slots, substeps, t_q, offsets,
               dc, amplitude, omega_in, noise, threshold,
               rise_reference, fall_reference, reference_slope, exponent, chain_delay,

@@ -10,7 +10,8 @@ import decimator_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tests" / "decimator_tb.sv", ROOT / "rtl" / "decimator.sv"]
-CASES = [name for name, _, _ in decimator_vectors.directed_cases()] + [decimator_vectors.SINE_CASE]
+CASES = ([name for name, _, _ in decimator_vectors.directed_cases()] + [decimator_vectors.SINE_CASE]
+         + list(decimator_vectors.MODEL_CASES))
 MODES = {"count": 0, "weighted": 1}
 FIGURES = ("failures", "checked", "unknown_outputs")
 FIGURE_LINE = re.compile(r"^(\w+) = (\d+)$")

@@ -11,6 +11,9 @@ from waveform import BIT_NAMES, MeasurementError
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 SCRIPT = "scripts/decimator_vectors.py"
 SINE_CASE = "sine_typ"
+MODEL_CASES = {"model_fast": "fast", "model_slow": "slow"}
+MODEL_CLOCKS = 1000
+MODEL_CYCLES = 7
 RANDOM_SEED = 1
 RANDOM_WORDS = 2500
 
@@ -51,6 +54,22 @@ def sine_words(folder):
     return levels @ (1 << np.arange(8))
 
 
+# BITS OF THE MODEL'S LOOP
+
+def model_words(range_name):
+    """Words of the model's time-domain loop at typical parameters, -6 dBFS sine, noise seed 1."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import figures, loop, parameters
+
+    blocks = parameters.typical()[range_name]
+    amplitude = blocks.full_scale * 10 ** (figures.LEVEL_SINE_DBFS / 20)
+    frequency = figures.sine_frequency(blocks, MODEL_CLOCKS, MODEL_CYCLES)
+    record = loop.simulate(blocks, clocks=MODEL_CLOCKS, settle_clocks=figures.SETTLE_CLOCKS, amplitude=amplitude,
+                           frequency=frequency, noise_seed=figures.SEED)
+    levels = (record.bits > 0).astype(int).reshape(-1, 8)
+    return levels @ (1 << np.arange(8))
+
+
 # WRITING
 
 def write_case(folder, name, source, words):
@@ -65,6 +84,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Input vectors of the decimator testbench")
     parser.add_argument("run", nargs="?", help="run folder of modulator_sine holding run.log and sine.txt")
     parser.add_argument("--source", help="how the sine run is named in its vector file")
+    parser.add_argument("--model", action="store_true", help="also write the bits of the model's loop, both ranges")
     parser.add_argument("--out", default=str(CASES), help="folder of the vector files")
     options = parser.parse_args(arguments)
     if options.run and not options.source:
@@ -80,6 +100,11 @@ def main(arguments=None):
             print(f"decimator_vectors.py: {error}", file=sys.stderr)
             return 1
         print(write_case(options.out, SINE_CASE, options.source, words))
+    if options.model:
+        for name, range_name in MODEL_CASES.items():
+            source = (f"the model's time-domain loop, {range_name} range, typical parameters, -6 dBFS sine of "
+                      f"{MODEL_CYCLES} cycles in {MODEL_CLOCKS} clocks, noise seed 1 (an estimate)")
+            print(write_case(options.out, name, source, model_words(range_name)))
     return 0
 
 

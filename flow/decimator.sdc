@@ -1,0 +1,30 @@
+current_design decimator
+
+# CLOCK
+create_clock -name clk0 -period 5.0 [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# DERATES
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+
+# DRIVERS AND LOADS
+set inputs [get_ports {rst_n weighted bits[*]}]
+set outputs [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+set_load 0.010 $outputs
+
+# PORT BUDGETS
+# The bits leave the retimer's flip-flops on clk0, so every port counts from the mean clock
+# arrival at the registers (only the plain clock before the tree is built).
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk0]
+set_input_delay {*}$outside -max 1.0 $inputs
+set_input_delay {*}$outside -min 0.1 $inputs
+set_output_delay {*}$outside -max 1.0 $outputs
+set_output_delay {*}$outside -min 0.0 $outputs

@@ -30,18 +30,23 @@ module decimator #(
     end
 
     // INTEGRATORS
-    // Modular arithmetic: every register wraps at WIDTH bits, which the output range fits.
+    // The input word is registered first: the weighting and the first adder in one clock missed
+    // setup at the slow corner. Modular arithmetic: every register wraps at WIDTH bits, which the
+    // output range fits.
+    logic [6:0]       sample_held;
     logic [WIDTH-1:0] integrator1, integrator2, integrator3;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             previous    <= '0;
+            sample_held <= '0;
             integrator1 <= '0;
             integrator2 <= '0;
             integrator3 <= '0;
         end else begin
             previous    <= bits;
-            integrator1 <= integrator1 + WIDTH'(sample);
+            sample_held <= sample;
+            integrator1 <= integrator1 + WIDTH'(sample_held);
             integrator2 <= integrator2 + integrator1;
             integrator3 <= integrator3 + integrator2;
         end

@@ -6,9 +6,9 @@ RATIO = 5
 ORDER = 3
 BITS = 8
 
-# A word taken at clock n first reaches the output register at clock n + 3, and the first
+# A word taken at clock n first reaches the output register at clock n + 4, and the first
 # valid strobe after reset release follows clock RATIO - 1.
-LATENCY = 3
+LATENCY = 4
 FIRST_OUTPUT = RATIO - 1
 
 
@@ -77,7 +77,7 @@ def kernel():
 def expected_outputs(words, weighted):
     """Clocks with a valid strobe, and the data held after each, for words driven from reset release.
 
-    The output after clock n is sum over t of h[t] x[n - 3 - t], with x zero before release.
+    The output after clock n is sum over t of h[t] x[n - 4 - t], with x zero before release.
     Only clocks inside the record are returned.
     """
     taps = kernel()

@@ -72,7 +72,7 @@ The spectrum of the modulator_sine run above (Hann window, 512 clocks, drawn cor
 
 ## Set-up
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen, Python 3 with NumPy (and matplotlib for the plots), SciPy and numba for the model, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed by CI.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for the plots), SciPy and numba for the model, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`), which is printed by CI.
 
 Run the whole modulator at typical, which prints SNDR (modulator_sine) and power (modulator_dc):
 
@@ -104,6 +104,21 @@ MOS counts are instances, counted by `scripts/mos_count.py`. The plan's budget o
 
 The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core the search picks 00 at tt and ss and 11 at ff.
 
+## Decimator
+
+`rtl/decimator.sv` is a sinc3 (Hogenauer) decimator by 5 on the eight sampler bits, clocked by clk0, with a synchronous active-low reset. Its input word is registered once, then three 13-bit integrators run at the clock rate and three combs at the output rate, in modular arithmetic. An output follows every fifth clock, four clocks of latency after the input word.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | clk0, 200 MHz fast or 50 MHz slow |
+| rst_n | input | synchronous reset, active low |
+| weighted | input | 0 takes the count of ones per clock (0 to 8), 1 the two-clock polyphase sinc2 over the bits (0 to 64) |
+| bits[7:0] | input | the retimer's word, bit k from sampling instant k |
+| data[12:0] | output | 0 to 1000 at full scale with counts, 0 to 8000 with the weighted word |
+| valid | output | high for the clock in which data changes |
+
+The weighted word gives bit k of this clock the weight 8 - k and bit k of the last clock the weight k, a length-8 triangle over the f_Q stream. It removes the fold of the limit-cycle carrier's harmonics near multiples of f_s that the plain count suffers. `scripts/decimator_rtl.py` runs `tests/decimator_tb.sv` in Icarus against `scripts/decimator_reference.py`, the filter written as its 13-tap convolution, in both modes, on the words of `tests/cases/` (directed words, the retimed bits of a transistor modulator_sine run and the bits of the model's loop in both ranges, all written by `scripts/decimator_vectors.py`). The same bench resets the filter in mid-stream with unknown inputs and counts unknown output bits. `flow/decimator.sh` takes it through the kit's stock OpenROAD flow on sg13g2_stdcell at 200 MHz with a 5% derate, and reads setup and hold slack at the slow and fast corners one corner a session.
+
 ## Layout
 
 nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 97 devices and 16 ports. The halves of the A-node networks (Rx, C_A, F, G, R_ELD and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
@@ -123,6 +138,8 @@ nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed w
 | nsq_mismatch | one record from rest stepped through +0.25, -0.25 and zero, 60 ns a level and the last 100 ns at zero, 16 samples at slow_hot and slow_cold | duty_gain_ratio_fast, cycles_fast |
 | modulator_dc | command: the whole modulator from a supply ramp at 0, +0.5 and -0.5 of full scale, both ranges at once | dc_error_*_pct, startup_*_ns, power_*_mw |
 | modulator_sine | whole modulator, -6 dBFS sine, coherent record of 512 clocks, fast range | sndr_fast_db, p_q edge deviation and latencies, fc_loop_mhz |
+| decimator_rtl | command: Icarus testbench of the decimator against its reference, both input modes, mid-stream reset | failures, checked, unknown_outputs |
+| decimator_flow | command: stock OpenROAD flow on sg13g2_stdcell, slack read at the slow and fast corners | route_violations, setup_slack_*_ns, hold_slack_*_ns |
 
 signoff/nsq_core.toml (kind analog) runs nsq_osc at the trim table's code in the fast range only, with DRC, LVS and the layout fault.
 

@@ -50,8 +50,8 @@ The plan was reviewed against the specification before design work, and a second
    * - R8
      - major
      - The plain count per clock folds the carrier's harmonics into the band.
-     - The model prints the SNDR of both decimator inputs: 43.3 dB from the count and 54.6 dB from the weighted word at typ in the fast range, against 54.2 dB from the bits. The decimator rows are pending.
-     - Pending (decimator rows).
+     - The decimator has a pin that selects the weighted word (bit k of this clock weighs 8 - k, bit k of the last clock weighs k) in place of the count. The model prints the SNDR of both decimator inputs: 43.3 dB from the count and 54.6 dB from the weighted word at typ in the fast range, against 54.2 dB from the bits (model, typical parameters).
+     - decimator_rtl in both modes against the reference (decimator_bench, decimator_bench_coverage, decimator_reset); the model's figures (sndr_count_*_db, sndr_weighted_*_db).
    * - R9
      - minor
      - Bank switching does not scale the inverters' own delay, so the slow f_c can straddle f_s.

@@ -1,5 +1,9 @@
 import math
+import re
 from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
 
 BOLTZMANN = 1.380649e-23
 ROOM_KELVIN = 300.15
@@ -112,7 +116,7 @@ class Blocks:
 def resistor_noise_density(r_in, r_dac, r_shunt, kelvin=ROOM_KELVIN):
     """Input-referred differential density of 4kTR in Rin, Rdac and Rs, both sides.
 
-    Hand estimate in place of .noise, which has not been run: it leaves out the OTA.
+    Hand estimate for the typical parameters. It leaves out the OTA, which the model bench's .noise has.
     """
     per_side = r_in + r_dac * (r_in / r_dac) ** 2 + r_in ** 2 / r_shunt
     return math.sqrt(4 * BOLTZMANN * kelvin * 2 * per_side)
@@ -194,6 +198,136 @@ def typical():
     return {"fast": typical_fast(), "slow": typical_slow()}
 
 
+# BLOCK RUNS OF THE MODEL BENCH
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+RANGE_DESIGN = {"fast": typical_fast, "slow": typical_slow}
+REFERENCE_SLOPE = {"fast": 15e6, "slow": 5e6}      # differential A-node slope of the comparator's reference delays
+EXPONENT_RANGE = (0.0, 1.5)
+
+
+class RunFigureError(Exception):
+    pass
+
+
+def read_figures(folder):
+    """The 'name = value' lines of a run folder's figures.txt, every one a finite number."""
+    path = Path(folder) / "figures.txt"
+    if not path.is_file():
+        raise RunFigureError(f"{path}: missing file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise RunFigureError(f"{path}:{number}: unparsed line")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RunFigureError(f"{path}:{number}: {text} is not a number") from None
+        if not math.isfinite(value) or name in values:
+            raise RunFigureError(f"{path}:{number}: {name} = {text}")
+        values[name] = value
+    return values
+
+
+class RunFigures(dict):
+    def __init__(self, folder):
+        super().__init__(read_figures(folder))
+        self.folder = folder
+
+    def __missing__(self, name):
+        raise RunFigureError(f"{self.folder}: no figure {name}")
+
+
+def comparator_law(rise, fall, reference_slope):
+    """Reference delays to a rising and a falling p and their shared slope exponent.
+
+    rise and fall hold (slope, delay) pairs of the comparator alone. The delay is taken as
+    reference * (reference_slope / slope) ** exponent and fitted in logarithms.
+    """
+    rows, targets = [], []
+    for column, pairs in enumerate((rise, fall)):
+        for slope, delay in pairs:
+            if not (slope > 0 and delay > 0):
+                raise RunFigureError(f"comparator delay {delay:.3g} s at {slope:.3g} V/s")
+            rows.append([column == 0, column == 1, math.log(reference_slope / slope)])
+            targets.append(math.log(delay))
+    rows = np.array(rows, dtype=float)
+    if len(rows) < 4 or np.linalg.matrix_rank(rows) < 3:
+        raise RunFigureError("the comparator runs need two slopes or more for each edge")
+    (log_rise, log_fall, exponent), *_ = np.linalg.lstsq(rows, np.array(targets), rcond=None)
+    if not EXPONENT_RANGE[0] <= exponent <= EXPONENT_RANGE[1]:
+        raise RunFigureError(f"comparator delay falls with slope to the power {exponent:.3g}")
+    return math.exp(log_rise), math.exp(log_fall), float(exponent)
+
+
+def comparator_blocks(figures, reference_slope):
+    """Offset, delay law and chain delay from one comparator run.
+
+    The law is fitted to the delays from the A node to the comparator output. The chain is the
+    mean of its two edges, and each edge's difference from that mean is added to the comparator's
+    reference delay of the same edge, so that the whole delay is exact at the reference slope.
+    """
+    chains = {edge: figures[f"chain_{edge}_ns"] * 1e-9 for edge in ("rise", "fall")}
+    chain = (chains["rise"] + chains["fall"]) / 2
+    pairs = {}
+    for edge in ("rise", "fall"):
+        numbers = sorted(int(match[1]) for name in figures
+                         if (match := re.fullmatch(rf"comparator_{edge}_(\d+)_ns", name)))
+        pairs[edge] = [(figures[f"slope_{edge}_{number}_mv_ns"] * 1e6, figures[f"comparator_{edge}_{number}_ns"] * 1e-9)
+                       for number in numbers]
+    rise, fall, exponent = comparator_law(pairs["rise"], pairs["fall"], reference_slope)
+    return dict(comparator_offset=figures["offset_mv"] * 1e-3, comparator_rise=rise + chains["rise"] - chain,
+                comparator_fall=fall + chains["fall"] - chain, reference_slope=reference_slope,
+                slope_exponent=exponent, chain_delay=chain)
+
+
 def parameters_from_runs(corner, run_folders):
-    """Blocks of both ranges at a corner, read from the block runs of the model bench."""
-    raise NotImplementedError("the block runs of the model bench are not wired yet")
+    """Blocks of both ranges at a corner from the block runs of the model bench.
+
+    run_folders names the folder of each run: integrator, passives, dac, comparator_fast,
+    comparator_slow, sampler_fast and sampler_slow, each holding its figures.txt. The kit's
+    resistors and capacitors scale the design values by the ratio of a kit device at the corner
+    to the same device at typical. The virtual-ground capacitance and the sink conductance stay
+    estimates.
+    """
+    integrator = RunFigures(run_folders["integrator"])
+    passives = RunFigures(run_folders["passives"])
+    dac = RunFigures(run_folders["dac"])
+    wide, narrow, capacitor = passives["rppd_wide_ratio"], passives["rppd_narrow_ratio"], passives["cmim_ratio"]
+    vref = dac["vref_v"]
+
+    blocks = {}
+    for range_name, design in ((name, make()) for name, make in RANGE_DESIGN.items()):
+        comparator = RunFigures(run_folders[f"comparator_{range_name}"])
+        sampler = RunFigures(run_folders[f"sampler_{range_name}"])
+        blocks[range_name] = replace(
+            design,
+            name=f"{corner} {range_name}",
+            r_in=design.r_in * wide,
+            r_shunt=design.r_shunt * wide,
+            c_int=design.c_int * capacitor,
+            ota_gain=10 ** (integrator[f"ota_gain_{range_name}_db"] / 20),
+            ota_bandwidth=integrator[f"ota_ugb_{range_name}_mhz"] * 1e6,
+            vref=vref,
+            r_dac=dac["rdac_ohm"],
+            dac_ratio=dac["dac_level_v"] / vref,
+            r_x=design.r_x * wide,
+            c_a=design.c_a * capacitor,
+            r_g_direct=design.r_g_direct * narrow,
+            r_g_tee=design.r_g_tee * narrow,
+            c_g=design.c_g * capacitor,
+            r_f=design.r_f * narrow,
+            c_f=design.c_f * capacitor,
+            r_eld=design.r_eld * narrow,
+            drive_ratio=dac["drive_level_v"] / vref,
+            **comparator_blocks(comparator, REFERENCE_SLOPE[range_name]),
+            latency_rise=sampler["latency_rise_ps"] * 1e-12,
+            latency_fall=sampler["latency_fall_ps"] * 1e-12,
+            slot_offsets=tuple(sampler[f"offset_slot{index}_ps"] * 1e-12 for index in range(8)),
+            noise_density=integrator[f"noise_{range_name}_nv_rthz"] * 1e-9,
+        )
+    return blocks

@@ -63,7 +63,7 @@ The run ended in SIGNOFF OPEN in both configurations: every failing item is on t
 - nsq_fc_fast at the slow corners. The schematic locks inside 123 to 200 MHz at every corner with the trim, but the drawn core's wiring slows the loop. Three recorded attempts of circuit and layout together took the slow corners from about 80 to 96 MHz (`doc/design_notes.md`, "Limit cycle on the extracted core").
 - sampler_aperture_area and modulator_sine_typical (38.9 dB). The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot (pq_edge_deviation_ps 259). Three regenerating captures were tried and none resolved in time at every corner (`doc/design_notes.md`, "Regenerating capture not found").
 - startup_fast at every corner but typ (364 to 405 ns, 98 ns at typ) and startup_slow at slow_cold (1555 ns). The 50 ns and 200 ns means carry idle patterns of the loop of about 1% after settling (`doc/design_notes.md`, "DC error and start-up on the drawn core").
-- The model rows. The model is built (`python3 -m model`, `doc/model.md`), but its block runs at each corner and its bench are not, so sndr_fast, sndr_slow and model_fc_agreement are not judged.
+- The model rows, which that run could not judge. The model bench now runs them at each corner (`doc/model.md`, "Figures at the corners"). model_fc_agreement is missed at every corner (25 to 38%), because the model's A-node networks do not follow the drawn ones.
 - The decimator rows, whose bench and flow script are not built yet.
 
 ![Output spectrum](doc/spectrum_fast.png)
@@ -123,6 +123,7 @@ nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed w
 | nsq_mismatch | one record from rest stepped through +0.25, -0.25 and zero, 60 ns a level and the last 100 ns at zero, 16 samples at slow_hot and slow_cold | duty_gain_ratio_fast, cycles_fast |
 | modulator_dc | command: the whole modulator from a supply ramp at 0, +0.5 and -0.5 of full scale, both ranges at once | dc_error_*_pct, startup_*_ns, power_*_mw |
 | modulator_sine | whole modulator, -6 dBFS sine, coherent record of 512 clocks, fast range | sndr_fast_db, p_q edge deviation and latencies, fc_loop_mhz |
+| model | command: OTA AC and `.noise`, kit passives, DAC levels, comparator and chain of the extracted core at three A-node slopes, sampler latency, the NSQ's f_c on transistors, then the Python model of both ranges | sndr_fast_db, sndr_slow_db, fc_error_pct and the model's figures |
 
 signoff/nsq_core.toml (kind analog) runs nsq_osc at the trim table's code in the fast range only, with DRC, LVS and the layout fault.
 

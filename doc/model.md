@@ -2,9 +2,10 @@
 
 The model in `model/` describes the modulator twice. A linearized NSQ gives the limit cycle, k_app, the NTF and STF and equation (9) in closed form. A time-domain loop, compiled with numba, runs the differential circuit of the netlists on a fine time grid with the sampler's f_Q grid, and gives SNDR, f_c, the decimator inputs, the integrator swing and the raised-cosine means. Both read one set of block figures (`model/parameters.py`), one set a range. The papers cited are M. Tamaddon and M. Yavari, "High-performance time-based continuous-time sigma-delta modulators using single-opamp resonator and noise-shaped quantizer" (2016), called the time-based modulator paper below, and the conference paper on limiting the input swing of integrators in sigma-delta modulators by 1/k scaling, called the 1/k scaling paper.
 
-    python3 -m model             # figures of both ranges at typ, name = value
+    python3 -m model             # figures of both ranges with the typical set, name = value
     python3 -m model slowdown    # limit cycle alone and in the loop for C_int times 1, 2 and 4
     python3 -m pytest -q tests/test_model.py tests/test_model_faults.py
+    signoff sim signoff/diltak.toml model --corner slow_hot --out build/sim/model_slow_hot
 
 ## Linearized NSQ
 
@@ -43,9 +44,9 @@ Runs start from rest and are repeatable for one seed. Records are counted in clo
 
 ## Parameters
 
-One frozen dataclass, `Blocks`, holds one range at one corner. `typical_fast()` and `typical_slow()` fill it from the netlists and from recorded runs. `parameters_from_runs(corner, run_folders)` is the boundary for the block runs of the model bench at each corner and raises NotImplementedError until they exist.
+One frozen dataclass, `Blocks`, holds one range at one corner. `typical_fast()` and `typical_slow()` hold the typical set below, which `python3 -m model`, the studies and the tests use. The model bench fills `Blocks` at its own corner from block runs instead (next section).
 
-| Figure | Fast | Slow | Source |
+| Figure | Fast | Slow | Source of the typical set |
 |---|---|---|---|
 | f_Q, band | 1.6 GHz, 5 MHz | 400 MHz, 1 MHz | operating points |
 | Rin, Rs, source | 20 kOhm, 23.3 kOhm, 100 Ohm | same | cells/integrator.spice, benches |
@@ -64,11 +65,88 @@ One frozen dataclass, `Blocks`, holds one range at one corner. `typical_fast()` 
 | Slot offsets | 0 | 0 | the eight slots agree within 5.2 ps, not recorded per slot |
 | Input noise | 43.5 nV/sqrt(Hz) | same | estimate, 4kTR of Rin, Rdac and Rs, no OTA |
 
-No block run of the drawn delay chain exists, so its delay is fitted. The fast chain is set so that the NSQ alone runs at 142.8 MHz, as nsq_osc at typ on the extracted core (code 00), and the slow chain so that it runs near the 66.1 MHz of the same run's slow range. Any delay from 1.5 to 2.0 ns locks the slow NSQ at f_Q/6, and 1.75 ns is the middle of that step. The f_c of the NSQ alone is therefore not an independent check yet. The limit cycle inside the loop, the duty-cycle gain and every other figure are.
+The typical set has no block run of the drawn delay chain, so its chain delay is fitted. The fast chain is set so that the NSQ alone runs at 142.8 MHz, as nsq_osc at typ on the extracted core (code 00), and the slow chain so that it runs near the 66.1 MHz of the same run's slow range. Any delay from 1.5 to 2.0 ns locks the slow NSQ at f_Q/6, and 1.75 ns is the middle of that step. With the typical set the f_c of the NSQ alone is therefore not an independent check. The model bench measures the chain, and there it is one.
 
-## Figures at typ
+## Model bench
 
-Model figures from `python3 -m model` (typical parameters, seed 1, 20480 output clocks for SNDR after 512 to settle, -6 dBFS at 1.24 MHz fast and 310 kHz slow):
+`scripts/model_bench.py` is the command bench `model` of signoff/diltak.toml. At its corner it writes short decks that include the sign-off's header and netlist, where nsq_core is the extracted netlist and ota and sampler are schematics, and runs them one after the other in its run folder. Each run leaves its figures in figures.txt in its own folder. `parameters_from_runs(corner, run_folders)` reads them and fills `Blocks` for both ranges, the model runs both ranges with seed 1 and 20480 output clocks for SNDR, and the bench prints the model's figures with sndr_fast_db, sndr_slow_db and fc_error_pct. It exits non-zero and prints no figure when a simulation fails, a measure is missing or a value can't be read. It writes nothing outside its run folder and uses no other bench's results.
+
+| Run | What it simulates | Figures for `Blocks` |
+|---|---|---|
+| integrator | the OTA opened at its inputs with its integrator loads, as integrator_loop, then `.noise` of the closed integrator with Rin, Rdac, Rs and its NSQ load, both ranges | OTA DC gain and unity-gain frequency of each range, and the input-referred noise density averaged over 50 kHz to 5 MHz (fast) and 10 kHz to 1 MHz (slow) |
+| passives | an rppd of 1 um width, an rppd of 0.5 um width and a cap_cmim at the corner, and the same at typical passives and 27 C | the corner's ratio of each, which scales every design resistor of that width and every capacitor |
+| dac | DC of the extracted nsq_core with p_q high, both virtual grounds swept from 0.3 to 0.4 V | Rdac with its driver, the DAC level, the G driver level and vref |
+| comparator_fast, comparator_slow | the extracted nsq_core with vref at 0 V and both G drivers low, its A nodes moved through Rx, first by one slow swing and then by a triangle at three slopes | comparator offset, delay law and chain delay |
+| sampler_fast, sampler_slow | the sampler with the sampler bench's loads, eight one-slot p pulses three slots apart after two clocks | latency to a rising and a falling p_q, and the offset of each slot |
+| nsq | nsq_core with the sampler at zero input in the fast range at the trim table's code, as nsq_osc, with a 50 ps step limit | fc_transistor_fast_mhz, used only for fc_error_pct |
+
+These are the sources of the corner's `Blocks`:
+
+| Figure | Source |
+|---|---|
+| f_Q, band, source resistance, sampler pattern | design and bench values |
+| Rin, Rs, R_x | design value times the 1 um rppd ratio (passives run) |
+| G direct, tee, R_F, R_ELD | design value times the 0.5 um rppd ratio (passives run) |
+| C_int, C_A, C_G, C_F | design value times the cap_cmim ratio (passives run) |
+| OTA gain and unity-gain frequency, each range | integrator run |
+| Input noise, each range | integrator run, an estimate |
+| vref, Rdac, DAC level, G and R_ELD drive level | dac run |
+| Comparator offset, delay law, chain delay, each range | comparator runs |
+| Sampler latencies and slot offsets, each range | sampler runs |
+| Virtual-ground capacitance, sink output conductance | the typical set's estimates, not simulated |
+
+The design values are those of the netlists, so the wiring and parasitic capacitance of the drawn networks are not in the model's resistors and capacitors.
+
+With vref at 0 V the pulse drivers cannot move, so only Rx moves the A nodes and no F kick follows a p edge. xp and xn sit at 0.85 V, which holds the A nodes at their 0.35 V in the loop with the drivers at 0 V. The input difference steps at each turn by C times the change of slope across Rx, so that the A node turns at once. The threshold is the mean A-node level at the comparator's falling and rising edge on one swing of +-60 mV at 10 mV/ns (fast) or 4 mV/ns (slow). We do not use an operating point for it, because one fails to converge at slow_cold. The triangle is then centred on that threshold and turns every 3.5 ns (fast) or 7.5 ns (slow), the half period of the limit cycle at typ, two cycles at each slope (8, 16 and 32 mV/ns fast, 2.5, 5 and 10 mV/ns slow). The half period matters in the slow range, because the chain's RC node (1.6 pF behind 2.6 kOhm) does not settle within one. With the triangle turning every 25 to 50 ns the chain took 4.4 to 4.8 ns to a rising p at typ (scratch run), and at the loop's half period it takes 2.3 ns to a rising and 1.9 ns to a falling p.
+
+The comparator's delay is taken from the crossing of the threshold to its output (cout at vdd/2) in the second cycle at each slope, and fitted as reference times (reference slope / slope) to a shared exponent, in logarithms, with the reference at 15 mV/ns (fast) and 5 mV/ns (slow). The chain delay is the mean from cout to p over both edges. Each edge's difference from that mean is added to the comparator's reference delay of the same edge, so the whole delay from the A node to p is exact at the reference slope.
+
+The bench takes 135 to 215 CPU seconds a corner, of which the nsq run takes about half.
+
+## Figures at the corners
+
+From `signoff sim signoff/diltak.toml model --corner CORNER` at each corner: block runs on the extracted nsq_core and the schematic ota and sampler, and the model with the parameters they give. The noise figures are estimates from `.noise`.
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| sndr_fast_db (row sndr_fast, at least 58) | 57.43 | 56.49 | 58.30 | 59.78 |
+| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 60.45 | 58.09 | 56.24 | 60.92 |
+| fc_error_pct (row model_fc_agreement, at most 8) | 38.4 | 33.1 | 33.6 | 25.1 |
+| f_c of the NSQ alone, model and transistors (MHz) | 197.5, 142.7 | 128.5, 96.6 | 130.7, 97.8 | 200.0, 159.9 |
+| f_c in the loop at zero input and with the sine, fast (MHz) | 165.2, 149.3 | 112.8, 98.4 | 102.5, 91.2 | 162.4, 149.1 |
+| N alone and in the loop, fast | 8.10, 9.68 | 12.45, 14.19 | 12.24, 15.61 | 8.00, 9.85 |
+| f_c alone and in the loop, slow (MHz) | 66.7, 65.8 | 64.9, 66.0 | 66.1, 63.8 | 66.7, 64.6 |
+| Equation (9), fast and slow (dB) | 61.0, 71.9 | 56.0, 71.9 | 54.8, 71.5 | 60.8, 71.7 |
+| SNDR after sinc3, count per clock, fast and slow (dB) | 49.4, 42.0 | 45.1, 43.7 | 46.0, 42.9 | 49.2, 42.7 |
+| SNDR after sinc3, weighted word, fast and slow (dB) | 57.6, 60.3 | 56.6, 58.2 | 58.4, 56.5 | 59.9, 60.6 |
+| NTF slope, fast and slow (dB/decade) | 28.6, 29.8 | 29.0, 32.7 | 28.3, 32.2 | 25.7, 26.7 |
+| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.306, 0.275 | 0.297, 0.264 | 0.346, 0.262 | 0.350, 0.300 |
+| The same from the closed estimate, fast and slow (V) | 0.274, 0.245 | 0.289, 0.236 | 0.300, 0.239 | 0.294, 0.259 |
+| Input noise estimate, fast and slow (nV/sqrt(Hz)) | 55.7, 71.9 | 64.4, 83.3 | 50.8, 64.8 | 46.2, 59.6 |
+| Share of the input network's rppd in that noise, fast and slow | 0.69, 0.41 | 0.68, 0.41 | 0.70, 0.43 | 0.69, 0.42 |
+| OTA gain (dB) and unity-gain frequency (MHz), fast | 55.1, 495 | 53.6, 293 | 56.5, 758 | 56.4, 1123 |
+| The same, slow | 57.5, 114 | 55.0, 81 | 59.8, 112 | 59.6, 173 |
+| Comparator offset (mV) | -4.4 | -12.2 | -5.9 | 2.4 |
+| Comparator at 15 mV/ns to a rising and a falling p, and its exponent | 0.61, 0.57 ns, 0.21 | 0.85, 0.82 ns, 0.25 | 0.93, 0.85 ns, 0.34 | 0.49, 0.40 ns, 0.17 |
+| Chain delay, fast and slow (ns) | 0.45, 2.10 | 0.70, 1.64 | 0.70, 1.62 | 0.60, 2.37 |
+| Sampler latency rising and falling, fast (ps) | 521, 516 | 799, 788 | 772, 756 | 358, 348 |
+| The same, slow (ps) | 564, 544 | 846, 820 | 824, 798 | 392, 375 |
+| Trim code of the nsq run | 00 | 00 | 00 | 11 |
+| CPU seconds of the bench | 153 | 135 | 147 | 215 |
+
+The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core within 0.6% (96.6 against 96.0 MHz at slow_hot, and within 0.1% elsewhere).
+
+What these runs show:
+
+- model_fc_agreement is missed at every corner: with the measured blocks the model's NSQ alone runs 25 to 38% faster than the transistors. The blocks give a delay from the A node to p of about 1.0 ns at typ (0.59 ns of comparator at 15 mV/ns and 0.45 ns of chain), against 1.52 ns in the fitted typical set, and the model's A node crosses at 19 mV/ns where the transistor loop crosses at 11 mV/ns. The delays themselves agree with the loop: in a scratch run of the nsq deck with the A nodes saved, the transistor loop took 0.64 and 0.59 ns from the A node to cout and 0.49 ns from cout to p at its 11 mV/ns, close to the comparator run's 0.65, 0.63 and 0.46 ns at 10 mV/ns.
+- The difference is in the A-node networks. In scratch runs at typ (not part of the project), the model's networks driven by the transistor run's own p and p_q swung the A-node difference 51 mV peak to peak against 29 mV on the transistors. An AC run of the extracted core from the G and R_ELD drivers to the A node gave 35% less gain and 0.62 rad more lag than the model's G network at 100 MHz, and 45% less and 0.80 rad more at 178 MHz, while the F path agreed within 18% and 0.07 rad and the low-frequency gain within 1%. The A-node capacitance of the extracted core is 1.34 to 1.37 pF from 200 MHz to 1 GHz (AC run) against 1.2 pF in the model, which alone moves the model's f_c by less than 1%. The lumped G, tee and R_ELD of the model do not follow the drawn network, and the bench does not measure that path yet. Until it does, the model's limit cycle is too fast, and its SNDR figures belong to that faster loop.
+- sndr_fast is met at slow_cold and fast_cold and missed at typ and slow_hot. sndr_slow is met at typ, slow_hot (by 0.1 dB) and fast_cold, and missed at slow_cold. The stretch row is missed everywhere.
+- The count per clock loses 8 to 19 dB to the carrier's fold at every corner, and the weighted word recovers it.
+- Outside the input network's rppd, mostly in the OTA, lies 30 to 32% of the input noise power in the fast range and 57 to 59% in the slow range, where the OTA's bias is lower.
+
+## Figures of the typical set
+
+Model figures from `python3 -m model` (typical set, seed 1, 20480 output clocks for SNDR after 512 to settle, -6 dBFS at 1.24 MHz fast and 310 kHz slow):
 
 | Figure | Fast | Slow |
 |---|---|---|
@@ -132,12 +210,17 @@ The model follows the transistors at slow_cold within 7%, but at typ it gives 13
 - the raised-cosine means within 1% at every planned N: a listed miss with its figures;
 - the time-domain SNDR within 6 dB of equation (9) at typ in the fast range.
 
+`tests/test_model_bench.py` holds the bench's measurements to synthetic records with known answers: the noise density and the rppd share from a noise summary, and a failure when an rppd gives no noise or a line is garbled; the delays, slopes and chain of a comparator record with unequal rising and falling edges, and a failure on a swapped edge, a missing crossing or a threshold outside the swing; the threshold from both edges of the slow swing; the latencies and slot offsets of a sampler record, and a failure on a missing p_q edge; the typical header and the names of the core's inner nets. `tests/test_model_parameters.py` maps a known set of run figures to the `Blocks` fields of both ranges, recovers a power law with either edge the slower, and fails on a missing or garbled figure, a missing run or a delay that grows with the slope.
+
+`tests/faults/ota_miller_slip.patch` is the circuit fault that moves a figure of the model. It types the OTA's Miller capacitors 215.5 um wide in place of 21.55 um, so they are ten times their size. Its `[[fault]]` in signoff/diltak.toml expects sndr_slow to fail. On a patched copy the model bench read sndr_slow_db 54.08 at typ and 54.93 at fast_cold (60.45 and 60.92 without it), with the OTA's slow unity-gain frequency at 13 and 19 MHz.
+
 `tests/test_model_faults.py` copies `model/` into a temporary folder, applies `tests/faults/model_double_td.patch` or `tests/faults/model_inverted_comparator.patch` there, runs the tests that should catch it and requires each of them to fail. A doubled T_d fails the pi/(2 T_d) and duty-gain tests, and an inverted comparator stops the NSQ from oscillating.
 
 ## What the model leaves out
 
 - OTA slew, output limits, second pole and output impedance, and any nonlinearity of the integrator. The integrator's swing is read from the linear model.
 - Sampler timing errors: late capture decisions near an instant (the first cut's non-regenerating captures) are not modelled, so the model's bits are the bit stream of an ideal capture with the measured latencies. The transistor SNDR of modulator_sine (38.9 dB) is held down by exactly that error, which this model cannot show.
-- Mismatch of the two halves, the A node's common mode and the comparator's offset (set to zero at typ).
-- Device noise other than the input-referred estimate. Its density comes from the resistors alone, because .noise has not been run.
-- Corners. Only typical figures exist, partly from the schematic before the delay-chain pass, and the chain delay is fitted. parameters_from_runs is not wired, so no figure here comes from the block runs at a corner, and the model rows of the specification (sndr_fast, sndr_slow, model_fc_agreement) are not judged yet.
+- Mismatch of the two halves and the A node's common mode. The comparator's offset is the bench's, and zero in the typical set.
+- Device noise other than the input-referred estimate. The bench's density comes from `.noise` of the input network with the OTA. The typical set's comes from the resistors alone.
+- The drawn A-node networks. The bench scales the design values of the networks by the kit's corner, and their wiring and parasitic capacitance are not in the model. This is the largest error left at every corner (Figures at the corners).
+- The pulse drivers' own delays, about 40 ps from p and p_q to the networks and the DAC.

@@ -512,3 +512,15 @@ modulator_dc was run again at slow_cold_bcs and fast_hot_low on the redrawn core
 - nsq_fc_fast misses at slow_hot_bcs (97.2 MHz) and slow_cold_bcs (93.9 MHz) on the redrawn core, the same shortfall as at the locked slow corners. fast_hot_low (151.8 MHz) and slow_cold_high (136.4 MHz) meet it.
 - sampler_aperture, run once at slow_cold_high, stops on the same failed operating point. Its sweep was not given the start from rest, because its row is open for the capture and the locked corners would need the whole sweep again.
 - Not run: modulator_dc at slow_cold_high, nsq_gain, nsq_mismatch and modulator_sine at any crossing, sampler_aperture at the other crossings, and the tt process at any crossing. The other benches that start from an operating point may fail at -40 C in the same way.
+
+## Decimator setup at the slow corner
+
+The first cut of `rtl/decimator.sv` formed the input word (count or weighted) and added it into the first integrator in the same clock. Through the stock flow at 200 MHz with the 5% derate, setup missed at the slow corner by 0.252 ns (decimator_flow, `signoff sim` before the fix): the path from bits[4] through the weighting and the 13-bit adder took about 3.9 ns at 1.08 V and 125 C, and it starts from an input delay of 1.0 ns. Register-to-register paths passed by about 0.3 ns. Neither abc's clock target (abc maps with the typical library) nor timing repair (0.06 ns) closed it.
+
+- Fix: the input word is registered before the first integrator. This adds one clock of latency and leaves the response as it was. The bench's reference takes four clocks of latency in place of three.
+- After the fix decimator_flow gave 0.285 ns of setup slack at the slow corner and 2.617 ns at the fast corner, 0.343 and 0.150 ns of hold slack, and no route violation (`signoff sim`, build/sim/decimator_flow).
+- Two traps of the stock flow were met on the way. Its write_sdc drops set_timing_derate, so every stage after synthesis lost the derate until `flow/derates.tcl` applied it again. Yosys's slang reader gave 0.25 ns worse slack at synthesis than the stock reader here, so the flow uses the stock reader.
+
+## Model limit cycle faster than the transistors
+
+With block figures from the model bench's own runs at each corner, the model's NSQ alone runs 25 to 38% faster than the transistor NSQ of the same bench (model_fc_agreement, at most 8%). The comparator and chain delays measured on the extracted core agree with those inside the transistor loop. The difference lies in the A-node networks: in scratch AC runs at typ the drawn G and R_ELD path from the drivers to the A node has 35 to 45% less gain and 0.6 to 0.8 rad more lag at 100 to 178 MHz than the model's lumped network, while the F path and the low-frequency gain agree. Not fixed yet. The bench must measure that path on the extracted core and the model must carry it (doc/model.md, "Figures at the corners"). Until then the model's SNDR figures belong to a loop that runs too fast.

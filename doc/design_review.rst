@@ -36,12 +36,12 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - With sampled feedback the limit cycle locks to f_Q/N, and the closed formula reads 19% high, so a model using it misses the 8% agreement row.
      - T_d was sized on the transistor loop with the sampler in place (nsq_osc). A per-corner budget showed that the comparator and the sampler latency alone span more than the lock points f_Q/13 to f_Q/8 allow, after three recorded attempts with a faster comparator and more RC. A static T_d trim (td1, td0) and a trim search at 27 C hold f_c at 126.3 to 199.9 MHz over the corners (schematic, 152.3 MHz at typ). The model's time-domain loop has the f_Q grid and the sampler's rising and falling latencies, and its linearized loop reads 136 MHz at typ where the time-domain NSQ reads 143.5 MHz and equation (3) 171 MHz (doc/model.md). Its chain delay is still fitted to nsq_osc.
-     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner, once the configuration runs it. The f_Q/N staircase test of the model. model_fc_agreement is pending, since the model has no block runs at the corners yet.
+     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner. The f_Q/N staircase test of the model. The model bench at every corner (model_fc_agreement, pending): with its own block runs the model's NSQ runs 25 to 38% faster than the transistors, because its lumped G and R_ELD network does not follow the drawn one (doc/model.md).
    * - R6
      - major
      - Equation (9) of the time-based modulator paper gives 55 to 58 dB at slow-corner f_c.
-     - Not covered yet. The model at typical parameters gives 54.2 dB fast and 60.2 dB slow, with equation (9) at 56.9 and 71.6 dB beside them, and has no corner parameters yet (doc/model.md).
-     - Pending (sndr_fast, sndr_slow).
+     - Not met. The model bench fills the model from block runs at each corner and prints equation (9) beside its own figure: 56.5 to 59.8 dB fast (equation (9) 54.8 to 61.0) and 56.2 to 60.9 dB slow (71.5 to 71.9), from a model whose limit cycle runs 25 to 38% fast (R5).
+     - model at every corner (sndr_fast, sndr_slow, pending); the model test of equation (9) against the time-domain SNDR at one setting.
    * - R7
      - major
      - At slow_cold a PMOS pair at 0.5 V common mode leaves its tail 0.01 to 0.09 V, and a transmission gate at 0.5 V decouples the slow Cint bank above 1.6 MHz.

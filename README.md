@@ -104,6 +104,10 @@ MOS counts are instances, counted by `scripts/mos_count.py`. The plan's budget o
 
 The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core the search picks 00 at tt and ss and 11 at ff.
 
+## Model
+
+`model/` is a Python model of the loop (NumPy, SciPy and numba), written after the time-based modulator paper of Tamaddon and Yavari (Sections 2.3 to 2.6) and the 1/k scaling paper (Section II). A linearized NSQ gives the limit cycle, k_app, NTF, STF and equation (9), and a time-domain loop on the f_Q grid gives SNDR at -6 dBFS over 20,480 clocks, f_c alone and in the loop, the integrator swing, the SNDR of both decimator inputs and the raised-cosine means at zero input. The bench `model` (`scripts/model_bench.py`) fills its block figures at each corner from short runs of the schematic OTA and sampler and of the extracted nsq_core (OTA gain and bandwidth, comparator delay against slope, chain delay, sampler latencies, DAC levels, kit passives, `.noise` of the input network), runs the transistor NSQ beside it and prints the model rows. Its thermal noise is an estimate from `.noise`. `make model` prints the figures of the typical set, and `doc/model.md` lists the equations, the parameters and the figures at every corner.
+
 ## Decimator
 
 `rtl/decimator.sv` is a sinc3 (Hogenauer) decimator by 5 on the eight sampler bits, clocked by clk0, with a synchronous active-low reset. Its input word is registered once, then three 13-bit integrators run at the clock rate and three combs at the output rate, in modular arithmetic. An output follows every fifth clock, four clocks of latency after the input word.
@@ -178,4 +182,4 @@ The run took 74 minutes of wall time, and GNU time gave 372 minutes of user CPU 
 
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/design_notes.md`: design failures met while building, with cause and fix.
-- `doc/model.md`: the Python model, its equations, parameters and figures at typ.
+- `doc/model.md`: the Python model, its equations, its bench, and its figures at every corner and for the typical set.

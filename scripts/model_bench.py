@@ -118,9 +118,33 @@ def typical_header(text):
     return replaced
 
 
+def range_control(range_name):
+    """Operating point, AC gain and .noise of one range, with measure names of that range."""
+    low, high = NOISE_BANDS[range_name]
+    return f"""op
+let settling = abs(v(inp_open)-v(vgn_open))
+if settling > 1e-3
+  echo "operating point not settled, no figures"
+  quit 1
+end
+ac dec 20 1 10g
+let gain_db = db((v(outp_open)-v(outn_open))/(v(inp_open)-v(inn_open)))
+meas ac gain_{range_name} find gain_db at=10 > /dev/null
+meas ac crossing_{range_name} when gain_db=0 fall=1 > /dev/null
+let ugb_{range_name} = crossing_{range_name}/1e6
+echo "ota_gain_{range_name}_db = $&gain_{range_name}"
+echo "ota_ugb_{range_name}_mhz = $&ugb_{range_name}"
+noise v(outp,outn) vdifference dec 20 {low:g} {high:g} 1
+print all > noise_{range_name}.txt
+"""
+
+
+def range_controls():
+    # the integrated figures are the current plot after each noise run
+    return range_control("fast") + "\nalter vrange dc=0\n" + range_control("slow")
+
+
 def integrator_deck(header, netlist):
-    fast_low, fast_high = NOISE_BANDS["fast"]
-    slow_low, slow_high = NOISE_BANDS["slow"]
     return f"""OTA gain in its integrator and input-referred noise of the input network
 .include {header}
 .include {netlist}
@@ -176,40 +200,7 @@ xshuntn nsqn 0 0 rppd w=1u l=153.8u
 set num_threads=1
 * A failed operating point leaves the 1 kH inductors unsettled, so such a run gives no figures.
 * Each range has its own measure names, because a failed measure keeps an older value.
-op
-let settling = abs(v(inp_open)-v(vgn_open))
-if settling > 1e-3
-  echo "operating point not settled, no figures"
-  quit 1
-end
-ac dec 20 1 10g
-let gain_db = db((v(outp_open)-v(outn_open))/(v(inp_open)-v(inn_open)))
-meas ac gain_fast find gain_db at=10 > /dev/null
-meas ac crossing_fast when gain_db=0 fall=1 > /dev/null
-let ugb_fast = crossing_fast/1e6
-echo "ota_gain_fast_db = $&gain_fast"
-echo "ota_ugb_fast_mhz = $&ugb_fast"
-* the integrated figures are the current plot after each noise run
-noise v(outp,outn) vdifference dec 20 {fast_low:g} {fast_high:g} 1
-print all > noise_fast.txt
-
-alter vrange dc=0
-op
-let settling = abs(v(inp_open)-v(vgn_open))
-if settling > 1e-3
-  echo "operating point not settled, no figures"
-  quit 1
-end
-ac dec 20 1 10g
-let gain_db = db((v(outp_open)-v(outn_open))/(v(inp_open)-v(inn_open)))
-meas ac gain_slow find gain_db at=10 > /dev/null
-meas ac crossing_slow when gain_db=0 fall=1 > /dev/null
-let ugb_slow = crossing_slow/1e6
-echo "ota_gain_slow_db = $&gain_slow"
-echo "ota_ugb_slow_mhz = $&ugb_slow"
-noise v(outp,outn) vdifference dec 20 {slow_low:g} {slow_high:g} 1
-print all > noise_slow.txt
-.endc
+{range_controls()}.endc
 .end
 """
 

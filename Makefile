@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator model sine-split bench test pytest signoff lock clean layout layout-image extract \
+.PHONY: all modulator model datasheet sine-split bench test pytest signoff lock clean layout layout-image extract \
 	crossed crossed-blocks crossed-modulator
 
 all: modulator
@@ -16,6 +16,10 @@ modulator:
 # Model figures of both ranges at typical parameters
 model:
 	$(PYTHON) -m model
+
+# doc/datasheet.md and its plots from one whole CI run, e.g. make datasheet RUN=../clone NAME="commit 0123abc"
+datasheet:
+	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)"
 
 # In-band error of the sine record split into sampler timing, DAC drive and loop shaping (schematic)
 sine-split:

@@ -72,19 +72,21 @@ def bound_text(row):
     return f"{prefix}{bound} {row.get('unit', '')}".rstrip()
 
 
-def table(run_folder, configs):
-    run_folder = Path(run_folder)
-    spec_folder = run_folder / "spec"
+def results(run_folder, configs):
+    """Each row with its figure, limit text, worst value, where it was and its status.
+
+    value is None for a row that no run measured.
+    """
+    spec_folder = Path(run_folder) / "spec"
     rows = limits(configs)
     measured = read_values(spec_folder / "values.csv")
-    lines = ["| Row | Figure | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|"]
     for name, row in rows.items():
         missing = []
         values = measured.get(name)
         if not values:
             values, missing = run_figures(spec_folder, row["figure"])
         if not values:
-            lines.append(f"| {name} | {row['figure']} | {bound_text(row)} | not measured | | |")
+            yield {"name": name, "row": row, "limit": bound_text(row), "value": None, "where": "", "status": ""}
             continue
         value, where = worst(row, values)
         inside = row.get("min", value) <= value <= row.get("max", value) and not missing
@@ -92,7 +94,18 @@ def table(run_folder, configs):
         status += "met" if inside else "not met"
         if missing:
             where += f" (no figure at {', '.join(missing)})"
-        lines.append(f"| {name} | {row['figure']} | {bound_text(row)} | {value:.4g} | {where} | {status} |")
+        yield {"name": name, "row": row, "limit": bound_text(row), "value": value, "where": where, "status": status}
+
+
+def table(run_folder, configs):
+    lines = ["| Row | Figure | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|"]
+    for result in results(run_folder, configs):
+        figure = result["row"]["figure"]
+        if result["value"] is None:
+            lines.append(f"| {result['name']} | {figure} | {result['limit']} | not measured | | |")
+        else:
+            lines.append(f"| {result['name']} | {figure} | {result['limit']} | {result['value']:.4g} | "
+                         f"{result['where']} | {result['status']} |")
     return "\n".join(lines)
 
 

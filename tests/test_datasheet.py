@@ -1,0 +1,42 @@
+import pytest
+
+import datasheet
+
+
+def write_logs(spec, sndr):
+    for corner, value in sndr.items():
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"sndr_fast_db = {value}\nfc_alone_fast_mhz = 150\nnote: not a figure\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_is_the_lowest_sndr_in_both_orders(tmp_path, order):
+    values = dict(zip(datasheet.CORNERS, [57.4, 56.5, 58.3, 59.8][::order]))
+    write_logs(tmp_path, values)
+    figures = datasheet.model_figures(tmp_path)
+    assert datasheet.worst_corner(figures, "fast") == ("slow_hot" if order == 1 else "slow_cold")
+
+
+def test_command_figures_reads_only_figure_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("sndr_fast_db = 57.43\nthermal_noise = estimate, seeded\nrow sndr_fast, missed\n")
+    assert datasheet.command_figures(log) == {"sndr_fast_db": 57.43}
+
+
+def test_missing_model_log_fails(tmp_path):
+    write_logs(tmp_path, {"typ": 57.4, "slow_hot": 56.5, "slow_cold": 58.3})
+    with pytest.raises(datasheet.DatasheetError, match="missing file"):
+        datasheet.model_figures(tmp_path)
+
+
+def test_missing_figure_fails(tmp_path):
+    write_logs(tmp_path, dict(zip(datasheet.CORNERS, [57.4, 56.5, 58.3, 59.8])))
+    figures = datasheet.model_figures(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no figure sndr_slow_db"):
+        datasheet.worst_corner(figures, "slow")
+
+
+def test_missing_flow_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no 6_report.json"):
+        datasheet.decimator_area(tmp_path)

@@ -182,4 +182,5 @@ The run took 74 minutes of wall time, and GNU time gave 372 minutes of user CPU 
 
 - `doc/design_review.rst`: the review's findings and what covers each.
 - `doc/design_notes.md`: design failures met while building, with cause and fix.
+- `doc/datasheet.md`: the datasheet, written with its plots by `make datasheet` from one whole CI run.
 - `doc/model.md`: the Python model, its equations, its bench, and its figures at every corner and for the typical set.

@@ -19,7 +19,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
 
 nsq_core is drawn, and every bench that uses it simulates its extracted netlist: Magic's extraction of `build/layout/nsq_core.gds` with coupling capacitors under 1 fF lumped to ground (`make extract`). The OTA, integrator, sampler and retimer are schematics with junction areas and estimated wire loads. All runs are ngspice through `signoff`. The noise of the clocked loop is not in these runs, because ngspice's devices are silent in transient.
 
-The table below comes from the whole `.ci/run` on a clean clone of commit 00fcfc7 (`signoff run` on signoff/diltak.toml and signoff/nsq_core.toml, corners typ, slow_hot, slow_cold and fast_cold, mismatch where a row has samples), tabulated by `scripts/results_table.py`. Rows not met stand in `signoff/pending` with their reasons. Where is the corner of the worst value.
+The table below comes from the whole `.ci/run` on a clean clone of commit 74e8b91 (`signoff run` on signoff/diltak.toml and signoff/nsq_core.toml, corners typ, slow_hot, slow_cold and fast_cold, mismatch where a row has samples), tabulated by `scripts/results_table.py`. The same run wrote `doc/datasheet.md`. Rows not met stand in `signoff/pending` with their reasons. Where is the corner of the worst value. The model rows are the Python model with block figures measured at each corner, and the decimator rows are the RTL in Icarus and the stock flow.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -41,34 +41,33 @@ The table below comes from the whole `.ci/run` on a clean clone of commit 00fcfc
 | modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 38.94 | typ | not met |
 | power_fast | modulator_dc.power_fast_mw | at most 5 mW | 2.157 | typ | met |
 | power_slow | modulator_dc.power_slow_mw | at most 2 mW | 1.237 | typ | met |
-| sndr_fast | model.sndr_fast_db | at least 58 dB | not measured | | |
-| sndr_slow | model.sndr_slow_db | at least 58 dB | not measured | | |
-| sndr_slow_stretch | model.sndr_slow_db | at least 66 dB | not measured | | |
-| model_fc_agreement | model.fc_error_pct | at most 8 % | not measured | | |
-| decimator_bench | decimator_rtl.failures | at most 0 outputs | not measured | | |
-| decimator_bench_coverage | decimator_rtl.checked | at least 1000 outputs | not measured | | |
-| decimator_reset | decimator_rtl.unknown_outputs | at most 0 outputs | not measured | | |
-| decimator_route | decimator_flow.route_violations | at most 0 violations | not measured | | |
-| decimator_setup_slow | decimator_flow.setup_slack_slow_ns | at least 0 ns | not measured | | |
-| decimator_setup_fast | decimator_flow.setup_slack_fast_ns | at least 0 ns | not measured | | |
-| decimator_hold_slow | decimator_flow.hold_slack_slow_ns | at least 0 ns | not measured | | |
-| decimator_hold_fast | decimator_flow.hold_slack_fast_ns | at least 0 ns | not measured | | |
+| sndr_fast | model.sndr_fast_db | at least 58 dB | 56.49 | slow_hot | not met |
+| sndr_slow | model.sndr_slow_db | at least 58 dB | 56.24 | slow_cold | not met |
+| sndr_slow_stretch | model.sndr_slow_db | at least 66 dB | 56.24 | slow_cold | stretch, not met |
+| model_fc_agreement | model.fc_error_pct | at most 8 % | 38.38 | typ | not met |
+| decimator_bench | decimator_rtl.failures | at most 0 outputs | 0 | typ | met |
+| decimator_bench_coverage | decimator_rtl.checked | at least 1000 outputs | 3198 | typ | met |
+| decimator_reset | decimator_rtl.unknown_outputs | at most 0 outputs | 0 | typ | met |
+| decimator_route | decimator_flow.route_violations | at most 0 violations | 0 | typ | met |
+| decimator_setup_slow | decimator_flow.setup_slack_slow_ns | at least 0 ns | 0.285 | typ | met |
+| decimator_setup_fast | decimator_flow.setup_slack_fast_ns | at least 0 ns | 2.616 | typ | met |
+| decimator_hold_slow | decimator_flow.hold_slack_slow_ns | at least 0 ns | 0.3434 | typ | met |
+| decimator_hold_fast | decimator_flow.hold_slack_fast_ns | at least 0 ns | 0.1504 | typ | met |
 | sampler_bit_errors | sampler.bit_errors | at most 0 bits | 0 | typ | met |
 | sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 626.3 | slow_hot | not met |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0 | typ | met |
 | nsq_fc_fast (nsq_core configuration) | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 95.96 | slow_hot | not met |
 
-The run ended in SIGNOFF OPEN in both configurations: every failing item is on the pending list, and 95 pytest tests passed. The OTA, comparator, NSQ gain and mismatch, power, sampler bit-error, trim table and both DC rows are met with the drawn core. The limit cycle of nsq_osc runs at 142.8 MHz at typ (code 00), 96.0 and 97.8 MHz at slow_hot and slow_cold (00) and 159.9 MHz at fast_cold (11), and the slow range at 63.7 to 66.5 MHz. Inside the modulator at typ it runs at 88.5 MHz (fc_loop_mhz of modulator_sine). These rows are not met:
+The run ended in SIGNOFF OPEN in both configurations: every failing item is on the pending list, both planted faults of signoff/diltak.toml and the layout fault were caught, and 190 pytest tests passed with 3 listed misses of the model (expected failures). The OTA, comparator, NSQ gain and mismatch, power, sampler bit-error, trim table, both DC rows and every decimator row are met. The limit cycle of nsq_osc runs at 142.8 MHz at typ (code 00), 96.0 and 97.8 MHz at slow_hot and slow_cold (00) and 159.9 MHz at fast_cold (11). Inside the modulator at typ it runs at 88.5 MHz (fc_loop_mhz of modulator_sine). These rows are not met:
 
 - nsq_fc_fast at the slow corners. The schematic locks inside 123 to 200 MHz at every corner with the trim, but the drawn core's wiring slows the loop. Three recorded attempts of circuit and layout together took the slow corners from about 80 to 96 MHz (`doc/design_notes.md`, "Limit cycle on the extracted core").
 - sampler_aperture_area and modulator_sine_typical (38.9 dB). The TSPC captures do not regenerate, so a p edge near a sampling instant moves a p_q edge while the retimer reads the whole slot (pq_edge_deviation_ps 259). Three regenerating captures were tried and none resolved in time at every corner (`doc/design_notes.md`, "Regenerating capture not found").
-- startup_fast at every corner but typ (364 to 405 ns, 98 ns at typ) and startup_slow at slow_cold (1555 ns). The 50 ns and 200 ns means carry idle patterns of the loop of about 1% after settling (`doc/design_notes.md`, "DC error and start-up on the drawn core").
-- The model rows, which that run could not judge. The model bench now runs them at each corner (`doc/model.md`, "Figures at the corners"). model_fc_agreement is missed at every corner (25 to 38%), because the model's A-node networks do not follow the drawn ones.
-- The decimator rows, whose bench and flow script are not built yet.
+- startup_fast at every corner but typ (364 to 405 ns, 98 ns at typ) and startup_slow at slow_cold (1555 ns). At zero input the 50 ns and 200 ns means carry shaped noise of 0.4 to 1.5% (one standard deviation) after settling. Three recorded attempts (the R_ELD code, a weaker outer loop and a shorter T_d) did not bring it under 1% (`doc/design_notes.md`, "Start-up wander, three attempts").
+- sndr_fast (56.5 dB at slow_hot, 57.4 at typ) and sndr_slow (56.2 dB at slow_cold), and model_fc_agreement at every corner (25 to 38%). The model's lumped G and R_ELD network is stronger and earlier than the drawn one, so its limit cycle runs too fast and its SNDR belongs to that faster loop (`doc/model.md`, "Figures at the corners").
 
 ![Output spectrum](doc/spectrum_fast.png)
 
-The spectrum of the modulator_sine run above (Hann window, 512 clocks, drawn core) was drawn by `scripts/plot_spectrum.py` from that run's folder.
+The spectrum of the modulator_sine run above (Hann window, 512 clocks, drawn core) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
 
 ## Set-up
 
@@ -100,7 +99,7 @@ One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band
 | retimer | eight instances of one flip-flop on the clk0 rising edge | 88 |
 | diltak | the whole modulator | 395 |
 
-MOS counts are instances, counted by `scripts/mos_count.py`. The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (395 and 277), because of the matched sampler merge.
+MOS counts are instances, counted by `scripts/mos_count.py`. The decimator is 1,221 standard cells (16,531 um2 on a 240 um by 240 um die) after the stock flow of the run named above. The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (395 and 277), because of the matched sampler merge.
 
 The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core the search picks 00 at tt and ss and 11 at ff.
 
@@ -158,25 +157,28 @@ signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 100 | 1 |
-| integrator_loop | 4 | 15 | 4 |
-| modulator_dc | 8 | 10770 | 1346 |
-| modulator_sine | 1 | 3060 | 3060 |
-| nsq_gain | 1 | 930 | 930 |
-| nsq_mismatch | 32 | 6288 | 196 |
-| nsq_osc | 17 | 2226 | 131 |
-| sampler | 4 | 1064 | 266 |
-| sampler_aperture | 4 | 1046 | 262 |
-| total | 199 | 25499 | |
+| comparator | 128 | 109 | 1 |
+| integrator_loop | 4 | 21 | 5 |
+| model | 44 | 1171 | 27 |
+| modulator_dc | 8 | 12367 | 1546 |
+| modulator_sine | 1 | 3298 | 3298 |
+| nsq_gain | 1 | 735 | 735 |
+| nsq_mismatch | 32 | 5538 | 173 |
+| nsq_osc | 17 | 1613 | 95 |
+| sampler | 4 | 1111 | 278 |
+| sampler_aperture | 4 | 1085 | 271 |
+| total | 243 | 27048 | |
+
+decimator_rtl (Icarus, both modes) took about 6 s, and decimator_flow 6 minutes 7 seconds of user CPU and 17 seconds of system CPU in its flow (cpu.txt of its run folder). They are not in the table, which counts ngspice runs.
 
 signoff/nsq_core.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| nsq_osc | 4 | 662 | 165 |
-| total | 4 | 662 | |
+| nsq_osc | 4 | 434 | 108 |
+| total | 4 | 434 | |
 
-The run took 74 minutes of wall time, and GNU time gave 372 minutes of user CPU for the whole `.ci/run`. During its last 25 minutes, while modulator_sine ran alone, other simulations outside CI shared the machine. That is about twice the budget of 180 CPU minutes, which a 2-core machine needs to finish inside 120 minutes, and it stands in `signoff/pending` as ci_cpu_budget. Matrix load, almost all of it the PSP MOS model, takes about 80% of every run, the sampler and retimer are 78% of the modulator's devices, and tolerances loose enough to matter move p_q edges by 20 to 36 ps (`doc/design_notes.md`, "CI time").
+The run took 74 minutes of wall time, and GNU time gave 376 minutes of user CPU (22,572 s) and 1.5 minutes of system CPU for the whole `.ci/run`. That is about twice the budget of 180 CPU minutes, which a 2-core machine needs to finish inside 120 minutes, and it stands in `signoff/pending` as ci_cpu_budget. Matrix load, almost all of it the PSP MOS model, takes about 80% of every run, the sampler and retimer are 78% of the modulator's devices, and tolerances loose enough to matter move p_q edges by 20 to 36 ps (`doc/design_notes.md`, "CI time").
 
 ## Documents
 

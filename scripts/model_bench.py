@@ -571,9 +571,13 @@ def prepare(folder, text):
     return deck
 
 
+def run_deck(deck):
+    if ngspice_run.run(deck):
+        raise MeasurementError(f"{deck.parent / 'run.log'}: ngspice failed")
+
+
 def simulate(folder, text):
-    if ngspice_run.run(prepare(folder, text)):
-        raise MeasurementError(f"{folder / 'run.log'}: ngspice failed")
+    run_deck(prepare(folder, text))
 
 
 def integrator_run(folder, header, netlist):
@@ -627,8 +631,7 @@ def sampler_run(folder, header, netlist, range_name, threshold):
 def nsq_run(folder, code, temperature):
     """f_c of nsq_core with the sampler at zero input, as nsq_osc measures it at the trim table's code."""
     folder.mkdir(parents=True, exist_ok=True)
-    if ngspice_run.run(nsq_trim.write_deck(folder, code, temperature, NSQ_RUN)):
-        raise MeasurementError(f"{folder / 'run.log'}: ngspice failed")
+    run_deck(Path(nsq_trim.write_deck(folder, code, temperature, NSQ_RUN)))
     fc_fast, cycles = nsq_trim.measure(folder / "osc.txt", nsq_trim.SETTLE_FAST)
     return {"td_code": code, "fc_transistor_fast_mhz": fc_fast / 1e6, "cycles_transistor_fast": cycles}
 

@@ -174,6 +174,8 @@ def _simulate(phi, gamma, index_a, index_w, state, slots, substeps, t_q, offsets
             level = _level_at(p_times, p_levels, p_head, p_count, p_level, t_instant)
             bits[instant] = 1 if level > 0 else -1
             if level != sampled:
+                if q_count == q_times.size:
+                    raise ValueError("the p_q edge queue is full")
                 latency = latency_rise if level > 0 else latency_fall
                 tail = (q_head + q_count) % q_times.size
                 q_times[tail] = t_instant + latency
@@ -185,6 +187,8 @@ def _simulate(phi, gamma, index_a, index_w, state, slots, substeps, t_q, offsets
         # PULSE AND SAMPLED FEEDBACK OVER THE STEP
         p_mean, p_level, p_head, p_count, rise = _advance(p_times, p_levels, p_head, p_count, p_level, t0, t1)
         if rise >= 0.0 and tick >= first_slot * substeps:
+            if rise_count == rises.size:
+                raise ValueError("more rising edges of p than slots")
             rises[rise_count] = rise
             rise_count += 1
         q_mean, q_level, q_head, q_count, rise = _advance(q_times, q_levels, q_head, q_count, q_level, t0, t1)
@@ -223,6 +227,8 @@ def _simulate(phi, gamma, index_a, index_w, state, slots, substeps, t_q, offsets
             if p_count > 0 and edge <= p_times[last]:
                 p_count -= 1
             else:
+                if p_count == p_times.size:
+                    raise ValueError("the p edge queue is full")
                 tail = (p_head + p_count) % p_times.size
                 p_times[tail] = edge
                 p_levels[tail] = level

@@ -11,7 +11,7 @@ xintegrator vinp vinn vgp vgn outp outn ibias icomp range vdd vss integrator
 
 * QUANTIZER AND DAC
 * cross-coupled so that a positive input raises the duty of p
-xcore outn outp vgp vgn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd vss nsq_core
+xcore outn outp vgp vgn p pq pqb pq_dac pqb_dac eld1 eld0 td1 td0 range icomp vref vdd vss nsq_core
 
 * SAMPLER AND RETIMER
 xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler

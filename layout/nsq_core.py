@@ -512,8 +512,10 @@ def half(side):
 
     # inputs of the drivers
     route([(5.6, 3.3), (fdrv_n.gate_u, 3.3)], [M4], M3, M1)
-    route([(dac_n.gate_u, 3.3), (gdrv_n.gate_u, 3.3)], [M4], M1, M1)
-    label("pq" if side < 0 else "pqb", M4, 20.0, 3.3)
+    route([(dac_n.gate_u, 3.3), (17.0, 3.3)], [M4], M1)
+    label("pq_dac" if side < 0 else "pqb_dac", M4, 15.0, 3.3)
+    route([(27.0, 3.3), (gdrv_n.gate_u, 3.3)], [M4], None, M1)
+    label("pq" if side < 0 else "pqb", M4, 29.0, 3.3)
 
     # driver outputs
     route([(pdb, fdrv_p.bottom), (pdb, 15.5), (pdb_rf[0], 15.5), pdb_rf], [M3, M4, M3], M2, M1)

@@ -250,11 +250,13 @@ rinputp xp_source xp 100
 rinputn xn_source xn 100
 vpq pq 0 {{vdd}}
 vpqb pqb 0 0
+vpq_dac pq_dac 0 {{vdd}}
+vpqb_dac pqb_dac 0 0
 * virtual grounds swept together, each through its own ammeter
 vlevel level 0 dc 0.35
 vdacp dacp level 0
 vdacn dacn level 0
-xcore xp xn dacp dacn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
+xcore xp xn dacp dacn p pq pqb pq_dac pqb_dac eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
 .control
 set num_threads=1
 dc vlevel 0.3 0.4 0.1
@@ -347,7 +349,8 @@ einputn xn_source common difference 0 -0.5
 rinputp xp_source xp 100
 rinputn xn_source xn 100
 
-xcore xp xn dacp dacn p pq pqb eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
+* DAC drivers held static
+xcore xp xn dacp dacn p pq pqb 0 vdd eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
 * sampler input stage as the load of p
 xpulse_load_n pulse_load p 0 0 sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xpulse_load_p pulse_load p vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

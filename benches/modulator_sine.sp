@@ -52,11 +52,11 @@ cbit7 bit7 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xdut.outp xdut.outn xdut.p xdut.pq
+save clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xdut.outp xdut.outn xdut.p xdut.pq_dac
 tran 20p $&stop 0 50p
 wrdata sine.txt clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 let p = v(xdut.p)
-let pq = v(xdut.pq)
+let pq = v(xdut.pq_dac)
 wrdata pq.txt clk0 p pq
 let swing = vecmax(abs(v(xdut.outp) - 0.6))
 let swingn = vecmax(abs(v(xdut.outn) - 0.6))

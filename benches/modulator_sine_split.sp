@@ -53,12 +53,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * schematic names: run with --schematic
-save clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xdut.p xdut.pq xdut.vgp xdut.vgn vref
+save clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xdut.p xdut.pq_dac xdut.vgp xdut.vgn vref
 + xdut.xcore.xdac.dp xdut.xcore.xdac.dn
 tran 20p $&stop 0 50p
 wrdata sine.txt clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
 let p = v(xdut.p)
-let pq = v(xdut.pq)
+let pq = v(xdut.pq_dac)
 let dacp_drive = v(xdut.xcore.xdac.dp)
 let dacn_drive = v(xdut.xcore.xdac.dn)
 let vgp = v(xdut.vgp)

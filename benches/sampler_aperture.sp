@@ -1,8 +1,9 @@
 Sampler aperture, p edges swept through the decision points of all eight instants
+.include ../cells/dac.spice
 
 .param tq=625p edge=50p start=1n
-.param first0=-440p first1=-440p first2=-440p first3=-440p
-.param first4=-440p first5=-440p first6=-440p first7=-440p
+.param first0=-400p first1=-400p first2=-400p first3=-400p
+.param first4=-400p first5=-400p first6=-400p first7=-400p
 .param step0=40p step1=40p step2=40p step3=40p step4=40p step5=40p step6=40p step7=40p
 .csparam slot={tq}
 .csparam clock_edge={edge}
@@ -126,13 +127,27 @@ vpulse pulse_source 0 pwl(
 + {start+109*tq+first5+11*step5-15p} {vdd} {start+109*tq+first5+11*step5+15p} 0
 + {start+110*tq+first6+11*step6-15p} 0 {start+110*tq+first6+11*step6+15p} {vdd}
 + {start+111*tq+first7+11*step7-15p} {vdd} {start+111*tq+first7+11*step7+15p} 0
++ {start+112*tq+first0+12*step0-15p} 0 {start+112*tq+first0+12*step0+15p} {vdd}
++ {start+113*tq+first1+12*step1-15p} {vdd} {start+113*tq+first1+12*step1+15p} 0
++ {start+114*tq+first2+12*step2-15p} 0 {start+114*tq+first2+12*step2+15p} {vdd}
++ {start+115*tq+first3+12*step3-15p} {vdd} {start+115*tq+first3+12*step3+15p} 0
++ {start+116*tq+first4+12*step4-15p} 0 {start+116*tq+first4+12*step4+15p} {vdd}
++ {start+117*tq+first5+12*step5-15p} {vdd} {start+117*tq+first5+12*step5+15p} 0
++ {start+118*tq+first6+12*step6-15p} 0 {start+118*tq+first6+12*step6+15p} {vdd}
++ {start+119*tq+first7+12*step7-15p} {vdd} {start+119*tq+first7+12*step7+15p} 0
 + )
 rpulse pulse_source p 100
 
 * DEVICES UNDER TEST
 xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
-xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
+xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
 vground vss 0 0
+
+* DAC
+vreference vref 0 {vref}
+vgroundp dacp 0 0.35
+vgroundn dacn 0 0.35
+xdac pq_dac pqb_dac dacp dacn vref vdd vss dac
 
 * PULSE DRIVER LOADS
 xpq_load0_n pq_load pq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -166,25 +181,27 @@ cbit7 bit7 vss 5f
 
 .control
 set num_threads=1
-save v(pq) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)
+save v(pq) v(pq_dac) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)
 let half = supply/2
 let period = 8*slot
 let tests = 12
 let area_error = 0
+let early_error = 0
 let flagged = 0
 let latency = 0
-let lower = vector(8)*0 - 440e-12
+let early_latency = 0
+let lower = vector(8)*0 - 400e-12
 let steps = vector(8)*0 + 40e-12
 let upper = vector(8)*0
 let found = vector(8)*0
 
 * PASSES
-* A coarse pass over -440 to 0 ps finds the first offset at which each capture takes the old level.
-* The pass after it sweeps the 40 ps below that offset in 8 ps steps, and the last one the 8 ps
-* below the next in 1 ps steps.
+* A coarse pass over -400 to +80 ps finds the first offset at which each capture takes the old
+* level. The pass after it sweeps the 40 ps below that offset in 8 ps steps, and the last one the
+* 8 ps below the next in 1 ps steps.
 let pass = 0
 while pass < 3
-  let used = pass eq 0 ? 12 : (pass eq 1 ? 5 : 8)
+  let used = pass eq 0 ? 13 : (pass eq 1 ? 5 : 8)
   let k = 0
   while k < 8
     let first = lower[k] + (pass eq 0 ? 0 : steps[k])
@@ -198,7 +215,8 @@ while pass < 3
   let step = slot/12
   tran $&step $&stop
 
-  * LATENCY FROM THE SINGLE PULSE OF PERIOD 1
+  * LATENCIES FROM THE SINGLE PULSE OF PERIOD 1
+  * pq_dac opens its windows two slots after pq, so it is looked for three slots later
   if pass eq 0
     let instant = clock_start + period
     let window_end = instant + 3*slot
@@ -211,11 +229,24 @@ while pass < 3
     meas tran rising when v(pq)=$&half rise=1 from=$&instant to=$&window_end > /dev/null
     let fall_end = rising + 2*slot
     meas tran falling when v(pq)=$&half fall=1 from=$&rising to=$&fall_end > /dev/null
+    let early_latency = (rising - instant + falling - instant - slot)/2
+    let dac_start = instant + 2*slot
+    let dac_end = instant + 5*slot
+    meas tran level_start find v(pq_dac) at=$&dac_start > /dev/null
+    meas tran level_peak max v(pq_dac) from=$&dac_start to=$&dac_end > /dev/null
+    if level_start gt half or level_peak lt half
+      echo "no reference pulse on pq_dac"
+      quit 1
+    end
+    meas tran rising when v(pq_dac)=$&half rise=1 from=$&dac_start to=$&dac_end > /dev/null
+    let fall_end = rising + 2*slot
+    meas tran falling when v(pq_dac)=$&half fall=1 from=$&rising to=$&fall_end > /dev/null
     let latency = (rising - instant + falling - instant - slot)/2
   end
 
   * SLOT AREAS AND DECISIONS
-  * the area of pq over each slot, shifted by the latency, against the retimed bit times T_Q
+  * the area of pq_dac over each slot, shifted by its latency, against the retimed bit times T_Q;
+  * the early pq is held to the same bits
   let late = vector(8)*0 + 99
   let n = 0
   while n < used
@@ -223,13 +254,18 @@ while pass < 3
     let k = 0
     while k < 8
       let instant = clock_start + (8*(n + 2) + k)*slot
-      let from_time = instant + latency
-      let to_time = from_time + slot
-      meas tran area integ v(pq) from=$&from_time to=$&to_time > /dev/null
       meas tran bit find v(bit$&k) at=$&read_time > /dev/null
       let decision = bit gt half
+      let from_time = instant + latency
+      let to_time = from_time + slot
+      meas tran area integ v(pq_dac) from=$&from_time to=$&to_time > /dev/null
       let error = abs(area/supply - decision*slot)
       let area_error = area_error gt error ? area_error : error
+      let from_time = instant + early_latency
+      let to_time = from_time + slot
+      meas tran area integ v(pq) from=$&from_time to=$&to_time > /dev/null
+      let early = abs(area/supply - decision*slot)
+      let early_error = early_error gt early ? early_error : early
       if pass eq 2
         let flagged = flagged + (error gt 0.1*slot)
       end
@@ -264,8 +300,10 @@ while pass < 3
 end
 
 let pq_area_error_ps = area_error*1e12
+let early_area_error_ps = early_error*1e12
 let aperture_ps = flagged*1
 let latency_ps = latency*1e12
+let early_latency_ps = early_latency*1e12
 let k = 0
 while k < 8
   let offset_ps = upper[k]*1e12
@@ -273,8 +311,10 @@ while k < 8
   let k = k + 1
 end
 echo "pq_area_error_ps = $&pq_area_error_ps"
+echo "early_pq_area_error_ps = $&early_area_error_ps"
 echo "aperture_ps = $&aperture_ps"
 echo "aperture_latency_ps = $&latency_ps"
+echo "early_latency_ps = $&early_latency_ps"
 .endc
 
 .end

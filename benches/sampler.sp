@@ -1,5 +1,7 @@
 Sampler and retimer, p stepped by T_Q through the eight sampling instants
 
+.include ../cells/dac.spice
+
 .param tq=625p edge=50p start=1n
 .csparam slot={tq}
 .csparam clock_edge={edge}
@@ -62,28 +64,32 @@ rpulse pulse_source p 100
 
 * DEVICES UNDER TEST
 xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
-xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
+xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
 vground vss 0 0
 
-* PULSE DRIVER LOADS
+* EARLY MERGE LOADS
+* G and R_ELD pulse drivers of the NSQ
 xpq_load0_n pq_load pq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpq_load0_p pq_load pq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpq_load1_n pq_load pq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpq_load1_p pq_load pq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpq_load2_n pq_load pq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpq_load2_p pq_load pq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpq_load3_n pq_load pq vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpq_load3_p pq_load pq vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpqb_load0_n pqb_load pqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpqb_load0_p pqb_load pqb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpqb_load1_n pqb_load pqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpqb_load1_p pqb_load pqb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpqb_load2_n pqb_load pqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpqb_load2_p pqb_load pqb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpqb_load3_n pqb_load pqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpqb_load3_p pqb_load pqb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cpq_load pq_load vss 10f
 cpqb_load pqb_load vss 10f
+
+* DAC
+* the DAC's own drivers and branches, into integrator inputs held at their common mode
+vreference vref 0 {vref}
+vvirtual_ground virtual_ground 0 0.35
+xdac pq_dac pqb_dac virtual_ground virtual_ground vref vdd vss dac
 
 * DECIMATOR INPUT LOADS
 cbit0 bit0 vss 5f
@@ -97,7 +103,7 @@ cbit7 bit7 vss 5f
 
 .control
 set num_threads=1
-save v(pq) v(pqb) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)
+save v(pq_dac) v(pqb_dac) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7)
 set fast_bit_errors = 0
 
 foreach range 0 1
@@ -121,25 +127,27 @@ foreach range 0 1
   let period = 8*slot
 
   * LATENCY FROM THE SINGLE-INSTANT PATTERNS
-  * each single pulse must rise within two slots of its instant and fall one slot later
+  * each single pulse must rise on pq_dac two slots after its instant, plus the gate delays, and
+  * fall one slot later
   let rise_latency = vector(8)*0
   let fall_latency = vector(8)*0
   let missing_edges = 0
   let j = 0
   while j < 8
     let instant = clock_start + ((lead + j)*8 + j)*slot
-    let window_end = instant + 2*slot
-    let rise_latency[j] = slot
-    let fall_latency[j] = slot
-    meas tran level_start find v(pq) at=$&instant > /dev/null
-    meas tran level_peak max v(pq) from=$&instant to=$&window_end > /dev/null
+    let window_start = instant + slot
+    let window_end = instant + 4*slot
+    let rise_latency[j] = 3*slot
+    let fall_latency[j] = 3*slot
+    meas tran level_start find v(pq_dac) at=$&window_start > /dev/null
+    meas tran level_peak max v(pq_dac) from=$&window_start to=$&window_end > /dev/null
     if level_start lt half and level_peak gt half
-      meas tran rising when v(pq)=$&half rise=1 from=$&instant to=$&window_end > /dev/null
+      meas tran rising when v(pq_dac)=$&half rise=1 from=$&window_start to=$&window_end > /dev/null
       let fall_end = rising + 2*slot
-      meas tran level_end find v(pq) at=$&fall_end > /dev/null
+      meas tran level_end find v(pq_dac) at=$&fall_end > /dev/null
       let rise_latency[j] = rising - instant
       if level_end lt half
-        meas tran falling when v(pq)=$&half fall=1 from=$&rising to=$&fall_end > /dev/null
+        meas tran falling when v(pq_dac)=$&half fall=1 from=$&rising to=$&fall_end > /dev/null
         let fall_latency[j] = falling - instant - slot
       else
         let missing_edges = missing_edges + 1
@@ -154,34 +162,15 @@ foreach range 0 1
   let latency_mean = (mean(rise_latency) + mean(fall_latency))/2
 
   * SLOT AGREEMENT
-  * worst distance of an edge from the median of its own kind, the median being the mean of the
-  * fourth and fifth of the eight sorted latencies
-  let slot_agreement = 0
-  let pass = 0
-  while pass < 2
-    let edges = pass eq 0 ? rise_latency : fall_latency
-    let median = 0
-    let i = 0
-    while i < 8
-      let rank = 0
-      let k = 0
-      while k < 8
-        let rank = rank + (edges[k] lt edges[i]) + ((edges[k] eq edges[i]) and (k lt i))
-        let k = k + 1
-      end
-      if rank eq 3 or rank eq 4
-        let median = median + edges[i]/2
-      end
-      let i = i + 1
-    end
-    let deviation = maximum(abs(edges - median))
-    let slot_agreement = slot_agreement gt deviation ? slot_agreement : deviation
-    let pass = pass + 1
-  end
+  * the wider of the spreads of the eight rising and the eight falling edges
+  let rise_spread = maximum(rise_latency) - minimum(rise_latency)
+  let fall_spread = maximum(fall_latency) - minimum(fall_latency)
+  let slot_agreement = rise_spread gt fall_spread ? rise_spread : fall_spread
 
-  * RETIMED WORDS AND MID-SLOT PQ
-  * bits are read one clock edge time before the clk0 edge that the decimator uses, and pq
-  * half a slot after its mean latency
+  * RETIMED WORDS AND MID-SLOT PQ_DAC
+  * The decimator takes word n on the clk0 rising edge two clocks after its instant 0, so every bit
+  * is read half a slot before and half a slot after that edge. pq_dac is read half a slot after
+  * its mean latency.
   let bit_errors = 0
   let pq_errors = missing_edges
   let expected_rises = 0
@@ -189,16 +178,20 @@ foreach range 0 1
   let n = 0
   while n < words_total
     let word = words[n]
-    let read_time = clock_start + (lead + n + 2)*period - clock_edge
+    let edge_time = clock_start + (lead + n + 2)*period
+    let setup_time = edge_time - slot/2
+    let hold_time = edge_time + slot/2
     let k = 0
     while k < 8
       let expected = floor(word/weights[k]) - 2*floor(word/(2*weights[k]))
-      meas tran level find v(bit$&k) at=$&read_time > /dev/null
+      meas tran level find v(bit$&k) at=$&setup_time > /dev/null
+      let bit_errors = bit_errors + ((level gt half) ne expected)
+      meas tran level find v(bit$&k) at=$&hold_time > /dev/null
       let bit_errors = bit_errors + ((level gt half) ne expected)
       let slot_time = clock_start + ((lead + n)*8 + k)*slot + latency_mean + slot/2
-      meas tran level find v(pq) at=$&slot_time > /dev/null
+      meas tran level find v(pq_dac) at=$&slot_time > /dev/null
       let pq_errors = pq_errors + ((level gt half) ne expected)
-      meas tran level find v(pqb) at=$&slot_time > /dev/null
+      meas tran level find v(pqb_dac) at=$&slot_time > /dev/null
       let pq_errors = pq_errors + ((level gt half) eq expected)
       let expected_rises = expected_rises + (expected gt previous)
       let previous = expected
@@ -207,10 +200,10 @@ foreach range 0 1
     let n = n + 1
   end
 
-  * EXTRA PQ EDGES (GLITCHES)
-  let above = v(pq) gt half
+  * EXTRA PQ_DAC EDGES (GLITCHES)
+  let above = v(pq_dac) gt half
   let count = length(above)
-  let counted = time gt (clock_start + (lead - 0.5)*period)
+  let counted = time gt (clock_start + (lead - 0.5)*period + latency_mean)
   let new_high = above[1,count-1]*(1 - above[0,count-2])*counted[1,count-1]
   let pq_glitches = abs(mean(new_high)*(count - 1) - expected_rises)
 

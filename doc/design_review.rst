@@ -122,3 +122,33 @@ The plan was reviewed against the specification before design work, and a second
      - scripts/results_table.py dropped a row when one of its runs printed no figure.
      - The table reads such a row back from the run logs and prints it with the figures it has, marked not met, with the runs that printed none.
      - tests/test_results_table.py.
+   * - W1
+     - blocker
+     - The TSPC capture's held node stayed near mid-rail for more than a slot after an edge within about 24 ps of its instant, and the NAND3 window and the retimer read it with different thresholds, so bits and p_q disagreed by whole slots (sampler_aperture 625.7 ps, modulator_sine 38.9 dB at typ).
+     - Each capture is a master-slave flip-flop whose master closes a cross-coupled pair on the voltage it sampled. The DAC's windows and the retimer read one node, the slave output s_k (design notes, "Regenerating capture and two merges").
+     - sampler_aperture at every corner (pq_area_error_ps of pq_dac against the bits); modulator_sine at typ with pq_edge_deviation_ps.
+   * - W2
+     - blocker
+     - A latch on sg13_lv regenerates with a time constant of 33 ps at typ and 150 ps at slow_cold, so one slot of regeneration leaves late decisions at slow_cold.
+     - The DAC's windows open two slots after their instant and the retimer reads three slots or more after it. The capture's own time constant is measured by a bisection to 10 fs: 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold.
+     - sampler_resolution at every corner (reported, no row); sampler_aperture at every corner.
+   * - W5
+     - major
+     - ``.ci/run`` installed no matplotlib, which tests/test_datasheet.py imports through scripts/datasheet.py, so pytest stopped at collection on a machine without it.
+     - ``.ci/run`` installs matplotlib with the other Python packages.
+     - ``.ci/run`` with HOME empty; pytest collection in a fresh virtual environment with only the packages that ``.ci/run`` installs.
+   * - W6
+     - major
+     - The whole CI took 376 CPU minutes against the 180 that a 2-core machine needs.
+     - Not met. The regenerating captures, the second merge and the second rank add devices, so the budget stays on the pending list with the figures of the final clean-clone run. What binds is 100 minutes of wall time on 8 cores.
+     - CPU seconds of each bench in the README from the final clean-clone run.
+   * - W9
+     - blocker
+     - With windows one slot after their instant, about 4e-4 decisions a slot outlast the window at slow_cold, a p_q delay that limits the SNDR near 50 dB, and half of them also flip a bit against p_q.
+     - Two merges. The early one, in the sampler cell, opens each window on the phase edge that closes its master and feeds G and R_ELD. The DAC's, in the retimer cell, opens each window two slots after its instant and drives the DAC through the new nsq_core ports pq_dac and pqb_dac. The first rank reads instants 0 to 3 at instant 6 and 4 to 7 at instant 10, the second rank the word at instant 12.
+     - sampler (bit_errors, slot agreement and latencies of pq_dac) and sampler_aperture at every corner; modulator_sine at typ.
+   * - W12
+     - major
+     - modulator_dc and nsq_mismatch alone exceed 180 CPU minutes, and regeneration adds devices.
+     - The NSQ benches carry only the sampler cell (captures and early merge). The retimer cell with the DAC's merge and both ranks is only in the modulator benches. Repeated captures, windows, gates and latches are subcircuits instanced. sampler_resolution has no row, so CI does not run it.
+     - CPU seconds of each bench in the README from the final clean-clone run.

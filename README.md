@@ -7,12 +7,18 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
                   |                        +-----------------------------------------------------+
            Rs to  +--[ota, Cint bank]--Rx--+-- A node --[comparator]--[RC chain, td[1:0]]--+-- p  |
            vss    |   integrator           |  (C_A, NMOS sinks)                            |      |
-                  |                        |     ^ F(p)   ^ G(p_q) ^ R_ELD(p_q)            |      |
+                  |                        |     ^ F(p)   ^ G(pq)  ^ R_ELD(pq)             |      |
                   |                        |     +--------+--------+-- drivers (vref)      |      |
-                  +---------- Rdac <-------+-- DAC drivers (vref) <----------- p_q --------|--+   |
-                                           +-----------------------------------------------|--|---+
-                                                                                           v  |
-                              bit[7:0] <-- retimer (clk0 rising) <-- s0..s7 <-- sampler (clk0..clk3)
+                  +---------- Rdac <-------+-- DAC drivers (vref) <-- pq_dac               |      |
+                                           +---------------------------|---------^---------|------+
+                                                                       |         | pq      v p
+                 sampler: eight regenerating master-slave captures on clk0..clk3 edges, early merge
+                                                                       | s0..s7 (held a clock)
+                 retimer: DAC merge, windows two slots after each instant --------> pq_dac, pqb_dac
+                          first rank (0-3 at instant 6, 4-7 at instant 10), second rank at instant 12
+                                                                       |
+                                                                  bit[7:0], read at the clk0 rising edge
+                                                                  two clocks after instant 0
 ```
 
 ## Results

@@ -249,6 +249,27 @@ sampler_aperture now toggles p near all eight instants in every period, narrows 
 - The first cut is kept: attempt 1 is 62 MOS larger, slower to simulate and its latency spreads over the corners twice as far, while it still misses the row at the slow corners.
 - The next step is a capture that regenerates at a high common mode for its whole course, such as a sense amplifier with precharged outputs whose inputs are held samples of p (taken through pass gates at the instant) rather than p itself, with the sampled difference made larger than the few mV per ps of p offset that the pass gates leave.
 
+## Regenerating capture and two merges
+
+Each of the eight captures is now a master-slave flip-flop whose master regenerates from the voltage it sampled (`cells/sampler.spice`, subcircuit capture). The master tracks its group's pulse buffer through a transmission gate while its phase is on the tracking side. At the phase edge the input gate opens and a clocked inverter closes the cross-coupled pair on whatever voltage the held node carries, so regeneration starts from the sampled difference and never from a rail. The early merge reads each master's second node (early) through the same NAND3 windows and matched OR tree as before, opened by the same split phase edge that closes the master. The slave follows the resolved master for half a clock and then holds s_k with a weak keeper, so s_k is valid from just after instant k until just after instant k + 8. The DAC's merge and the two-rank retimer read s_k (`cells/retimer.spice`).
+
+Three faults were found on the way, each in a scratch bisection of one capture at typ (p edge moved until the decision flipped, down to about 10 fs):
+
+- The eight input gates first hung on one buffer. At instant k the capture k + 4 of the other group opens and dumps its held charge onto the shared node, exactly when capture k decides, so the decision point moved by more than 100 ps and depended on the sample four slots earlier. The fix is one buffer for the captures that decide on rising phase edges and one for those on falling edges, so that no capture opens on a node while another on the same node decides.
+- With a transmission gate closing the loop through an inverter and a third node, the pair regenerated with a time constant of about 65 ps at typ, twice the 33 ps of a bare pair. A clocked inverter straight onto the held node leaves two nodes in the loop and gave 36 ps at typ and about 140 ps at slow_cold (scratch bisections, decision point found to 1 fs).
+- The held node lags its buffer, so the decision fell 142 ps ahead of the instant at typ and 239 ps at slow_cold, which adds to the loop delay. Buffers twice as wide (2 um and 4 um on p) moved it to about 64 ps ahead at typ.
+
+The bench sampler_resolution (`benches/sampler_resolution.sp`, `scripts/sampler_resolution.py`) bisects a p edge about the decision point of instant 0 until the bracket is 10 fs wide and fits the resolution time of s0 to t_r = t_0 + tau ln(T_Q/|dt|) over the edges within about 1 ps of the decision point. It runs at reltol 1e-7, because at 1e-5 the last steps of the bisection were numerical noise. The clocks stop after the measured instant, since at slow_cold the edges of instants 1 and 2 kicked the regenerating pair and moved the decision point by about 70 fs. Its figures (`signoff sim`, one run a corner, sampler of 260 MOS):
+
+| Corner | tau (ps) | t_0 (ps) | Decision point (ps from the instant) | Fit rms (ps) |
+|---|---|---|---|---|
+| typ | 39.2 | 32.0 | -66.1 | 0.02 |
+| slow_hot | 81.0 | 21.7 | -108.7 | 0.04 |
+| slow_cold | 147.4 | -234.4 | -108.1 | 0.55 |
+| fast_cold | 22.4 | 29.2 | -45.5 | 0.10 |
+
+t_0 is where the fitted line meets |dt| = T_Q, outside the fitted span, so it is not a delay. At slow_cold the DAC's window opens about 1400 ps after the instant (two slots and its gate delay), so s0 is late there only for an edge within about 0.01 ps of the decision point, and at slow_hot within 3e-5 ps (estimates from the fits). With the loop near 100 MHz (about 0.13 p edges a slot) that is about 4e-6 late DAC edges a slot at slow_cold, each late by a fraction of tau, and none that a record would show at the other corners. The model is to carry their in-band power.
+
 ## CI time
 
 The sign-off's CPU time is set by the PSP MOS model, which takes about 17 us of one core per device and Newton iteration on this machine with eight runs at once (`.option acct` on a 60 ns piece of nsq_gain at typ: 80% of the time in matrix load, 10% in factoring). A time point takes about four iterations, so each MOS costs about 68 us a point. The matrix load of the extracted core's 2,600 capacitors and 129 resistor segments is small beside it.

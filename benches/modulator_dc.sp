@@ -63,6 +63,11 @@ set wr_singlescale
 set wr_vecnames
 save vdd vref clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vinp_source vinn_source vsupply#branch vreference#branch
 
+* The slow range stopped on a vanishing time step at typ and fast_cold with reltol 1e-3, each
+* time at another point of the record, so it runs with a tighter tolerance.
+if fast_range < 0.5
+  option reltol=5e-4
+end
 tran $&step $&stop 0 $&max_step
 let vin = v(vinp_source) - v(vinn_source)
 let ivdd = i(vsupply)

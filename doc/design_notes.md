@@ -233,6 +233,8 @@ Each attempt below is a scratch run of the first level only (450 ns fast, 1600 n
 
 ## Regenerating capture not found
 
+This section records the first cut and the three attempts that failed. The capture that replaced them is in the next section.
+
 The first cut's TSPC captures do not regenerate. Where a p edge falls close to a sampling instant, the capture's dynamic node hangs near the switching level and resolves late, so the p_q window shows part of the new level while the retimer reads the whole slot, or the other way round. In modulator_sine at typ (schematic, first sampler, idle bank fixed) five slots of 4096 disagreed, and p_q integrated over each slot read 59.7 dB while the bits read 37.2 dB (in-band timing error -37.5 dBc).
 
 sampler_aperture now toggles p near all eight instants in every period, narrows each decision point from 40 ps to 8 ps and then 1 ps steps, and compares the area of p_q over each slot (shifted by the latency of a reference pulse) with the retimed bit times T_Q. It exits with an error and prints no figure when the coarse pass misses a decision point, and it runs at every corner. Three regenerating captures were tried against it (schematic, fast range):
@@ -259,6 +261,15 @@ Three faults were found on the way, each in a scratch bisection of one capture a
 - With a transmission gate closing the loop through an inverter and a third node, the pair regenerated with a time constant of about 65 ps at typ, twice the 33 ps of a bare pair. A clocked inverter straight onto the held node leaves two nodes in the loop and gave 36 ps at typ and about 140 ps at slow_cold (scratch bisections, decision point found to 1 fs).
 - The held node lags its buffer, so the decision fell 142 ps ahead of the instant at typ and 239 ps at slow_cold, which adds to the loop delay. Buffers twice as wide (2 um and 4 um on p) moved it to about 64 ps ahead at typ.
 
+The retimer cell carries the DAC's merge and both ranks, so the NSQ benches never simulate them. It has its own phase splitters, whose cross-coupled pair is as strong as their outputs. Window k reads s_k from instant k + 2 to instant k + 3 through a NAND3 whose start input sits at the top of the stack, with a clear device holding the node below it at vss until the start edge, so every window opens into the same charge whatever time s_k arrived. Windows k and k + 1 meet only in the last gate of the OR tree. pq_dac follows an inverter and pqb_dac a pass gate, so both are two stages from the merge. The ranks are clocked-inverter latches opened by short pulses made from the phases: the first rank of instants 0 to 3 is open from instant 5 to 6 (clk2 high and clk1 low), that of instants 4 to 7 while clk2 is low (instants 6 to 10), and the second rank from instant 11 to 12 (clk0 and clk3 high). Each bit then holds from about instant 12 to instant 20, across the clk0 rising edge at instant 16 where the decimator reads it. An inverter pair makes each bit static.
+
+- sampler at typ (`signoff sim`, before the final run): no bit error in either range, the eight DAC slots within 0.85 ps of each other, and rising and falling pq_dac latencies of 1688 and 1673 ps, 15 ps apart against the 5 ps aimed for. The final run's figures at every corner are in the README.
+- With a draft of this retimer (wider first merge stages, the same ranks), modulator_sine on the extracted core at typ read 60.1 dB with pq_edge_deviation_ps 2.5 and the loop's limit cycle at 135.7 MHz, in 50 minutes of one core (scratch run).
+- In that draft, modulator_dc's slow range stopped at 92 ns at typ and slow_cold with a time step too small. The first 400 ns of the slow range with the retimer as it stands ran through at all four corners (scratch runs), and so did 130 ns of the draft at reltol 5e-4 or with a 100 ps maximum step. The stop is numerical and depends on the exact edges, so the final run is the test.
+
+- A later sizing of the DAC drivers (pq_dac from 18 um and 3 um, pqb_dac from 7.5 um and 6.6 um behind a lighter inverter) brought the rising and falling latencies within 2.2 ps of each other and the slots within 0.86 to 2.27 ps at the four corners in the sampler bench, with no bit error in either range. It was not run in the loop before the final run and is not in the cell.
+- The bits now change about 2.5 ns after a clk0 rising edge (instant 12) in the fast range and are read at the next one. `flow/decimator.sdc` still gives the bits an input delay of 0.1 to 1.0 ns after clk0, so the decimator's setup slack at the slow corner (0.285 ns) belongs to the old retimer. The flow must be run again with the new input delay, and the weighting moved behind the input register if setup then fails.
+
 The bench sampler_resolution (`benches/sampler_resolution.sp`, `scripts/sampler_resolution.py`) bisects a p edge about the decision point of instant 0 until the bracket is 10 fs wide and fits the resolution time of s0 to t_r = t_0 + tau ln(T_Q/|dt|) over the edges within about 1 ps of the decision point. It runs at reltol 1e-7, because at 1e-5 the last steps of the bisection were numerical noise. The clocks stop after the measured instant, since at slow_cold the edges of instants 1 and 2 kicked the regenerating pair and moved the decision point by about 70 fs. Its figures (`signoff sim`, one run a corner, sampler of 260 MOS):
 
 | Corner | tau (ps) | t_0 (ps) | Decision point (ps from the instant) | Fit rms (ps) |
@@ -269,6 +280,19 @@ The bench sampler_resolution (`benches/sampler_resolution.sp`, `scripts/sampler_
 | fast_cold | 22.4 | 29.2 | -45.5 | 0.10 |
 
 t_0 is where the fitted line meets |dt| = T_Q, outside the fitted span, so it is not a delay. At slow_cold the DAC's window opens about 1400 ps after the instant (two slots and its gate delay), so s0 is late there only for an edge within about 0.01 ps of the decision point, and at slow_hot within 3e-5 ps (estimates from the fits). With the loop near 100 MHz (about 0.13 p edges a slot) that is about 4e-6 late DAC edges a slot at slow_cold, each late by a fraction of tau, and none that a record would show at the other corners. The model is to carry their in-band power.
+
+## Slow-range time step in modulator_dc
+
+In the final clean-clone run of the regenerating sampler, modulator_dc's slow range stopped with a time step too small at 859 ns at typ and at 699 ns at fast_cold (the fast range and the other corners ran through), so no figure came from those two corners. A draft of the retimer had stopped the same way at 92 ns. Each stop came about 4 ns after a clk0 rising edge, where the slow range's limit cycle, locked near f_Q/6, puts its p edges. Scratch runs of the same deck to just past each stop:
+
+| Change | typ (to 950 ns) | fast_cold (to 800 ns) |
+|---|---|---|
+| none | stops at 859 ns | stops at 699 ns |
+| rshunt 1e12 | stops at 339 ns | stops at 151 ns |
+| maximum step 100 ps | runs through | stops at 719 ns |
+| reltol 5e-4 | | runs through |
+
+The fix is reltol 5e-4 in the slow range of `benches/modulator_dc.sp`. The cause inside the circuit was not found. The fixed bench was then run at the four corners by `signoff sim`, and its figures are in the README.
 
 ## CI time
 
@@ -317,7 +341,7 @@ The comparator sits in |x| < 15.5 um, stacked so that its output inverter ends n
 - The preamp's rppd loads stand side by side under one implant and block outline, next to the pair.
 - The NMOS mirror, the output inverter and the first chain inverter form one row above them. The bias diode and the A-node sink bias stay at the bottom of the region, and icomp runs up to the tails in Metal3.
 
-The 1.6 pF slow bank (33 um square) does not fit between the F and G capacitor columns, so it sits above them on the axis and the cell grew from 165.6 x 155.3 um (25,700 um^2) to 165.6 x 171.8 um (28,438 um^2). Its Metal5 plate is vss and its TopMetal1 plate is d1s, which a transmission gate joins to d1 in the slow range only. The gate, the local range inverter for its PMOS and the last two inverters form one row along the bank's lower left edge, partly under its plate. r1 stands beside the comparator's output row, and d1 runs from its top to that row and on in Metal4 under the bank, where the wiring sees only vss, to the trim caps and c1 on the right. Their TopMetal1 plates are joined in TopMetal2. p runs down the left edge of the comparator in Metal3 at x = -15.2 um and pn down the right edge at x = 15.2 um, each to its own half's drivers, and rangeb comes up the axis in Metal5. DRC gives no violation in the kit's KLayout deck, and LVS matches 97 devices and 16 ports (`signoff run signoff/nsq_core.toml --only drc,lvs`).
+The 1.6 pF slow bank (33 um square) does not fit between the F and G capacitor columns, so it sits above them on the axis and the cell grew from 165.6 x 155.3 um (25,700 um^2) to 165.6 x 171.8 um (28,438 um^2). Its Metal5 plate is vss and its TopMetal1 plate is d1s, which a transmission gate joins to d1 in the slow range only. The gate, the local range inverter for its PMOS and the last two inverters form one row along the bank's lower left edge, partly under its plate. r1 stands beside the comparator's output row, and d1 runs from its top to that row and on in Metal4 under the bank, where the wiring sees only vss, to the trim caps and c1 on the right. Their TopMetal1 plates are joined in TopMetal2. p runs down the left edge of the comparator in Metal3 at x = -15.2 um and pn down the right edge at x = 15.2 um, each to its own half's drivers, and rangeb comes up the axis in Metal5. DRC gives no violation in the kit's KLayout deck, and LVS matches 97 devices and 16 ports (`signoff run signoff/nsq_core.toml --only drc,lvs`). The DAC drivers later got their own ports, pq_dac and pqb_dac: in each half the Metal4 wire that joined the DAC driver's gate to the G and R_ELD driver's gate is cut in two and each stub carries its own label. The extracted wiring is 1.76 fF on each of pq_dac and pqb_dac and 1.44 fF on each of pq and pqb (3.86 fF on pq before), and LVS matches 97 devices and 18 ports with the area unchanged.
 
 Wiring capacitance in Magic's extraction (`make extract`, build/extracted/nsq_core.spice, all capacitors of each net summed):
 

@@ -129,34 +129,27 @@ The benches drive inputs through 100 Ohm per side and the four clock phases thro
 
 ## CPU time
 
-Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the `.ci/run` named above, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks).
+Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit 5a8f1de named above, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). That run had more ngspice runs than cores for most of its length, so a run's seconds are above its own CPU time.
 
 signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 109 | 1 |
-| integrator_loop | 4 | 21 | 5 |
-| model | 44 | 1171 | 27 |
-| modulator_dc | 8 | 12367 | 1546 |
-| modulator_sine | 1 | 3298 | 3298 |
-| nsq_gain | 1 | 735 | 735 |
-| nsq_mismatch | 32 | 5538 | 173 |
-| nsq_osc | 17 | 1613 | 95 |
-| sampler | 4 | 1111 | 278 |
-| sampler_aperture | 4 | 1085 | 271 |
-| total | 243 | 27048 | |
+| comparator | 128 | 76 | 1 |
+| integrator_loop | 4 | 13 | 3 |
+| model | 44 | 1103 | 25 |
+| modulator_dc | 8 | 17348 | 2169 |
+| nsq_gain | 1 | 654 | 654 |
+| nsq_mismatch | 32 | 5725 | 179 |
+| nsq_osc | 17 | 1448 | 85 |
+| sampler | 4 | 2146 | 537 |
+| sampler_aperture | 4 | 1975 | 494 |
 
-decimator_rtl (Icarus, both modes) took about 6 s, and decimator_flow 6 minutes 7 seconds of user CPU and 17 seconds of system CPU in its flow (cpu.txt of its run folder). They are not in the table, which counts ngspice runs.
+- modulator_dc counts the three slow-range runs that stopped early (at 699 ns, 859 ns and 2164 ns of 3200 ns), so a whole run of the fixed bench costs more than this share suggests.
+- modulator_sine had taken 70 CPU minutes and was still running when this was written. The same deck with a draft of the retimer took 50.4 CPU minutes (GNU time, scratch run).
+- sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
-signoff/nsq_core.toml:
-
-| Bench | Runs | Seconds | Seconds a run |
-|---|---|---|---|
-| nsq_osc | 4 | 434 | 108 |
-| total | 4 | 434 | |
-
-The run took 74 minutes of wall time, and GNU time gave 376 minutes of user CPU (22,572 s) and 1.5 minutes of system CPU for the whole `.ci/run`. That is about twice the budget of 180 CPU minutes, which a 2-core machine needs to finish inside 120 minutes, and it stands in `signoff/pending` as ci_cpu_budget. Matrix load, almost all of it the PSP MOS model, takes about 80% of every run, the sampler and retimer are 78% of the modulator's devices, and tolerances loose enough to matter move p_q edges by 20 to 36 ps (`doc/design_notes.md`, "CI time").
+The run had taken 100 minutes of wall time when this was written, against 74 minutes for the first drawn loop, so the whole `.ci/run` does not stay under 100 minutes on 8 cores with the regenerating sampler. Its devices are the cause: the modulator has 615 MOS against 395 before, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
 
 ## Documents
 

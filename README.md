@@ -33,7 +33,7 @@ The figures below come from the whole `.ci/run` on a clean clone of commit 5a8f1
 | sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 31.1, 46.0, 39.6, 20.6 | met |
 | nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 153.0, 104.2, 99.2, 160.0 | not met at the slow corners |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0, 0, 0, 0 | met |
-| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 60.1 at typ with a draft of the retimer (scratch run); the final run's figure was not in when this was written | met in the scratch run |
+| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 54.2 at typ (60.1 with a draft of the retimer whose pq_dac edges matched within 3 ps, scratch run) | not met |
 | modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.56 at typ, 0.73 at slow_hot, 0.49 at slow_cold (fast_cold below) | met where measured |
 | modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.69 at slow_hot (others below) | met where measured |
 | power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW | 2.47 fast at typ (1.91 and 1.02 at slow_hot) | met |
@@ -146,7 +146,7 @@ signoff/diltak.toml:
 | sampler_aperture | 4 | 1975 | 494 |
 
 - modulator_dc counts the three slow-range runs that stopped early (at 699 ns, 859 ns and 2164 ns of 3200 ns), so a whole run of the fixed bench costs more than this share suggests.
-- modulator_sine had taken 70 CPU minutes and was still running when this was written. The same deck with a draft of the retimer took 50.4 CPU minutes (GNU time, scratch run).
+- modulator_sine finished after about 75 CPU minutes (ps), against 50.4 CPU minutes for the same deck with a draft of the retimer (GNU time, scratch run), and its log was last written at its operating point, so `scripts/bench_seconds.py` cannot count it.
 - sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
 The run had taken 100 minutes of wall time when this was written, against 74 minutes for the first drawn loop, so the whole `.ci/run` does not stay under 100 minutes on 8 cores with the regenerating sampler. Its devices are the cause: the modulator has 615 MOS against 395 before, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.

@@ -143,6 +143,8 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 | 4 | idle slow bank shorted to the OTA output (schematic, first sampler, wire loads) | 37.2 bits, 59.7 from p_q integrated over each slot |
 | 5 | the same loop with the master-slave capture of the regenerating-capture attempt 1 (schematic, no wire loads) | 37.8 bits, 59.9 from p_q; pq_slot_spread_ps = 51.6 in the loop |
 | 6 | drawn core extracted, preamp comparator and T_d trim at code 00 (the final CI run) | 40.2 bits; pq_edge_deviation_ps = 268, loop f_c 64.3 MHz |
+| 7 | regenerating captures, early merge, DAC merge two slots later and two-rank retimer, draft DAC drivers with rising and falling pq_dac latencies 3 ps apart (scratch run, extracted core) | 60.1; pq_edge_deviation_ps = 2.5, loop f_c 135.7 MHz |
+| 8 | the same with the committed DAC drivers, latencies 15 ps apart at typ (clean-clone run of 5a8f1de) | 54.2; pq_edge_deviation_ps = 2.3, loop f_c 133.0 MHz |
 
 - A behavioural loop of this architecture (ideal comparator and sampler, 16384 samples) gives 60 to 65 dB at the parameters of attempts 2 and 3. Its SNDR over a 4096-sample record scatters by 10 dB with the exact T_d, because the in-band error of a limit cycle locked near f_Q/N comes and goes. The Hann window took 8 dB of leakage of the carrier and the shaped noise out of the 512-clock estimate.
 - Rerunning attempt 1 with reltol = 1e-4 moved the SNDR by 0.6 dB, so the simulator's tolerance does not set the floor.
@@ -150,6 +152,7 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - Attempt 4 found the cause of that floor. The idle slow Cint bank put a nonlinear current into the virtual ground (design review V2, "Idle slow bank in the fast range" below), and with it gone p_q integrated over each slot reads 59.7 dB. What is left in the bits is sampler timing: five of 4096 slots disagree with p_q because the captures decide late ("Regenerating capture not found" below), an in-band error of -37.5 dBc.
 - The split of a whole record (`make sine-split`: modulator_sine_split at typ on the schematic, first sampler, preamp comparator at trim code 10, scripts/sine_split.py) reads 38.2 dB from the bits, 58.0 dB from p_q integrated over each slot and 60.4 dB from the DAC drive, which the loop holds to the input in band. Against the signal, the sampler timing (p_q against the bits) is -39.6 dBc in band, the DAC drive against the p_q it was fed -55.3 dBc once its 0.9% level error is taken out, and the differential virtual-ground voltage -51.9 dBc. Loop shaping and DAC conversion each leave more than the 55 dB row, and sampler timing takes the rest, so the sampler is the part that exceeds its share. It is not fixed ("Regenerating capture not found" below).
 - The in-band floor of attempt 2 is flat from 2 to 23 MHz at about -53 dB a bin, which is an unshaped error at the integrator input. The virtual grounds swing by 48 mV rms differential (94 mV peak) under the DAC steps, because the OTA input pair (2 x 100 um by 0.4 um) is large against Cint and the feedback factor is about 0.5. A DAC step current of 50 uA through such a node makes the OTA input stage nonlinear for part of each transition. Attempt 3 raised Cint to 0.5 pF to reduce the excursion and gained only 1.6 dB, so the excursion is at most part of the cause. A smaller input pair, a network that slows the DAC edges, a return-to-zero DAC, and a transistor run with an ideal integrator in place of the OTA to separate the NSQ's own floor are the next steps.
+- Attempts 7 and 8 differ only in the DAC drivers' sizing. A fixed difference of 12 ps between rising and falling pq_dac latencies is an error that follows the pulse rate, so it falls in band, and it cost 6 dB here. The sizing that brings the latencies within 2.2 ps at every corner ("Regenerating capture and two merges") is the next run.
 - The limit cycle runs at about 80 MHz inside the modulator against 132 MHz in nsq_osc, because the integrator ripple returns through Rx with extra lag.
 
 ## DC error and start-up on the drawn core

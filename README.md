@@ -25,7 +25,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
 
 nsq_core is drawn, and every bench that uses it simulates its extracted netlist: Magic's extraction of `build/layout/nsq_core.gds` with coupling capacitors under 1 fF lumped to ground (`make extract`). The OTA, integrator, sampler and retimer are schematics with junction areas and estimated wire loads. All runs are ngspice through `signoff`. The noise of the clocked loop is not in these runs, because ngspice's devices are silent in transient.
 
-The figures below come from the whole `.ci/run` on a clean clone of commit 5a8f1de, the regenerating sampler with its two merges, except modulator_dc. In that run modulator_dc's slow range stopped on a time step too small at typ, slow_cold and fast_cold, so the run ended in SIGNOFF FAIL with those corners unmeasured. The next commit runs the slow range at reltol 5e-4 (`doc/design_notes.md`, "Slow-range time step in modulator_dc"), and the modulator_dc figures are from `signoff sim` of that fixed bench at each corner. Rows not met stand in `signoff/pending` with their reasons.
+The figures below come from the whole `.ci/run` on a clean clone of commit 5a8f1de, the regenerating sampler with its two merges, except modulator_dc. In that run modulator_dc's slow range stopped on a time step too small at typ, slow_cold and fast_cold, so the run ended in SIGNOFF FAIL with those corners unmeasured. The next commit runs the slow range at reltol 5e-4 (`doc/design_notes.md`, "Slow-range time step in modulator_dc"), and the modulator_dc figures are from `signoff sim` of that fixed bench at each corner, in which both ranges ran through at all four. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Bench figure | Limit | Figures (typ, slow_hot, slow_cold, fast_cold) | Status |
 |---|---|---|---|---|
@@ -34,11 +34,11 @@ The figures below come from the whole `.ci/run` on a clean clone of commit 5a8f1
 | nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 153.0, 104.2, 99.2, 160.0 | not met at the slow corners |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0, 0, 0, 0 | met |
 | modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 54.2 at typ (60.1 with a draft of the retimer whose pq_dac edges matched within 3 ps, scratch run) | not met |
-| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.56 at typ, 0.73 at slow_hot, 0.49 at slow_cold (fast_cold below) | met where measured |
-| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.69 at slow_hot (others below) | met where measured |
-| power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW | 2.47 fast at typ (1.91 and 1.02 at slow_hot) | met |
-| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 103 at typ, 405 at slow_hot, 316 at slow_cold | not met, out of reach in the lock |
-| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 912 at slow_hot (others below) | |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.587, 0.721, 0.552, 0.515 | met |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.748, 0.786, 0.323, 0.463 | met |
+| power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW at typ | 2.60 and 1.40 at typ | met |
+| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 272, 393, 248, 233 | not met at slow_hot, out of reach in the lock |
+| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 252, 262, 1425, 240 | not met at slow_cold |
 
 The sampler's DAC slots agree within 0.85 to 3.03 ps at the four corners, and the rising and falling pq_dac latencies lie 9 to 19 ps apart (1688 and 1673 ps at typ). The early p_q follows its instant by 429 ps at typ (293 to 668 ps over the corners) and, being read while the captures still regenerate, differs from the bits by up to a whole slot at the slow corners, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 0.9945, nsq_duty_gain_mismatch 0.934 at worst and at least 8 cycles in every mismatch sample, the OTA and CMFB rows as before (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.9 dB at slow_hot, sndr_slow 54.7 dB at slow_hot, model_fc_agreement up to 31.6%). `doc/datasheet.md` was not regenerated from this run, because the run did not complete.
 

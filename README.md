@@ -40,11 +40,11 @@ The figures below come from the whole `.ci/run` on a clean clone of commit 5a8f1
 | startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 272, 393, 248, 233 | not met at slow_hot, out of reach in the lock |
 | startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 252, 262, 1425, 240 | not met at slow_cold |
 
-The sampler's DAC slots agree within 0.85 to 3.03 ps at the four corners, and the rising and falling pq_dac latencies lie 9 to 19 ps apart (1688 and 1673 ps at typ). The early p_q follows its instant by 429 ps at typ (293 to 668 ps over the corners) and, being read while the captures still regenerate, differs from the bits by up to a whole slot at the slow corners, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 0.9945, nsq_duty_gain_mismatch 0.934 at worst and at least 8 cycles in every mismatch sample, the OTA and CMFB rows as before (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.9 dB at slow_hot, sndr_slow 54.7 dB at slow_hot, model_fc_agreement up to 31.6%). `doc/datasheet.md` was not regenerated from this run, because the run did not complete.
+The sampler's DAC slots agree within 0.85 to 3.03 ps at the four corners, and the rising and falling pq_dac latencies lie 9 to 19 ps apart (1688 and 1673 ps at typ). The early p_q follows its instant by 429 ps at typ (293 to 668 ps over the corners) and, being read while the captures still regenerate, differs from the bits by up to a whole slot at the slow corners, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 0.9945, nsq_duty_gain_mismatch 0.934 at worst and at least 8 cycles in every mismatch sample, the OTA and CMFB rows as before (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.9 dB at slow_hot, sndr_slow 54.7 dB at slow_hot, model_fc_agreement up to 31.6%). `doc/datasheet.md` was not regenerated in this session, so it and the spectrum below still show the first drawn loop (commit 74e8b91).
 
 ![Output spectrum](doc/spectrum_fast.png)
 
-The spectrum of the modulator_sine run above (Hann window, 512 clocks, drawn core) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
+The spectrum of the modulator_sine run of commit 74e8b91 (first sampler, Hann window, 512 clocks, drawn core) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
 
 ## Set-up
 

@@ -167,12 +167,18 @@ foreach range 0 1
   let fall_spread = maximum(fall_latency) - minimum(fall_latency)
   let slot_agreement = rise_spread gt fall_spread ? rise_spread : fall_spread
 
-  * RETIMED WORDS AND MID-SLOT PQ_DAC
+  * RETIMED WORDS, MID-SLOT PQ_DAC AND PATTERNED EDGES
   * The decimator takes word n on the clk0 rising edge two clocks after its instant 0, so every bit
   * is read half a slot before and half a slot after that edge. pq_dac is read half a slot after
-  * its mean latency.
+  * its mean latency. Each pq_dac edge of the patterns is timed against the single-instant edge
+  * of the same slot, which shows how far earlier slots move it. Each bit change is timed from
+  * the clk0 rising edge a clock before the one that reads it, the decimator's input delay.
   let bit_errors = 0
   let pq_errors = missing_edges
+  let edge_deviation = 0
+  let missing_patterned = 0
+  let bits_delay_max = 0
+  let bits_delay_min = period
   let expected_rises = 0
   let previous = 0
   let n = 0
@@ -188,11 +194,50 @@ foreach range 0 1
       let bit_errors = bit_errors + ((level gt half) ne expected)
       meas tran level find v(bit$&k) at=$&hold_time > /dev/null
       let bit_errors = bit_errors + ((level gt half) ne expected)
+      if n gt 0
+        let m = n - 1
+        let before = floor(words[m]/weights[k]) - 2*floor(words[m]/(2*weights[k]))
+        if expected ne before
+          let from_time = edge_time - period + slot/2
+          meas tran level_from find v(bit$&k) at=$&from_time > /dev/null
+          meas tran level_to find v(bit$&k) at=$&setup_time > /dev/null
+          if ((level_from gt half) eq before) and ((level_to gt half) eq expected)
+            meas tran change when v(bit$&k)=$&half cross=1 from=$&from_time to=$&setup_time > /dev/null
+            let delay = change - (edge_time - period)
+            let bits_delay_max = bits_delay_max gt delay ? bits_delay_max : delay
+            let bits_delay_min = bits_delay_min lt delay ? bits_delay_min : delay
+          end
+        end
+      end
       let slot_time = clock_start + ((lead + n)*8 + k)*slot + latency_mean + slot/2
       meas tran level find v(pq_dac) at=$&slot_time > /dev/null
       let pq_errors = pq_errors + ((level gt half) ne expected)
       meas tran level find v(pqb_dac) at=$&slot_time > /dev/null
       let pq_errors = pq_errors + ((level gt half) eq expected)
+      if expected ne previous
+        let slot_start = clock_start + ((lead + n)*8 + k)*slot
+        if expected gt previous
+          let nominal = slot_start + rise_latency[k]
+        else
+          let prior = k - 1 + 8*(k eq 0)
+          let nominal = slot_start + fall_latency[prior]
+        end
+        let from_time = nominal - slot/2
+        let to_time = nominal + slot/2
+        meas tran level_before find v(pq_dac) at=$&from_time > /dev/null
+        meas tran level_after find v(pq_dac) at=$&to_time > /dev/null
+        if ((level_before gt half) eq previous) and ((level_after gt half) eq expected)
+          if expected gt previous
+            meas tran edge when v(pq_dac)=$&half rise=1 from=$&from_time to=$&to_time > /dev/null
+          else
+            meas tran edge when v(pq_dac)=$&half fall=1 from=$&from_time to=$&to_time > /dev/null
+          end
+          let deviation = abs(edge - nominal)
+          let edge_deviation = edge_deviation gt deviation ? edge_deviation : deviation
+        else
+          let missing_patterned = missing_patterned + 1
+        end
+      end
       let expected_rises = expected_rises + (expected gt previous)
       let previous = expected
       let k = k + 1
@@ -206,12 +251,16 @@ foreach range 0 1
   let counted = time gt (clock_start + (lead - 0.5)*period + latency_mean)
   let new_high = above[1,count-1]*(1 - above[0,count-2])*counted[1,count-1]
   let pq_glitches = abs(mean(new_high)*(count - 1) - expected_rises)
+  let pq_errors = pq_errors + missing_patterned
 
   let latency_ps = latency_max*1e12
   let latency_spread_ps = (latency_max - latency_min)*1e12
   let latency_rise_ps = mean(rise_latency)*1e12
   let latency_fall_ps = mean(fall_latency)*1e12
   let slot_agreement_ps = slot_agreement*1e12
+  let edge_deviation_ps = edge_deviation*1e12
+  let bits_delay_max_ps = bits_delay_max*1e12
+  let bits_delay_min_ps = bits_delay_min*1e12
   if $range eq 0
     echo "pq_errors = $&pq_errors"
     echo "pq_glitches = $&pq_glitches"
@@ -220,6 +269,9 @@ foreach range 0 1
     echo "latency_rise_ps = $&latency_rise_ps"
     echo "latency_fall_ps = $&latency_fall_ps"
     echo "slot_agreement_ps = $&slot_agreement_ps"
+    echo "edge_deviation_ps = $&edge_deviation_ps"
+    echo "bits_delay_max_ps = $&bits_delay_max_ps"
+    echo "bits_delay_min_ps = $&bits_delay_min_ps"
     echo "bit_errors_fast = $&bit_errors"
     set fast_bit_errors = "$&bit_errors"
   else
@@ -229,6 +281,9 @@ foreach range 0 1
     echo "latency_rise_slow_ps = $&latency_rise_ps"
     echo "latency_fall_slow_ps = $&latency_fall_ps"
     echo "slot_agreement_slow_ps = $&slot_agreement_ps"
+    echo "edge_deviation_slow_ps = $&edge_deviation_ps"
+    echo "bits_delay_max_slow_ps = $&bits_delay_max_ps"
+    echo "bits_delay_min_slow_ps = $&bits_delay_min_ps"
     echo "bit_errors_slow = $&bit_errors"
     let total_bit_errors = bit_errors + $fast_bit_errors
     echo "bit_errors = $&total_bit_errors"

@@ -5,7 +5,7 @@
 .subckt dac_splitter clock true comp vdd vss
 xin_p clock_bar clock vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ twice the nmos
 xin_n clock_bar clock vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrue_p true clock_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                     $ two windows and two clears
+xtrue_p true clock_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                     $ two windows and a clear
 xtrue_n true clock_bar vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpass_n clock vdd passed vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u                   $ rise and fall of the input inverter
 xpass_p clock vss passed vdd sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u
@@ -22,10 +22,10 @@ xkeep_b_n true comp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * the stack and the clear input holds the node below it at vss until the start edge, so every
 * window opens into the same charge whenever s arrived. start_bar is the start phase's complement.
 .subckt dac_window window s finish start start_bar vdd vss
-xstart_n window start upper vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                    $ three in series against one pmos
+xstart_n window start upper vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                    $ three in series, opens as fast as one pmos closes
 xfinish_n upper finish lower vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdata_n lower s vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xclear_n upper start_bar vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                 $ minimum
+xclear_n upper start_bar vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                 $ one node to discharge
 xstart_p window start vdd vdd sg13_lv_pmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u                 $ holds the idle window only
 xfinish_p window finish vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u                  $ closes as fast as the stack opens
 xdata_p window s vdd vdd sg13_lv_pmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u                      $ holds the window while s is low
@@ -52,7 +52,7 @@ xb_n out b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2
 .ends dac_nor
 
 * RETIMER LATCH
-* clocked inverter, transparent while clock is high; the output is dynamic while it holds
+* A clocked inverter, transparent while clock is high. Its output is dynamic while it holds.
 .subckt retimer_latch d clock clock_bar q vdd vss
 xdata_p high d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  $ twice the nmos
 xclock_p q clock_bar high vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -89,8 +89,8 @@ xwindow6 window6 s6 comp1 true0 comp0 vdd vss dac_window
 xwindow7 window7 s7 comp2 true1 comp1 vdd vss dac_window
 
 * DAC MERGE
-* Windows k and k+1 meet only in the last gate, so an idle window's opening never sits beside
-* the edge of its neighbour.
+* An idle window dips as it opens into its cleared node. Windows k and k+1 meet only in the last
+* gate, so that dip never slows the edge of the neighbouring slot.
 xpair04 pair04 window0 window4 vdd vss dac_nand wn=1u wp=3u
 xpair26 pair26 window2 window6 vdd vss dac_nand wn=1u wp=3u
 xpair15 pair15 window1 window5 vdd vss dac_nand wn=1u wp=3u
@@ -100,19 +100,34 @@ xodd odd pair15 pair37 vdd vss dac_nor wn=2.2u wp=6u
 xmerge merged even odd vdd vss dac_nand wn=2u wp=6u
 
 * DAC DRIVERS
-* pq_dac follows an inverter and pqb_dac a pass gate, so both are two stages from merged
-xbuffer_p merged_bar merged vdd vdd sg13_lv_pmos w=3.8u l=0.13u as=1.292p ad=1.292p ps=8.28u pd=8.28u
+* pq_dac follows an inverter and pqb_dac a pass gate, so both are two stages from merged. The
+* merge rises more slowly than it falls, and the DAC gate pulls pq_dac up more slowly than down,
+* so the pull-up of pq_dac and the pull-down of pqb_dac are wide to give equal latencies.
+xbuffer_p merged_bar merged vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u            $ sets the balance of pq_dac edges
 xbuffer_n merged_bar merged vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpass_n merged vdd merged_late vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u             $ delay of the inverter beside it
 xpass_p merged vss merged_late vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrue_p pq_dac merged_bar vdd vdd sg13_lv_pmos w=17u l=0.13u as=5.78p ad=5.78p ps=34.68u pd=34.68u               $ 16u/8u DAC inverter and wiring
-xtrue_n pq_dac merged_bar vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcomp_p pqb_dac merged_late vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u              $ as pq_dac
-xcomp_n pqb_dac merged_late vss vss sg13_lv_nmos w=5.6u l=0.13u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+xpq_p pq_dac merged_bar vdd vdd sg13_lv_pmos w=18u l=0.13u as=6.12p ad=6.12p ps=36.68u pd=36.68u                 $ 16u/8u DAC inverter and wiring
+xpq_n pq_dac merged_bar vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpqb_p pqb_dac merged_late vdd vdd sg13_lv_pmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u             $ same load as pq_dac
+xpqb_n pqb_dac merged_late vss vss sg13_lv_nmos w=6.6u l=0.13u as=2.244p ad=2.244p ps=13.88u pd=13.88u           $ sets the balance of pqb_dac edges
+
+* ESTIMATED WIRE LOADS
+cwire_true0 true0 vss 4f
+cwire_comp0 comp0 vss 4f
+cwire_true1 true1 vss 4f
+cwire_comp1 comp1 vss 4f
+cwire_true2 true2 vss 4f
+cwire_comp2 comp2 vss 4f
+cwire_true3 true3 vss 4f
+cwire_comp3 comp3 vss 4f
+cwire_merged merged vss 3f
+cwire_pq pq_dac vss 15f                  $ route to the DAC drivers in nsq_core
+cwire_pqb pqb_dac vss 15f
 
 * RETIMER CLOCKS
-* Taken from the pins through one small gate each, so every phase sees about the same load.
-* first is high from instant 5 to 6 and word from instant 11 to 12.
+* One small gate on each pin, so the phases see about the same load. first is high from instant
+* 5 to 6 and word from instant 11 to 12.
 xclock2_bar_p clock2_bar clk2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ one pin gate
 xclock2_bar_n clock2_bar clk2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclock2_late_p clock2_late clock2_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ four latch pmos

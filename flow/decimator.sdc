@@ -20,11 +20,16 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.010 $outputs
 
 # PORT BUDGETS
-# The bits leave the retimer's flip-flops on clk0, so every port counts from the mean clock
-# arrival at the registers (only the plain clock before the tree is built).
+# Every port counts from the mean clock arrival at the registers (only the plain clock before the
+# tree is built). The retimer's second rank is open from instant 11 to 12, so the bits change
+# 2.01 to 2.25 ns after a clk0 rising edge (bits_delay_min_ps and bits_delay_max_ps of
+# benches/sampler.sp on the schematic with 5 fF a bit, the earliest at fast_cold and the latest at
+# slow_cold) and are taken at the next one, after the decimator's input register. The maximum adds
+# 0.25 ns for the route to the decimator; the minimum stays at 0.1 ns, earlier than the bits ever
+# change, so hold is checked with margin to spare.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk0]
-set_input_delay {*}$outside -max 1.0 $inputs
+set_input_delay {*}$outside -max 2.5 $inputs
 set_input_delay {*}$outside -min 0.1 $inputs
 set_output_delay {*}$outside -max 1.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs

@@ -12,8 +12,11 @@ module decimator #(
 );
 
     // INPUT WORD
-    // The weighted word is a length-8 sinc2 over the f_Q stream, taken once a clock: the newest
-    // bit of this clock weighs 1 and bit 0 weighs 8, bit k of the last clock weighs k.
+    // The bits arrive about 2.1 ns after a clk0 rising edge, so they are registered as they come
+    // and weighted in the next clock. The weighted word is a length-8 sinc2 over the f_Q stream,
+    // taken once a clock: the newest bit of this clock weighs 1 and bit 0 weighs 8, bit k of the
+    // last clock weighs k.
+    logic [7:0] bits_held;
     logic [7:0] previous;
     logic [3:0] count;
     logic [6:0] weight;
@@ -23,28 +26,30 @@ module decimator #(
         count  = '0;
         weight = '0;
         for (int k = 0; k < 8; k++) begin
-            count  = count + 4'(bits[k]);
-            weight = weight + (bits[k] ? 7'(8 - k) : 7'd0) + (previous[k] ? 7'(k) : 7'd0);
+            count  = count + 4'(bits_held[k]);
+            weight = weight + (bits_held[k] ? 7'(8 - k) : 7'd0) + (previous[k] ? 7'(k) : 7'd0);
         end
         sample = weighted ? weight : 7'(count);
     end
 
     // INTEGRATORS
-    // The input word is registered first: the weighting and the first adder in one clock missed
-    // setup at the slow corner. Modular arithmetic: every register wraps at WIDTH bits, which the
-    // output range fits.
+    // The input word is registered before the first adder: the weighting and the adder in one
+    // clock missed setup at the slow corner. Modular arithmetic: every register wraps at WIDTH
+    // bits, which the output range fits.
     logic [6:0]       sample_held;
     logic [WIDTH-1:0] integrator1, integrator2, integrator3;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
+            bits_held   <= '0;
             previous    <= '0;
             sample_held <= '0;
             integrator1 <= '0;
             integrator2 <= '0;
             integrator3 <= '0;
         end else begin
-            previous    <= bits;
+            bits_held   <= bits;
+            previous    <= bits_held;
             sample_held <= sample;
             integrator1 <= integrator1 + WIDTH'(sample_held);
             integrator2 <= integrator2 + integrator1;

@@ -6,9 +6,10 @@ RATIO = 5
 ORDER = 3
 BITS = 8
 
-# A word taken at clock n first reaches the output register at clock n + 4, and the first
-# valid strobe after reset release follows clock RATIO - 1.
-LATENCY = 4
+# A word taken at clock n first reaches the output register at clock n + 5 (input register,
+# input word, three integrators), and the first valid strobe after reset release follows clock
+# RATIO - 1.
+LATENCY = 5
 FIRST_OUTPUT = RATIO - 1
 
 
@@ -77,7 +78,7 @@ def kernel():
 def expected_outputs(words, weighted):
     """Clocks with a valid strobe, and the data held after each, for words driven from reset release.
 
-    The output after clock n is sum over t of h[t] x[n - 4 - t], with x zero before release.
+    The output after clock n is sum over t of h[t] x[n - 5 - t], with x zero before release.
     Only clocks inside the record are returned.
     """
     taps = kernel()

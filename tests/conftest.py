@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -84,9 +86,22 @@ class RunFolder:
         return SimpleNamespace(code=code, figures=figures, error=captured.err)
 
 
+def run_script(module, folder, *arguments):
+    """Run a post script as its bench does, from the project's root with SIGNOFF_DIR at folder."""
+    script = Path(module.__file__)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(script), *arguments], capture_output=True, text=True,
+                          env=environment, cwd=script.parent.parent)
+
+
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch, capsys):
     return RunFolder(tmp_path, monkeypatch, capsys)
+
+
+@pytest.fixture
+def post_script():
+    return run_script
 
 
 @pytest.fixture

@@ -20,15 +20,15 @@ def test_kernel_is_the_cube_of_a_five_sample_box():
 
 
 def test_all_ones_fills_to_full_scale():
-    # partial sums of the kernel up to tap n - 4 at clocks 4, 9 and 14, then all 125 taps
+    # partial sums of the kernel up to tap n - 5 at clocks 4, 9 and 14 (none at clock 4), then all 125 taps
     clocks, data = reference.expected_outputs(np.full(40, 0xFF), weighted=0)
     assert list(clocks) == [4, 9, 14, 19, 24, 29, 34, 39]
-    assert list(data) == [8 * total for total in (1, 53, 121, 125, 125, 125, 125, 125)]
+    assert list(data) == [8 * total for total in (0, 35, 115, 125, 125, 125, 125, 125)]
 
-    # the first weighted word lacks the last clock's half (36 instead of 64), under taps 0, 5 and 10
+    # the first weighted word lacks the last clock's half (36 instead of 64), under taps 4 and 9
     clocks, data = reference.expected_outputs(np.full(40, 0xFF), weighted=1)
     assert list(clocks) == [4, 9, 14, 19, 24, 29, 34, 39]
-    assert list(data) == [64 * 1 - 1 * 28, 64 * 53 - 18 * 28, 64 * 121 - 6 * 28] + [8000] * 5
+    assert list(data) == [0, 64 * 35 - 15 * 28, 64 * 115 - 10 * 28] + [8000] * 5
 
 
 @pytest.mark.parametrize("word", [0x0F, 0xF0, 0x55])

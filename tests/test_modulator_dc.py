@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -213,12 +209,9 @@ def test_nan_fails(fast_record):
     assert "NaN" in result.error
 
 
-def test_command_line_exits_nonzero_on_missing_log_key(fast_record):
+def test_command_line_exits_nonzero_on_missing_log_key(fast_record, post_script):
     (fast_record.path / "run.log").write_text("ranges = fast\n")
-    script = Path(modulator_dc.__file__)
-    environment = dict(os.environ, SIGNOFF_DIR=str(fast_record.path))
-    result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                            env=environment, cwd=script.parent.parent)
+    result = post_script(modulator_dc, fast_record.path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "full_scale" in result.stderr

@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -141,12 +136,9 @@ def test_unknown_mode_fails(gain_folder):
     assert gain_folder.run(nsq_duty.main, ["duty"]).code == 1
 
 
-def test_command_line_exits_nonzero_without_printing_a_figure(tmp_path):
+def test_command_line_exits_nonzero_without_printing_a_figure(tmp_path, post_script):
     (tmp_path / "run.log").write_text("vdd = 1.2\nsettle_ns = 100\nlevel = 0.25\ndesign_gain = 0.8\n")
-    script = Path(nsq_duty.__file__)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(script), "gain"], capture_output=True, text=True,
-                            env=environment, cwd=script.parent.parent)
+    result = post_script(nsq_duty, tmp_path, "gain")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "nsq_pos.txt: missing file" in result.stderr

@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -171,11 +166,8 @@ def test_wrong_header_fails(run_folder):
     assert "header" in result.error
 
 
-def test_command_line_exits_nonzero_without_printing_a_figure(tmp_path):
-    script = Path(sampler_resolution.__file__)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                            env=environment, cwd=script.parent.parent)
+def test_command_line_exits_nonzero_without_printing_a_figure(tmp_path, post_script):
+    result = post_script(sampler_resolution, tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "resolution_runs.txt: missing file" in result.stderr

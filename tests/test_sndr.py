@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -115,12 +111,9 @@ def test_garbled_line_fails(sine_folder):
     assert "sine.txt:6: unparsed line" in result.error
 
 
-def test_command_line_exits_nonzero_on_missing_file(tmp_path):
+def test_command_line_exits_nonzero_on_missing_file(tmp_path, post_script):
     (tmp_path / "run.log").write_text("\n".join(f"{key} = {value}" for key, value in LOG.items()) + "\n")
-    script = Path(sndr.__file__)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                            env=environment, cwd=script.parent.parent)
+    result = post_script(sndr, tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "sine.txt: missing file" in result.stderr

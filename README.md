@@ -86,7 +86,7 @@ The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They swit
 
 ## Decimator
 
-`rtl/decimator.sv` is a sinc3 (Hogenauer) decimator by 5 on the eight sampler bits, clocked by clk0, with a synchronous active-low reset. Its input word is registered once, then three 13-bit integrators run at the clock rate and three combs at the output rate, in modular arithmetic. An output follows every fifth clock, four clocks of latency after the input word.
+`rtl/decimator.sv` is a sinc3 (Hogenauer) decimator by 5 on the eight sampler bits, clocked by clk0, with a synchronous active-low reset. Its input bits are registered as they arrive and the input word once more, then three 13-bit integrators run at the clock rate and three combs at the output rate, in modular arithmetic. An output follows every fifth clock, five clocks of latency after the input word.
 
 | Port | Direction | Description |
 |---|---|---|

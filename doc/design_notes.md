@@ -145,6 +145,7 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 | 6 | drawn core extracted, preamp comparator and T_d trim at code 00 (the final CI run) | 40.2 bits; pq_edge_deviation_ps = 268, loop f_c 64.3 MHz |
 | 7 | regenerating captures, early merge, DAC merge two slots later and two-rank retimer, draft DAC drivers with rising and falling pq_dac latencies 3 ps apart (scratch run, extracted core) | 60.1; pq_edge_deviation_ps = 2.5, loop f_c 135.7 MHz |
 | 8 | the same with the committed DAC drivers, latencies 15 ps apart at typ (clean-clone run of 5a8f1de) | 54.2; pq_edge_deviation_ps = 2.3, loop f_c 133.0 MHz |
+| 9 | DAC drivers resized: pq_dac from 18 um and 3 um, pqb_dac from 7.5 um and 6.6 um behind a lighter inverter, latencies within 2.2 ps at every corner in the sampler bench (`signoff sim` at typ, extracted core) | 57.2; pq_edge_deviation_ps = 2.5, rising and falling latencies 1707 and 1701 ps, loop f_c 135.2 MHz |
 
 - A behavioural loop of this architecture (ideal comparator and sampler, 16384 samples) gives 60 to 65 dB at the parameters of attempts 2 and 3. Its SNDR over a 4096-sample record scatters by 10 dB with the exact T_d, because the in-band error of a limit cycle locked near f_Q/N comes and goes. The Hann window took 8 dB of leakage of the carrier and the shaped noise out of the 512-clock estimate.
 - Rerunning attempt 1 with reltol = 1e-4 moved the SNDR by 0.6 dB, so the simulator's tolerance does not set the floor.
@@ -152,7 +153,7 @@ The row asks for 55 dB over 5 MHz at -6 dBFS (modulator_sine, typ). Each attempt
 - Attempt 4 found the cause of that floor. The idle slow Cint bank put a nonlinear current into the virtual ground (design review V2, "Idle slow bank in the fast range" below), and with it gone p_q integrated over each slot reads 59.7 dB. What is left in the bits is sampler timing: five of 4096 slots disagree with p_q because the captures decide late ("Regenerating capture not found" below), an in-band error of -37.5 dBc.
 - The split of a whole record (`make sine-split`: modulator_sine_split at typ on the schematic, first sampler, preamp comparator at trim code 10, scripts/sine_split.py) reads 38.2 dB from the bits, 58.0 dB from p_q integrated over each slot and 60.4 dB from the DAC drive, which the loop holds to the input in band. Against the signal, the sampler timing (p_q against the bits) is -39.6 dBc in band, the DAC drive against the p_q it was fed -55.3 dBc once its 0.9% level error is taken out, and the differential virtual-ground voltage -51.9 dBc. Loop shaping and DAC conversion each leave more than the 55 dB row, and sampler timing takes the rest, so the sampler is the part that exceeds its share. It is not fixed ("Regenerating capture not found" below).
 - The in-band floor of attempt 2 is flat from 2 to 23 MHz at about -53 dB a bin, which is an unshaped error at the integrator input. The virtual grounds swing by 48 mV rms differential (94 mV peak) under the DAC steps, because the OTA input pair (2 x 100 um by 0.4 um) is large against Cint and the feedback factor is about 0.5. A DAC step current of 50 uA through such a node makes the OTA input stage nonlinear for part of each transition. Attempt 3 raised Cint to 0.5 pF to reduce the excursion and gained only 1.6 dB, so the excursion is at most part of the cause. A smaller input pair, a network that slows the DAC edges, a return-to-zero DAC, and a transistor run with an ideal integrator in place of the OTA to separate the NSQ's own floor are the next steps.
-- Attempts 7 and 8 differ only in the DAC drivers' sizing. A fixed difference of 12 ps between rising and falling pq_dac latencies is an error that follows the pulse rate, so it falls in band, and it cost 6 dB here. The sizing that brings the latencies within 2.2 ps at every corner ("Regenerating capture and two merges") is the next run.
+- Attempts 7, 8 and 9 differ only in the DAC drivers' sizing. A fixed difference between rising and falling pq_dac latencies is an error that follows the pulse rate, so it falls in band: 12 ps of it cost 6 dB in attempt 8. Attempt 9 meets the row with the latencies 6 ps apart inside the loop (1.8 ps in the sampler bench, whose DAC sees fixed virtual grounds).
 - The limit cycle runs at about 80 MHz inside the modulator against 132 MHz in nsq_osc, because the integrator ripple returns through Rx with extra lag.
 
 ## DC error and start-up on the drawn core
@@ -270,8 +271,8 @@ The retimer cell carries the DAC's merge and both ranks, so the NSQ benches neve
 - With a draft of this retimer (wider first merge stages, the same ranks), modulator_sine on the extracted core at typ read 60.1 dB with pq_edge_deviation_ps 2.5 and the loop's limit cycle at 135.7 MHz, in 50 minutes of one core (scratch run).
 - In that draft, modulator_dc's slow range stopped at 92 ns at typ and slow_cold with a time step too small. The first 400 ns of the slow range with the retimer as it stands ran through at all four corners (scratch runs), and so did 130 ns of the draft at reltol 5e-4 or with a 100 ps maximum step. The stop is numerical and depends on the exact edges, so the final run is the test.
 
-- A later sizing of the DAC drivers (pq_dac from 18 um and 3 um, pqb_dac from 7.5 um and 6.6 um behind a lighter inverter) brought the rising and falling latencies within 2.2 ps of each other and the slots within 0.86 to 2.27 ps at the four corners in the sampler bench, with no bit error in either range. It was not run in the loop before the final run and is not in the cell.
-- The bits now change about 2.5 ns after a clk0 rising edge (instant 12) in the fast range and are read at the next one. `flow/decimator.sdc` still gives the bits an input delay of 0.1 to 1.0 ns after clk0, so the decimator's setup slack at the slow corner (0.285 ns) belongs to the old retimer. The flow must be run again with the new input delay, and the weighting moved behind the input register if setup then fails.
+- The DAC drivers were then resized (pq_dac from 18 um and 3 um, pqb_dac from 7.5 um and 6.6 um behind a lighter inverter). In the sampler bench (`signoff sim`, schematic) the rising and falling latencies are 1709.3 and 1707.5 ps at typ, 1962.6 and 1960.4 at slow_hot, 1952.1 and 1954.1 at slow_cold and 1562.1 and 1561.4 at fast_cold, the slots agree within 1.59, 1.72, 2.27 and 0.86 ps, and no bit is wrong in either range. sampler_aperture reads 28.7 ps at typ and 37.0 ps at slow_cold, and modulator_sine at typ 57.2 dB ("Modulator SNDR below the row", attempt 9).
+- The bits change 2.07 to 2.11 ns after a clk0 rising edge at typ (the second rank is open from instant 11 to 12) and are read at the next one, not 0.1 to 1.0 ns after it as `flow/decimator.sdc` assumed for the first retimer. The decimator's input delay and RTL follow ("Decimator setup at the slow corner").
 
 The bench sampler_resolution (`benches/sampler_resolution.sp`, `scripts/sampler_resolution.py`) bisects a p edge about the decision point of instant 0 until the bracket is 10 fs wide and fits the resolution time of s0 to t_r = t_0 + tau ln(T_Q/|dt|) over the edges within about 1 ps of the decision point. It runs at reltol 1e-7, because at 1e-5 the last steps of the bisection were numerical noise. The clocks stop after the measured instant, since at slow_cold the edges of instants 1 and 2 kicked the regenerating pair and moved the decision point by about 70 fs. Its figures (`signoff sim`, one run a corner, sampler of 260 MOS):
 
@@ -567,6 +568,7 @@ The first cut of `rtl/decimator.sv` formed the input word (count or weighted) an
 
 - Fix: the input word is registered before the first integrator. This adds one clock of latency and leaves the response as it was. The bench's reference takes four clocks of latency in place of three.
 - After the fix decimator_flow gave 0.285 ns of setup slack at the slow corner and 2.617 ns at the fast corner, 0.343 and 0.150 ns of hold slack, and no route violation (`signoff sim`, build/sim/decimator_flow).
+- With the two-rank retimer the bits change 2.01 to 2.25 ns after a clk0 rising edge over the four corners (bits_delay_min_ps and bits_delay_max_ps of the sampler bench, schematic, 5 fF a bit: 2072 to 2110 ps at typ by `signoff sim`, and 2006 to 2245 ps from scratch runs of the same deck at fast_cold and slow_cold). With the input delay raised to 2.5 ns (0.25 ns for the route), setup missed at the slow corner by 0.443 ns (decimator_flow, scratch run of `flow/decimator.sh`): the weighting alone no longer fits in what is left of the clock. Fix: the bits are registered as they arrive and weighted in the next clock, which adds a fifth clock of latency. Then the flow gave 0.386 ns of setup slack at the slow corner and 1.728 ns at the fast corner, 0.276 and 0.155 ns of hold slack, and no route violation (scratch run of `flow/decimator.sh`); the Icarus bench checked 3198 outputs without a failure, and the planted comb fault still gave 3086 failures on a patched copy.
 - Two traps of the stock flow were met on the way. Its write_sdc drops set_timing_derate, so every stage after synthesis lost the derate until `flow/derates.tcl` applied it again. Yosys's slang reader gave 0.25 ns worse slack at synthesis than the stock reader here, so the flow uses the stock reader.
 
 ## Model limit cycle faster than the transistors

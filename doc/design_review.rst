@@ -65,12 +65,12 @@ The plan was reviewed against the specification before design work, and a second
    * - S2
      - major
      - A late capture decision makes p_q change part-way through its slot while the retimer reads a full bit. The charge error is not shaped, and a sampler bench stepped by T_Q never sweeps the aperture.
-     - sampler_aperture toggles p near all eight instants, narrows each decision point from 40 ps to 1 ps steps, and compares the area of p_q over each slot with the retimed bit. It fails where the sweep misses a decision point. The first cut reads a whole slot (625 ps) of area error over an aperture of about 24 ps at typ. See V1.
-     - sampler_aperture at every corner (project row sampler_aperture_area, pending).
+     - sampler_aperture toggles p near all eight instants, narrows each decision point from 40 ps to 1 ps steps, and compares the area of the DAC's p_q over each slot with the retimed bit. It fails where the sweep misses a decision point. The first cut read a whole slot (625 ps) of area error over an aperture of about 24 ps at typ; the regenerating captures and the DAC's merge two slots later bring it under the row's 60 ps (W1, W9).
+     - sampler_aperture at every corner (project row sampler_aperture_area).
    * - S3
      - major
      - With four retimer flip-flops on clk0 falling and four on clk0 rising, the word at the decimator's edge mixes samples of two clocks.
-     - All eight retimer flip-flops take the clk0 rising edge, when every sample of the clock just ended is still held. Instant 7 has one T_Q of setup, and instant 0 has the sampler's clock-to-q as hold margin. Benches read bit[7:0] just before the next clk0 rising edge, as the decimator does.
+     - The first cut clocked all eight retimer flip-flops on the clk0 rising edge. The two-rank retimer of W9 replaces it: the second rank takes the whole word at instant 12 and the decimator reads it at the clk0 rising edge two clocks after instant 0. Benches read bit[7:0] half a slot before and after that edge, as the decimator does.
      - sampler bench at every corner, modulator_dc and modulator_sine.
    * - S4
      - major
@@ -80,8 +80,8 @@ The plan was reviewed against the specification before design work, and a second
    * - V1
      - blocker
      - The TSPC captures do not regenerate, so a capture still deciding moves a p_q edge while the retimer reads a whole slot. Five of 492 p_q edges of a typical record came 100 to 243 ps off their slot, and the bits read 39 dB against 59.7 dB for p_q integrated over each slot.
-     - Not fixed. Three regenerating captures were tried and recorded in the design notes (a master-slave flip-flop with a clocked keeper, pass gates onto a clocked cross-coupled pair, and a longer window delay on the first cut). None resolved a p edge 1 ps from its instant within T_Q at every corner, and the first cut is kept. The benches now show the fault plainly: sampler_aperture sweeps every instant in 1 ps steps at every corner and fails when it misses a decision point, and modulator_sine prints the worst p_q edge deviation and the rising and falling latencies.
-     - sampler_aperture at every corner (sampler_aperture_area, pending), modulator_sine (pq_edge_deviation_ps, pq_rise_latency_ps, pq_fall_latency_ps).
+     - Three regenerating captures tried first are recorded in the design notes and did not fix it. The fourth, a master-slave flip-flop whose master closes a cross-coupled pair on the sampled voltage, with the DAC's merge two slots later, does (W1, W2, W9). sampler_aperture sweeps every instant in 1 ps steps at every corner and fails when it misses a decision point, and modulator_sine prints the worst p_q edge deviation and the rising and falling latencies.
+     - sampler_aperture at every corner (sampler_aperture_area), modulator_sine at typ (modulator_sine_typical, pq_edge_deviation_ps, pq_rise_latency_ps, pq_fall_latency_ps).
    * - V2
      - blocker
      - The idle slow Cint bank floated with the OTA output in the fast range, and its keeper and switch put a -46 dBc second harmonic into the virtual ground.
@@ -140,7 +140,7 @@ The plan was reviewed against the specification before design work, and a second
    * - W6
      - major
      - The whole CI took 376 CPU minutes against the 180 that a 2-core machine needs.
-     - Not met. The regenerating captures, the second merge and the second rank add devices, so the budget stays on the pending list with the figures of the final clean-clone run. What binds is 100 minutes of wall time on 8 cores.
+     - Not met. The regenerating captures, the second merge and the second rank add devices, so the budget stays on the pending list with the figures of the final clean-clone run: 515 CPU minutes and 97.6 minutes of wall time on 8 cores for commit 5ded195, just inside the 100 minutes that bind.
      - CPU seconds of each bench in the README from the final clean-clone run.
    * - W9
      - blocker

@@ -1,6 +1,6 @@
 # Diltak datasheet
 
-Written by `scripts/datasheet.py` from the whole `.ci/run` on a clean clone of commit 74e8b91. Do not edit it by hand: rerun the script on that run instead.
+Written by `scripts/datasheet.py` from the whole `.ci/run` on a clean clone of commit 5ded195. Do not edit it by hand: rerun the script on that run instead.
 
 Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 from a 1.2 V supply. A first-order active-RC integrator drives a noise-shaped quantizer, an asynchronous oscillatory pulse-width modulator whose pulse is sampled at f_Q = 8 f_s by a poly-phase sampler and fed back through a resistor DAC. Its eight bits a clock go to a sinc3 decimator by 5 on sg13g2_stdcell.
 
@@ -27,7 +27,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 f
 | Sampler clock f_s, f_Q | 200 MHz, 1.6 GHz | 50 MHz, 400 MHz |
 | Signal band, OSR | 5 MHz, 20 | 1 MHz, 25 |
 | Decimator output rate | 40 MS/s | 10 MS/s |
-| Power at typ (transistors) | 2.16 mW | 1.24 mW |
+| Power at typ (transistors) | 2.60 mW | 1.40 mW |
 
 ## Rows
 
@@ -35,9 +35,9 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| nsq_fc_fast | 120 to 220 MHz | 95.96 | slow_hot | extracted nsq_core, schematic sampler | not met |
-| nsq_duty_gain_typical | 0.99 to 1.01 ratio | 1 | typ | extracted nsq_core, schematic sampler | met |
-| nsq_duty_gain_mismatch | 0.909 to 1.089 ratio | 0.9194 | slow_hot sample 9 | extracted nsq_core, schematic sampler | met |
+| nsq_fc_fast | 120 to 220 MHz | 99.22 | slow_cold | extracted nsq_core, schematic sampler | not met |
+| nsq_duty_gain_typical | 0.99 to 1.01 ratio | 0.9945 | typ | extracted nsq_core, schematic sampler | met |
+| nsq_duty_gain_mismatch | 0.909 to 1.089 ratio | 0.9344 | slow_cold sample 15 | extracted nsq_core, schematic sampler | met |
 | nsq_oscillates_mismatch | at least 4 cycles | 8 | slow_cold sample 1 | extracted nsq_core, schematic sampler | met |
 | comparator_offset_sigma | at most 6 mV | 2.659 | typ, sigma of 32 samples | schematic | met |
 | ota_dc_gain | at least 50 dB | 53.64 | slow_hot | schematic | met |
@@ -46,36 +46,36 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 | ota_phase_margin_slow_range | at least 55 deg | 67.31 | fast_cold | schematic | met |
 | cmfb_phase_margin | at least 45 deg | 60.59 | slow_cold | schematic | met |
 | cmfb_phase_margin_slow_range | at least 45 deg | 56.1 | fast_cold | schematic | met |
-| modulator_dc_fast | at most 1 % of full scale | 0.9457 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| modulator_dc_slow | at most 1 % of full scale | 0.8763 | fast_cold | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| startup_fast | at most 300 ns | 405 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| startup_slow | at most 1200 ns | 1555 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| modulator_sine_typical | at least 55 dB | 38.94 | typ | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| power_fast | at most 5 mW | 2.157 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| power_slow | at most 2 mW | 1.237 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| sndr_fast | at least 58 dB | 56.49 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
-| sndr_slow | at least 58 dB | 56.24 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
-| sndr_slow_stretch | at least 66 dB | 56.24 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | stretch, not met |
-| model_fc_agreement | at most 8 % | 38.38 | typ | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| modulator_dc_fast | at most 1 % of full scale | 0.7207 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| modulator_dc_slow | at most 1 % of full scale | 0.786 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| startup_fast | at most 300 ns | 393.1 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | not met |
+| startup_slow | at most 1200 ns | 1425 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | not met |
+| modulator_sine_typical | at least 55 dB | 57.17 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| power_fast | at most 5 mW | 2.603 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| power_slow | at most 2 mW | 1.4 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| sndr_fast | at least 58 dB | 48.86 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_slow | at least 58 dB | 54.72 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_slow_stretch | at least 66 dB | 54.72 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | stretch, not met |
+| model_fc_agreement | at most 8 % | 31.65 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
 | decimator_bench | at most 0 outputs | 0 | typ | RTL in Icarus | met |
 | decimator_bench_coverage | at least 1000 outputs | 3198 | typ | RTL in Icarus | met |
 | decimator_reset | at most 0 outputs | 0 | typ | RTL in Icarus | met |
 | decimator_route | at most 0 violations | 0 | typ | stock flow on sg13g2_stdcell | met |
-| decimator_setup_slow | at least 0 ns | 0.285 | typ | stock flow on sg13g2_stdcell | met |
-| decimator_setup_fast | at least 0 ns | 2.616 | typ | stock flow on sg13g2_stdcell | met |
-| decimator_hold_slow | at least 0 ns | 0.3434 | typ | stock flow on sg13g2_stdcell | met |
-| decimator_hold_fast | at least 0 ns | 0.1504 | typ | stock flow on sg13g2_stdcell | met |
+| decimator_setup_slow | at least 0 ns | 0.3863 | typ | stock flow on sg13g2_stdcell | met |
+| decimator_setup_fast | at least 0 ns | 1.728 | typ | stock flow on sg13g2_stdcell | met |
+| decimator_hold_slow | at least 0 ns | 0.2755 | typ | stock flow on sg13g2_stdcell | met |
+| decimator_hold_fast | at least 0 ns | 0.155 | typ | stock flow on sg13g2_stdcell | met |
 | sampler_bit_errors | at most 0 bits | 0 | typ | schematic | met |
-| sampler_aperture_area | at most 60 ps | 626.3 | slow_hot | schematic | not met |
+| sampler_aperture_area | at most 60 ps | 40.25 | slow_hot | schematic | met |
 | trim_table | at most 0 codes | 0 | typ | extracted nsq_core, schematic sampler | met |
-| nsq_fc_fast (nsq_core) | 120 to 220 MHz | 95.96 | slow_hot | extracted nsq_core, schematic sampler | not met |
+| nsq_fc_fast (nsq_core) | 120 to 220 MHz | 99.22 | slow_cold | extracted nsq_core, schematic sampler | not met |
 
 ## Area
 
 | Block | Area |
 |---|---|
 | nsq_core, drawn (NSQ, networks and DAC) | 28,438 um2 |
-| Decimator, standard cells placed by the stock flow | 16,531 um2 on a 57,600 um2 die |
+| Decimator, standard cells placed by the stock flow | 17,195 um2 on a 57,600 um2 die |
 
 The OTA, the sampler and the retimer are not drawn.
 
@@ -87,21 +87,21 @@ The transistor spectrum of modulator_sine at typ in the same run (bits, Hann win
 
 ![SNDR against input level](datasheet_sndr_level.png)
 
-SNDR of the model against the input level at the worst corner of each range in the model bench (slow_hot fast, slow_cold slow), with the block figures that the bench measured there:
+SNDR of the model against the input level at the worst corner of each range in the model bench (slow_hot fast, slow_hot slow), with the block figures that the bench measured there:
 
-| Level (dBFS) | Fast, slow_hot (dB) | Slow, slow_cold (dB) |
+| Level (dBFS) | Fast, slow_hot (dB) | Slow, slow_hot (dB) |
 |---|---|---|
-| -60 | -0.4 | 14.8 |
-| -50 | 12.9 | 22.9 |
-| -40 | 21.8 | 30.5 |
-| -30 | 36.0 | 44.2 |
-| -20 | 44.4 | 50.0 |
-| -12 | 49.6 | 55.9 |
-| -6 | 56.5 | 56.2 |
-| -3 | 58.1 | 56.8 |
-| -1 | 49.0 | 55.0 |
+| -60 | 6.4 | 11.7 |
+| -50 | 15.9 | 14.2 |
+| -40 | 23.2 | 21.4 |
+| -30 | 35.2 | 36.2 |
+| -20 | 44.8 | 39.2 |
+| -12 | 51.7 | 45.9 |
+| -6 | 48.9 | 54.7 |
+| -3 | 49.3 | 51.9 |
+| -1 | 45.1 | 50.9 |
 
-The model's NSQ alone differs from the transistors by 25 to 38% in f_c over the corners (row model_fc_agreement), so these curves belong to a loop whose limit cycle is not yet the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
+The model's NSQ alone differs from the transistors by 23 to 32% in f_c over the corners (row model_fc_agreement), so these curves belong to a loop whose limit cycle is not yet the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
 
 ![Limit cycle over the corners](datasheet_fc_corners.png)
 

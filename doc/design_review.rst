@@ -152,3 +152,8 @@ The plan was reviewed against the specification before design work, and a second
      - modulator_dc and nsq_mismatch alone exceed 180 CPU minutes, and regeneration adds devices.
      - The NSQ benches carry only the sampler cell (captures and early merge). The retimer cell with the DAC's merge and both ranks is only in the modulator benches. Repeated captures, windows, gates and latches are subcircuits instanced. sampler_resolution has no row, so CI does not run it.
      - CPU seconds of each bench in the README from the final clean-clone run.
+   * - D1
+     - minor
+     - The datasheet's td[1:0] row and two design notes gave code 11 at ff, where the trim table holds 10.
+     - Both documents now give 10 at ff.
+     - Read against TRIM_CODES in scripts/nsq_trim.py.

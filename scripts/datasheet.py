@@ -218,7 +218,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 f
 | vinp, vinn | input | differential input, 1.0 V peak at full scale, common mode 0.5 V |
 | range | input | 1 fast range, 0 slow range |
 | eld[1:0] | input | static trim of R_ELD, 01 in every bench |
-| td[1:0] | input | static trim of the loop delay, 00 at the tt and ss processes and 11 at ff |
+| td[1:0] | input | static trim of the loop delay, 00 at the tt and ss processes and 10 at ff |
 | clk0 to clk3 | input | sampler phases at f_s, clk_k delayed by k T_s/8 |
 | bit[7:0] | output | sampler bits valid at the clk0 rising edge |
 | weighted | input | decimator input: 0 count of ones, 1 weighted word |

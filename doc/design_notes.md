@@ -87,7 +87,7 @@ The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the 
 - nsq has 52 MOS and nsq_core 56 (50 and 54 before): three more in the comparator, two trim switches, and one inverter pair and one bank switch fewer in the chain.
 - On the drawn core the bank's transmission gate and its local range inverter add three more: nsq has 55 MOS and nsq_core 59.
 - The trim search runs two or three fast-range simulations of 100 ns at 27 C before a 150 ns fast-range run and a 300 ns slow-range run at the corner's temperature. signoff/nsq_core.toml skips the search and runs its fast-range f_c at the code of the trim table.
-- The figures above are schematic. On the drawn core the search picks 00 at tt and ss and 11 at ff, and the slow corners stay near 98 MHz ("Limit cycle on the extracted core" below).
+- The figures above are schematic. On the drawn core the search picked 00 at tt and ss and 11 at ff in attempt 3 (the trim table now holds 10 at ff), and the slow corners stay near 98 MHz ("Limit cycle on the extracted core" below).
 
 ## Declared duty-cycle gain
 
@@ -400,7 +400,7 @@ The floating bank plates of F and G are left as they were. Together with their w
 | 2 | gate 4 um and 8 um, r1 2.6 kOhm again, the first node's strap moved off the tail strap, every trim run starts from rest | 131.6 / 50.5 (00) | not run | 86.2 / 51.7 (00) | 159.8 / 66.6 (01) |
 | 3 | icomp riser in Metal4, away from p; R_F at 0.82 of its design value, C_F 4% and C_G 7% smaller for the drawn fp and gp | 142.8 / 66.1 (00) | 96.0 / 63.7 (00) | 97.8 / 64.7 (00) | 159.9 / 66.5 (11) |
 
-- The row is still missed at the slow corners after three attempts. The best figures are those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picks 00 at tt and ss and 11 at ff, which is now the trim table of scripts/nsq_trim.py. At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
+- The row is still missed at the slow corners after three attempts. The best figures are those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff (the trim table of scripts/nsq_trim.py now holds 10 at ff). At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
 - The schematic figures in the sections above predate this pass, and nsq_osc was not rerun on the new schematic (`--schematic`). nsq_osc in signoff/nsq_core.toml, which runs the trim table's code, was not run either.
 - In attempt 1 the slow range locked at f_Q/4, as described under "nsq_core layout". In attempt 3 it runs near f_Q/6 at every corner, against f_Q/10 on the schematic, because the chain and the feedback are faster while the bank stayed at 1.6 pF. The slow range oscillates cleanly, but its f_c was not sized again.
 - nsq_osc at slow_cold found no operating point in attempt 1 (the transient fallback failed on icomp), as nsq_mismatch did before. The trim script now starts every run from rest, and the loop settles within 30 ns, well inside the 40 and 50 ns that the search and the fast run skip.

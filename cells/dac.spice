@@ -9,7 +9,9 @@ xdacn_n dn pqb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68
 
 * BRANCHES
 * same w as Rin so the heads match; 150 Ohm short of 20k for the driver
-xrdacp dp dacp vss rppd w=1u l=76.35u
-xrdacn dn dacn vss rppd w=1u l=76.35u
+xrdacpa dp rdacp_1 vss rppd w=1u l=38.175u
+xrdacpb rdacp_1 dacp vss rppd w=1u l=38.175u
+xrdacna dn rdacn_1 vss rppd w=1u l=38.175u
+xrdacnb rdacn_1 dacn vss rppd w=1u l=38.175u
 
 .ends dac

@@ -45,7 +45,7 @@ The plan was reviewed against the specification before design work, and a second
    * - R7
      - major
      - At slow_cold a PMOS pair at 0.5 V common mode leaves its tail 0.01 to 0.09 V, and a transmission gate at 0.5 V decouples the slow Cint bank above 1.6 MHz.
-     - Rs pulls the virtual grounds to about 0.35 V. The A node is held near 0.35 V by NMOS current sinks. Range switches are NMOS on the virtual-ground plate or on grounded plates, and R_ELD trim gates sit on the driver side.
+     - Rs pulls the virtual grounds to about 0.35 V. The A node is held near 0.35 V by NMOS current sinks. Range switches are NMOS on the virtual-ground plate or on grounded plates. The R_ELD trim switches are NMOS on tc, the shared end of the T's shunts near 0.46 V, which carries no difference signal.
      - integrator_loop prints tail_headroom_mv at every corner (88 mV at slow_cold). modulator_dc at slow_cold.
    * - R8
      - major
@@ -132,6 +132,11 @@ The plan was reviewed against the specification before design work, and a second
      - A latch on sg13_lv regenerates with a time constant of 33 ps at typ and 150 ps at slow_cold, so one slot of regeneration leaves late decisions at slow_cold.
      - The DAC's windows open two slots after their instant and the retimer reads three slots or more after it. The capture's own time constant is measured by a bisection to 10 fs: 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold.
      - sampler_resolution at every corner (reported, no row); sampler_aperture at every corner.
+   * - W4
+     - major
+     - The drawn R_ELD (two 400 kOhm lines of 769 um) and G's direct branch (147 kOhm, 283 um) are RC lines that the kit's rppd hides by putting its capacitance at its ends. R_ELD passed little of its current at f_c and that late, the model's lumped network ran 25 to 38% faster than the transistors, and the drawn core lost 17% of f_c at slow_cold.
+     - G's direct branch and R_ELD are one T a side of lines of 10 and 30 kOhm with shunts to a node shared by both halves, switched by eld[1:0] (84.7 kOhm through at eld = 01). The T alone lags 0.035 rad at 100 MHz at typ. The schematic writes every rppd longer than 50 um as the segments the layout draws, and the model carries the T's middle node as a state.
+     - model_fc_agreement at every corner (5.7, 6.6, 12.1 and 0.05% in `signoff sim` runs before the final CI); nsq_osc on the extracted core; an AC run of the T alone at four corners (design notes, "G direct and R_ELD as drawn lines").
    * - W5
      - major
      - ``.ci/run`` installed no matplotlib, which tests/test_datasheet.py imports through scripts/datasheet.py, so pytest stopped at collection on a machine without it.
@@ -152,8 +157,13 @@ The plan was reviewed against the specification before design work, and a second
      - modulator_dc and nsq_mismatch alone exceed 180 CPU minutes, and regeneration adds devices.
      - The NSQ benches carry only the sampler cell (captures and early merge). The retimer cell with the DAC's merge and both ranks is only in the modulator benches. Repeated captures, windows, gates and latches are subcircuits instanced. sampler_resolution has no row, so CI does not run it.
      - CPU seconds of each bench in the README from the final clean-clone run.
+   * - W13
+     - major
+     - Current cells for G's direct branch and R_ELD would move the duty-cycle gain with the resistor corner against the mismatch rows, and a network at a tenth of the impedance would double the core and load the OTA.
+     - The T keeps the impedance and the resistors. Its price is 18 uS more leak at the A node, which the declared duty-cycle gain carries (nsq_td 0.94 ns at code 10).
+     - nsq_gain at typ (1.0002) and nsq_mismatch at slow_hot and slow_cold (0.920 to 1.023, 10 to 12 cycles) in `signoff sim` runs before the final CI.
    * - D1
      - minor
      - The datasheet's td[1:0] row and two design notes gave code 11 at ff, where the trim table holds 10.
-     - Both documents now give 10 at ff.
-     - Read against TRIM_CODES in scripts/nsq_trim.py.
+     - scripts/datasheet.py writes the row from TRIM_CODES of scripts/nsq_trim.py, and the notes give the table's codes.
+     - tests/test_datasheet.py holds the datasheet's trim text to TRIM_CODES.

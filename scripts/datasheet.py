@@ -12,6 +12,7 @@ import numpy as np
 
 import plot_spectrum
 import results_table
+from nsq_trim import TRIM_CODES
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -194,6 +195,12 @@ def transistor_fc(run):
     return by_corner
 
 
+def trim_text(codes=TRIM_CODES):
+    """The trim table in words, e.g. '10 at tt, 00 at ss and 11 at ff'."""
+    parts = [f"{code:02b} at {process}" for process, code in codes.items()]
+    return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
+
+
 def document(name, rows, power, areas, curves, values):
     fast_corner, fast = curves["fast"]
     slow_corner, slow = curves["slow"]
@@ -218,7 +225,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 f
 | vinp, vinn | input | differential input, 1.0 V peak at full scale, common mode 0.5 V |
 | range | input | 1 fast range, 0 slow range |
 | eld[1:0] | input | static trim of R_ELD, 01 in every bench |
-| td[1:0] | input | static trim of the loop delay, 00 at the tt and ss processes and 10 at ff |
+| td[1:0] | input | static trim of the loop delay by MOS process, {trim_text()} |
 | clk0 to clk3 | input | sampler phases at f_s, clk_k delayed by k T_s/8 |
 | bit[7:0] | output | sampler bits valid at the clk0 rising edge |
 | weighted | input | decimator input: 0 count of ones, 1 weighted word |

@@ -40,3 +40,9 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_flow_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no 6_report.json"):
         datasheet.decimator_area(tmp_path)
+
+
+def test_trim_pin_text_follows_the_trim_table():
+    assert datasheet.trim_text({"tt": 2, "ss": 0, "ff": 3}) == "10 at tt, 00 at ss and 11 at ff"
+    for process, code in datasheet.TRIM_CODES.items():
+        assert f"{code:02b} at {process}" in datasheet.trim_text()

@@ -71,16 +71,16 @@ One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band
 | ota | two-stage Miller OTA, PMOS input pair, resistive CMFB, range-switched bias from ibias | 22 |
 | integrator | ota, Rin, Rs, Cint 0.5 pF and a 1.5 pF slow bank, shorted to the output by a transmission gate in the fast range | 30 |
 | comparator | PMOS preamp into rppd loads, PMOS pair into an NMOS mirror, CMOS inverter output | 11 |
-| nsq | A node with NMOS sinks, comparator, one RC stage with the T_d trim td[1:0] and a slow bank behind a transmission gate, vref pulse drivers, G(s), F(s), R_ELD with eld[1:0] | 55 |
+| nsq | A node with NMOS sinks, comparator, one RC stage with the T_d trim td[1:0] and a slow bank behind a transmission gate, vref pulse drivers, F(s), the RC tee of G(s), and one T of short lines for G's direct branch and R_ELD with its shunts switched by eld[1:0] | 51 |
 | dac | vref inverters into rppd branches | 4 |
-| nsq_core | nsq and dac, the drawn core | 59 |
+| nsq_core | nsq and dac, the drawn core | 55 |
 | sampler | eight regenerating master-slave captures (one subcircuit), a pulse buffer for each decision group, matched phase splitters, NAND3 slot windows and a balanced OR tree for the early p_q | 260 |
 | retimer | phase splitters, NAND3 windows two slots after each instant and a balanced OR tree for pq_dac and pqb_dac, two ranks of pulsed latches with their pulse gates, static bit outputs | 266 |
-| diltak | the whole modulator | 615 |
+| diltak | the whole modulator | 611 |
 
-MOS counts are instances, counted by `scripts/mos_count.py`. The decimator is 1,221 standard cells (16,531 um2 on a 240 um by 240 um die) after the stock flow of the run named above. The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (615 and 319), because of the regenerating captures, the second merge and the second retimer rank.
+MOS counts are instances, counted by `scripts/mos_count.py`. The decimator is 1,221 standard cells (16,531 um2 on a 240 um by 240 um die) after the stock flow of the run named above. The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (611 and 315), because of the regenerating captures, the second merge and the second retimer rank.
 
-The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core with the regenerating sampler the search picks 00 at tt and ss and 10 at ff.
+The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core with the T of G direct and R_ELD the search picks 10 at tt, 00 at ss and 11 at ff.
 
 ## Model
 
@@ -103,7 +103,7 @@ The weighted word gives bit k of this clock the weight 8 - k and bit k of the la
 
 ## Layout
 
-nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 97 devices and 18 ports. The halves of the A-node networks (Rx, C_A, F, G, R_ELD and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
+nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 112 devices and 18 ports. The halves of the A-node networks (Rx, C_A, F, G with R_ELD's T and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
 
 ![nsq_core layout](doc/nsq_core_layout.png)
 

@@ -399,14 +399,16 @@ The floating bank plates of F and G are left as they were. Together with their w
 | 1 | slow bank's plates behind a 2 um and 4 um transmission gate with the Metal5 plate on vss, r1 1.3 kOhm, chain inverters 2/1, 3/1.5 and 4/2 um (PMOS/NMOS), p and pn down opposite edges of the comparator | 130.6 / 98.3 (00) | not run | no operating point at -40 C (the search at 27 C read 91.2 at 00) | 159.9 / 99.9 (10) |
 | 2 | gate 4 um and 8 um, r1 2.6 kOhm again, the first node's strap moved off the tail strap, every trim run starts from rest | 131.6 / 50.5 (00) | not run | 86.2 / 51.7 (00) | 159.8 / 66.6 (01) |
 | 3 | icomp riser in Metal4, away from p; R_F at 0.82 of its design value, C_F 4% and C_G 7% smaller for the drawn fp and gp | 142.8 / 66.1 (00) | 96.0 / 63.7 (00) | 97.8 / 64.7 (00) | 159.9 / 66.5 (11) |
+| 4 | G's direct branch and R_ELD as one T of short lines, C_A's capacitor 1.05 pF for 1.2 pF on the drawn A node ("G direct and R_ELD as drawn lines" below) | 149.4 / 94.6 (10) | 121.5 / 74.0 (00) | 118.0 / 68.4 (00) | 199.9 / 67.2 (11) |
 
-- The row is still missed at the slow corners after three attempts. The best figures are those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff (the trim table of scripts/nsq_trim.py now holds 10 at ff). At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
+- Attempt 4 meets the row at slow_hot and leaves slow_cold 1.7% short (N = 13.6 against 13.3 for 120 MHz). Its search picked 10 at tt, 00 at ss and 11 at ff, and the trim table of scripts/nsq_trim.py holds those codes. fast_cold sits on f_Q/8 at both 10 and 11.
+- Before attempt 4 the row was missed at both slow corners after three attempts. The best figures then were those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff (the trim table of scripts/nsq_trim.py now holds 10 at ff). At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
 - The schematic figures in the sections above predate this pass, and nsq_osc was not rerun on the new schematic (`--schematic`). nsq_osc in signoff/nsq_core.toml, which runs the trim table's code, was not run either.
 - In attempt 1 the slow range locked at f_Q/4, as described under "nsq_core layout". In attempt 3 it runs near f_Q/6 at every corner, against f_Q/10 on the schematic, because the chain and the feedback are faster while the bank stayed at 1.6 pF. The slow range oscillates cleanly, but its f_c was not sized again.
 - nsq_osc at slow_cold found no operating point in attempt 1 (the transient fallback failed on icomp), as nsq_mismatch did before. The trim script now starts every run from rest, and the loop settles within 30 ns, well inside the 40 and 50 ns that the search and the fast run skip.
 - Scratch runs on the attempt-1 netlist at ss and 27 C, code 00, show where the rest goes (100 ns runs from rest, not part of the project), against 91.2 MHz in the search run of attempt 1: 92.7 MHz with c1 removed, r1 halved and the first node's coupling to the tail cut, 97.4 MHz without the F, G and driver wiring, 100.0 MHz without the comparator's wiring and 128.4 MHz without any wiring in the core. Earlier scratch runs on the previous cut's netlist, edited to approximate the attempt-1 circuit, at ss and -40 C: chain inverters 1.5 times wider gained nothing (97.1 against 97.2 MHz), twice the current in the comparator's second stage gained 1.4%, and twice the current in both stages lost 11%. The loss is spread over every node and compounds, because a slower loop gives the comparator a flatter A-node slope (9.5 mV/ns at the crossing in that netlist against 13.4 mV/ns on the schematic).
 - Closing the slow corners needs a comparator that is faster on the drawn core than the schematic's is on its own, for example one whose first node carries far less than its 5.4 fF of wiring, about half of that node's load (estimate), and the F and G banks switched at their node side so that their idle plates leave fp and gp.
-- Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above the schematic's single devices. That is within the LVS tolerance but not negligible against the 1% duty-gain rows.
+- Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above a single device of the same length. The schematic now writes every rppd longer than 50 um as the segments the layout draws, so it carries the same ends.
 
 ## Crossed corners
 
@@ -554,6 +556,21 @@ modulator_dc was run again at slow_cold_bcs and fast_hot_low on the redrawn core
 - The slow range at slow_cold_bcs fell from 4.97 to 0.13%. Its limit cycle now runs at 52 MHz there instead of near 20 MHz, so the integrator ripple that took the outputs to the OTA's rails is about 2.5 times smaller. Its waveforms were not probed again.
 - The fast range at slow_cold_bcs still misses (1.22%), and the slow range at fast_hot_low misses (1.24%). fast_hot_low runs code 11 from the table where its own search picks 00, so its loop is slower than a trimmed die would be. Neither run was split by cause.
 
+### With the T of G direct and R_ELD
+
+nsq_osc was run at every crossing once more on the core of "G direct and R_ELD as drawn lines" (`signoff sim signoff/crossed/diltak.toml nsq_osc`, one run a crossing):
+
+| Crossing | Search code | Table code | fc_fast_mhz | fc_slow_mhz | cycles_fast |
+|---|---|---|---|---|---|
+| fast_hot_low | 10 | 11 | 152.4 | 70.6 | 14 |
+| slow_cold_bcs | 00 | 00 | 121.0 | 63.1 | 12 |
+| slow_hot_bcs | 00 | 00 | 116.5 | 76.0 | 11 |
+| fast_cold_wcs | 11 | 11 | 160.0 | 66.6 | 15 |
+| slow_cold_high | 01 | 00 | 159.0 | 100.1 | 15 |
+
+- nsq_fc_fast now holds at slow_cold_bcs (121.0 MHz, from 93.9) and misses only at slow_hot_bcs (116.5 MHz, from 97.2). That run was not split by cause.
+- The slow range locks at f_Q/4 at slow_cold_high, as at typ.
+
 ### Open items
 
 - On the core before the delay-chain pass, modulator_dc_fast and modulator_dc_slow missed at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reached the OTA's output rails. On the redrawn core slow_cold_bcs misses only in the fast range (1.22%) and fast_hot_low in the slow range (1.24%), and slow_hot_bcs was not rerun. If the fast-range miss at slow_cold_bcs is the same swing, the fix is more integrator capacitance or more output swing from the OTA, sized for bcs passives at ss and 1.08 V, which changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again. The start-up rows miss at every crossing that was run, as at most locked corners.
@@ -571,6 +588,45 @@ The first cut of `rtl/decimator.sv` formed the input word (count or weighted) an
 - With the two-rank retimer the bits change 2.01 to 2.25 ns after a clk0 rising edge over the four corners (bits_delay_min_ps and bits_delay_max_ps of the sampler bench, schematic, 5 fF a bit: 2072 to 2110 ps at typ by `signoff sim`, and 2006 to 2245 ps from scratch runs of the same deck at fast_cold and slow_cold). With the input delay raised to 2.5 ns (0.25 ns for the route), setup missed at the slow corner by 0.443 ns (decimator_flow, scratch run of `flow/decimator.sh`): the weighting alone no longer fits in what is left of the clock. Fix: the bits are registered as they arrive and weighted in the next clock, which adds a fifth clock of latency. Then the flow gave 0.386 ns of setup slack at the slow corner and 1.728 ns at the fast corner, 0.276 and 0.155 ns of hold slack, and no route violation (scratch run of `flow/decimator.sh`); the Icarus bench checked 3198 outputs without a failure, and the planted comb fault still gave 3086 failures on a patched copy.
 - Two traps of the stock flow were met on the way. Its write_sdc drops set_timing_derate, so every stage after synthesis lost the derate until `flow/derates.tcl` applied it again. Yosys's slang reader gave 0.25 ns worse slack at synthesis than the stock reader here, so the flow uses the stock reader.
 
+## G direct and R_ELD as drawn lines
+
+The kit's rppd puts the capacitance of its body, about 0.1 fF/um at w = 0.5 um (AC run of one device), at its two ends. One schematic device therefore shows no delay, but the layout draws a long resistor as segments at a 1 um pitch, and the extraction sees an RC line. R_ELD was two lines of 400 kOhm (769 um in 17 segments, about 29 ns of RC each) and G's direct branch one of 147 kOhm (283 um). At the limit cycle R_ELD passed a fraction of its current half a cycle late and G's direct branch lagged 0.6 rad, so the path that the sampled feedback takes straight to the A node was both weak and slow on the drawn core. This was the difference between the model and the transistors under "Model limit cycle faster than the transistors" below, and part of the drawn core's shortfall at the slow corners.
+
+- Scratch runs of nsq_osc on the extraction of attempt 3 with those 100 segments replaced by ideal resistors of the same value gave 162.3 MHz against 153.0 MHz at typ (code 00) and 116.6 against 99.2 MHz at slow_cold. With every w = 0.5 um segment replaced (R_F and the G tee as well) slow_cold also read 116.6 MHz, so the shorter lines do not matter.
+- Fix: G's direct branch and R_ELD are now one T a side in cells/nsq.spice, R1 = 10 kOhm from the G driver to a middle node and R2 = 30 kOhm (two segments) from there to the A node, with shunts from the middle node to tc, a node that both halves share. tc does not move with the difference, and the shunts carry no common-mode current. A fixed 15.4 kOhm shunt gives 59.5 kOhm through at eld = 11, and a shunt switched in by each eld bit that is low gives 69.9, 84.7 (eld = 01, G direct and R_ELD of the lumped design in parallel) and 95.2 kOhm. The switches sit at tc, so an idle shunt hangs from a quiet node.
+- An AC run of the T alone (schematic, A nodes held) gave 84.9 kOhm through at eld = 01 and a lag of 0.035 rad at 100 MHz at typ, 90.4 kOhm at slow_cold, 93.2 kOhm at slow_hot and 76.0 kOhm at fast_cold. The first cut had R1 = 20 kOhm and its switches at the middle node, and it lagged 0.19 rad at 143 MHz, because the middle node sat at 9.5 kOhm with the switch junctions and the idle 75 kOhm shunt line on it. With R1 short the middle node sits at about 4 kOhm.
+- The price is leak. Seen from the A node the T is 1/(R2 + R1 || R_shunt) = 29.4 uS where the two resistors were 11.8 uS, so omega_a rises by 23%. cells/nsq_design.spice carries it in the declared duty-cycle gain.
+- The drawn A node held 1.33 pF against the 1.2 pF of the design (its Metal5 bus, the comparator's input gates, the bank switch's junction). C_A's own capacitor is now 26.46 um square (1.05 pF), and an AC run of the new extraction reads 1.18 pF a side at 300 to 600 MHz.
+- The layout lost 41 resistor columns a side, and with them the driver-side trim transmission gates and their well. nsq has 51 MOS and nsq_core 55 (55 and 59 before). Two NMOS switches of 8 and 4 um sit in the bottom band, and tc crosses the axis in Metal4. DRC and LVS pass (`signoff run signoff/nsq_core.toml --only drc,lvs`, 112 devices and 18 ports) with the area unchanged, and the extraction puts 3.9 fF of wiring on each middle node.
+- nsq_osc on the new extraction (attempt 4 in the table above) gained 8 to 22% at every corner and meets nsq_fc_fast everywhere but slow_cold, 118.0 MHz. Scratch runs at slow_cold from the same decks did not close it: r1 halved gave 119.8 MHz, c1 removed 118.0 MHz, a wider third chain inverter 117.4 MHz, C_A's capacitor for 1.1 pF 117.6 MHz, and eld = 10 and 00 gave 111.9 and 118.3 MHz. More weight on p_q slows the loop, because p_q comes a sampler latency after p.
+- Probe runs of nsq_osc on the new extraction at the trim table's codes (scratch copies of the bench's deck with the inner nodes saved) split the loop delay of the drawn core. Comparator is the mean time from the A-node difference crossing zero to cout over both edges, chain is cout to p, and T_eff is their sum plus half the mean p-to-p_q delay. The F driver adds 37 to 70 ps after p and the G driver 18 to 37 ps after p_q.
+
+| Corner | Code | Comparator (ns) | Chain (ns) | Mean p to p_q (ns) | T_eff (ns) | 1/(4 T_eff) (MHz) | f_c (MHz) |
+|---|---|---|---|---|---|---|---|
+| typ | 10 | 0.56 | 0.74 | 0.74 | 1.67 | 150.1 | 149.4 |
+| slow_hot | 00 | 0.85 | 0.73 | 1.01 | 2.08 | 120.0 | 121.5 |
+| slow_cold | 00 | 0.90 | 0.72 | 1.10 | 2.17 | 115.4 | 118.0 |
+| fast_cold | 11 | 0.41 | 0.60 | 0.42 | 1.23 | 203.3 | 199.9 |
+
+- The slow corners sit 0.18 to 0.27 ns above the 1.9 ns that f_Q/12 would need. At slow_cold the chain splits into 0.23 ns for the first inverter into r1, 0.13 ns for the RC stage, 0.24 ns for the inverter that drives pn and 0.13 ns for the one that drives p.
+- modulator_dc on the new core at every corner (`signoff sim`, one run a corner, trim table codes, OTA, sampler and retimer schematic) meets both DC rows with more margin than before (worst 0.60% fast and 0.71% slow, both at slow_hot, against 0.72% and 0.79%), and modulator_sine at typ reads 56.2 dB (57.2 dB before) with the loop at 130.0 MHz:
+
+| Corner | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
+|---|---|---|---|---|---|---|
+| typ | 0.59 | 0.70 | 396 | 1550 | 2.62 | 1.42 |
+| slow_hot | 0.60 | 0.71 | 367 | 253 | 2.00 | 1.04 |
+| slow_cold | 0.50 | 0.44 | 405 | 1385 | 1.88 | 0.97 |
+| fast_cold | 0.53 | 0.55 | 208 | 1143 | 3.30 | 1.82 |
+
+- nsq_gain at typ reads 1.0002 of the declared gain with nsq_td at 0.94 ns (code 10), and the 16 nsq_mismatch samples read 0.920 to 1.014 at slow_cold and 0.923 to 1.023 at slow_hot, with 10 to 12 cycles each.
+- The slow range locks at f_Q/4 at typ (94.6 MHz) and near f_Q/6 elsewhere (67 to 74 MHz). Code 00 at typ and a 50% larger slow bank (scratch runs) left typ at f_Q/4 and moved fast_cold to f_Q/4 as well, so the bank does not set that lock. With the lines gone, the sampled feedback reaches the A node a latency and a wait after p, and in the slow range that is about a slot and a half. The chain's bank does not settle within a half period there, so its delay shrinks with the period, and a loop of 2 slots high and 2 low sustains itself. In the modulator at typ (modulator_dc) the slow range repeats every 4.05 slots, and its 200 ns mean swings by up to 1.6% for the whole first level, so startup_slow reads 1550 ns there (252 ns before the T).
+- Scratch runs of the slow-range nsq_osc deck with the retimer added and the G and T drivers fed from the DAC's p_q, two slots later, locked at f_Q/10 (39.1, 39.9 and 39.3 MHz at typ, fast_cold and slow_cold), the 40 MHz that the slow range aims for. That needs a range-switched choice of p_q in front of the G drivers, the retimer in the NSQ benches' slow runs and the DAC merge's latency in the model's slow range, and it was not built here.
+
+
 ## Model limit cycle faster than the transistors
 
-With block figures from the model bench's own runs at each corner, the model's NSQ alone runs 25 to 38% faster than the transistor NSQ of the same bench (model_fc_agreement, at most 8%). The comparator and chain delays measured on the extracted core agree with those inside the transistor loop. The difference lies in the A-node networks: in scratch AC runs at typ the drawn G and R_ELD path from the drivers to the A node has 35 to 45% less gain and 0.6 to 0.8 rad more lag at 100 to 178 MHz than the model's lumped network, while the F path and the low-frequency gain agree. Not fixed yet. The bench must measure that path on the extracted core and the model must carry it (doc/model.md, "Figures at the corners"). Until then the model's SNDR figures belong to a loop that runs too fast.
+With block figures from the model bench's own runs at each corner, the model's NSQ alone ran 25 to 38% faster than the transistor NSQ of the same bench (model_fc_agreement, at most 8%). The comparator and chain delays measured on the extracted core agreed with those inside the transistor loop. The difference lay in the A-node networks: in scratch AC runs at typ the drawn G and R_ELD path from the drivers to the A node had 35 to 45% less gain and 0.6 to 0.8 rad more lag at 100 to 178 MHz than the model's lumped network, while the F path and the low-frequency gain agreed.
+
+- Cause: R_ELD and G's direct branch were long rppd lines on the drawn core ("G direct and R_ELD as drawn lines" above).
+- Fix: the core carries a T of short lines in their place, and the model carries the T as one more state, its middle node (doc/model.md).
+- The model bench at each corner on the new core (`signoff sim`, one run a corner) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"), worth about 3% at slow_cold.

@@ -136,7 +136,7 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - The drawn R_ELD (two 400 kOhm lines of 769 um) and G's direct branch (147 kOhm, 283 um) are RC lines that the kit's rppd hides by putting its capacitance at its ends. R_ELD passed little of its current at f_c and that late, the model's lumped network ran 25 to 38% faster than the transistors, and the drawn core lost 17% of f_c at slow_cold.
      - G's direct branch and R_ELD are one T a side of lines of 10 and 30 kOhm with shunts to a node shared by both halves, switched by eld[1:0] (84.7 kOhm through at eld = 01). The T alone lags 0.035 rad at 100 MHz at typ. The schematic writes every rppd longer than 50 um as the segments the layout draws, and the model carries the T's middle node as a state.
-     - model_fc_agreement at every corner (5.7, 6.6, 12.1 and 0.05% in `signoff sim` runs before the final CI); nsq_osc on the extracted core; an AC run of the T alone at four corners (design notes, "G direct and R_ELD as drawn lines").
+     - model_fc_agreement at every corner (5.7, 6.6, 12.1 and 0.05% in the clean-clone CI of c7e484a); nsq_osc on the extracted core; an AC run of the T alone at four corners (design notes, "G direct and R_ELD as drawn lines").
    * - W5
      - major
      - ``.ci/run`` installed no matplotlib, which tests/test_datasheet.py imports through scripts/datasheet.py, so pytest stopped at collection on a machine without it.
@@ -145,7 +145,7 @@ The plan was reviewed against the specification before design work, and a second
    * - W6
      - major
      - The whole CI took 376 CPU minutes against the 180 that a 2-core machine needs.
-     - Not met. The regenerating captures, the second merge and the second rank add devices, so the budget stays on the pending list with the figures of the final clean-clone run: 515 CPU minutes and 97.6 minutes of wall time on 8 cores for commit 5ded195, just inside the 100 minutes that bind.
+     - Not met. The regenerating captures, the second merge and the second rank add devices, so the budget stays on the pending list with the figures of the final clean-clone run: 320 CPU minutes and 62 minutes of wall time on 8 cores for commit c7e484a, inside the 100 minutes that bind.
      - CPU seconds of each bench in the README from the final clean-clone run.
    * - W9
      - blocker
@@ -161,7 +161,7 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - Current cells for G's direct branch and R_ELD would move the duty-cycle gain with the resistor corner against the mismatch rows, and a network at a tenth of the impedance would double the core and load the OTA.
      - The T keeps the impedance and the resistors. Its price is 18 uS more leak at the A node, which the declared duty-cycle gain carries (nsq_td 0.94 ns at code 10).
-     - nsq_gain at typ (1.0002) and nsq_mismatch at slow_hot and slow_cold (0.920 to 1.023, 10 to 12 cycles) in `signoff sim` runs before the final CI.
+     - nsq_gain at typ (1.0002) and nsq_mismatch at slow_hot and slow_cold (0.920 to 1.023, 10 to 12 cycles) in the clean-clone CI of c7e484a.
    * - D1
      - minor
      - The datasheet's td[1:0] row and two design notes gave code 11 at ff, where the trim table holds 10.

@@ -206,7 +206,8 @@ def document(name, rows, power, areas, curves, values):
     slow_corner, slow = curves["slow"]
     core_area, cell_area, die_area = areas
     errors = [figure_of(values, corner, "fc_error_pct") for corner in CORNERS]
-    low_error, high_error = min(errors), max(errors)
+    error_parts = [f"{error:.1f}% at {corner}" for corner, error in zip(CORNERS, errors)]
+    error_text = ", ".join(error_parts[:-1]) + " and " + error_parts[-1]
     level_rows = "\n".join(f"| {level} | {fast_value:.1f} | {slow_value:.1f} |"
                            for level, fast_value, slow_value in zip(LEVELS_DBFS, fast, slow))
     return f"""# Diltak datasheet
@@ -269,7 +270,7 @@ SNDR of the model against the input level at the worst corner of each range in t
 |---|---|---|
 {level_rows}
 
-The model's NSQ alone differs from the transistors by {low_error:.0f} to {high_error:.0f}% in f_c over the corners (row model_fc_agreement), so these curves belong to a loop whose limit cycle is not yet the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
+The model's NSQ alone differs from the transistors in f_c by {error_text} (row model_fc_agreement). Where that row is missed, these curves belong to a loop whose limit cycle is not the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
 
 ![Limit cycle over the corners](datasheet_fc_corners.png)
 

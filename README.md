@@ -25,28 +25,28 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
 
 nsq_core is drawn, and every bench that uses it simulates its extracted netlist: Magic's extraction of `build/layout/nsq_core.gds` with coupling capacitors under 1 fF lumped to ground (`make extract`). The OTA, integrator, sampler and retimer are schematics with junction areas and estimated wire loads. All runs are ngspice through `signoff`. The noise of the clocked loop is not in these runs, because ngspice's devices are silent in transient.
 
-The figures below come from the whole `.ci/run` on a clean clone of commit 5ded195 (regenerating sampler, both merges and the two-rank retimer), with HOME empty, which ended in SIGNOFF OPEN for both configurations: every item that failed is on the pending list. Rows not met stand in `signoff/pending` with their reasons.
+The figures below come from the whole `.ci/run` on a clean clone of commit c7e484a (G's direct branch and R_ELD as one T of short lines, trim codes 10, 00 and 11), with HOME empty, which ended in SIGNOFF OPEN for both configurations: every item that failed is on the pending list. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Bench figure | Limit | Figures (typ, slow_hot, slow_cold, fast_cold) | Status |
 |---|---|---|---|---|
 | sampler_bit_errors | sampler.bit_errors | at most 0 bits | 0, 0, 0, 0 | met |
-| sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 28.7, 40.2, 37.0, 19.6 | met |
-| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 153.0, 104.2, 99.2, 160.0 | not met at the slow corners |
+| sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 28.6, 40.5, 37.1, 19.6 | met |
+| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 149.4, 121.5, 118.0, 199.9 | not met at slow_cold |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0, 0, 0, 0 | met |
-| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 57.2 at typ | met |
-| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.587, 0.721, 0.552, 0.515 | met |
-| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.748, 0.786, 0.323, 0.463 | met |
-| power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW at typ | 2.60 and 1.40 at typ | met |
-| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 272, 393, 248, 233 | not met at slow_hot, out of reach in the lock |
-| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 252, 262, 1425, 240 | not met at slow_cold |
+| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 56.2 at typ | met |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.592, 0.601, 0.504, 0.535 | met |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.705, 0.706, 0.442, 0.551 | met |
+| power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW at typ | 2.62 and 1.42 at typ | met |
+| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 396, 367, 405, 208 | not met at typ and the slow corners, out of reach in the lock |
+| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1550, 253, 1385, 1143 | not met at typ and slow_cold |
 | decimator_setup_slow, _fast | decimator_flow.setup_slack_*_ns | at least 0 ns | 0.386 slow, 1.728 fast | met |
 | decimator_hold_slow, _fast | decimator_flow.hold_slack_*_ns | at least 0 ns | 0.276 slow, 0.155 fast | met |
 
-In the sampler bench the DAC's slots agree within 1.59, 1.72, 2.27 and 0.86 ps at the four corners, and the rising and falling pq_dac latencies lie 0.7 to 2.2 ps apart (1709 and 1707 ps at typ). Inside the loop at typ (modulator_sine) they are 1707 and 1701 ps, the worst p_q edge deviation is 2.5 ps and the limit cycle runs at 135.2 MHz. The early p_q follows its instant by 429 ps at typ (293 to 668 ps over the corners) and, being read while the captures still regenerate, differs from the bits by up to a whole slot at slow_hot, which enters at the A node and is shaped. The bits change 2.01 to 2.25 ns after a clk0 rising edge over the corners, and the decimator registers them as they arrive. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 0.9945, nsq_duty_gain_mismatch 0.934 at worst and at least 8 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.9 dB at slow_hot, sndr_slow 54.7 dB at slow_hot, model_fc_agreement up to 31.6%). `doc/datasheet.md` and its plots were written from the same run.
+In the sampler bench the DAC's pq_dac latencies spread by 2.0, 3.1, 3.9 and 1.4 ps over the slots at the four corners (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 2.1 ps and the limit cycle runs at 130.0 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 1.0002, nsq_duty_gain_mismatch 0.920 at worst and at least 10 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.5 dB at slow_hot, sndr_slow 55.3 dB at slow_cold, model_fc_agreement 12.1% at slow_cold and at most 6.6% elsewhere). `doc/datasheet.md` and its plots were written from the same run.
 
 ![Output spectrum](doc/spectrum_fast.png)
 
-The spectrum of the modulator_sine run of commit 5ded195 (Hann window, 512 clocks, drawn core, schematic sampler, retimer and OTA) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
+The spectrum of the modulator_sine run of commit c7e484a (Hann window, 512 clocks, drawn core, schematic sampler, retimer and OTA) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
 
 ## Set-up
 
@@ -131,30 +131,30 @@ The benches drive inputs through 100 Ohm per side and the four clock phases thro
 
 ## CPU time
 
-Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit 5ded195 named above, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). The four modulator_dc runs start two ngspice runs each, so for most of the first hour twelve runs shared the eight cores and a run's seconds are above its own CPU time.
+Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit c7e484a named above, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). The four modulator_dc runs start two ngspice runs each, so for much of the run more than eight ngspice runs shared the eight cores and a run's seconds are above its own CPU time.
 
 signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 76 | 1 |
-| integrator_loop | 4 | 13 | 3 |
-| model | 44 | 1081 | 25 |
-| modulator_dc | 8 | 19912 | 2489 |
-| modulator_sine | 1 | 4666 | 4666 |
-| nsq_gain | 1 | 702 | 702 |
-| nsq_mismatch | 32 | 5632 | 176 |
-| nsq_osc | 17 | 1764 | 104 |
-| sampler | 4 | 1785 | 446 |
-| sampler_aperture | 4 | 1604 | 401 |
-| total | 243 | 37234 | |
+| comparator | 128 | 68 | 1 |
+| integrator_loop | 4 | 11 | 3 |
+| model | 44 | 512 | 12 |
+| modulator_dc | 8 | 12623 | 1578 |
+| modulator_sine | 1 | 3022 | 3022 |
+| nsq_gain | 1 | 380 | 380 |
+| nsq_mismatch | 32 | 3140 | 98 |
+| nsq_osc | 17 | 944 | 56 |
+| sampler | 4 | 1120 | 280 |
+| sampler_aperture | 4 | 1093 | 273 |
+| total | 243 | 22912 | |
 
-signoff/nsq_core.toml: nsq_osc, 4 runs, 361 seconds.
+signoff/nsq_core.toml: nsq_osc, 4 runs, 260 seconds.
 
 - decimator_flow took 3 min 29 s of user CPU in a scratch run of `flow/decimator.sh`; its folder holds no ngspice deck, so the table does not count it.
 - sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
-The whole `.ci/run` took 1 h 37 min 36 s of wall time and 515 CPU minutes (GNU time: 30,811 s user and 94 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The wall time is set by the order in which `signoff` starts the benches, which follows the locked rows: modulator_sine, the longest single run (78 minutes here, 66 minutes in a `signoff sim` run beside at most five others on the eight cores), starts 17 minutes in, behind the NSQ benches. The modulator has 615 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
+The whole `.ci/run` took 1 h 2 min 11 s of wall time and 320 CPU minutes (GNU time: 19,124 s user and 67 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The previous run (commit 5ded195) took 97.6 minutes and 515 CPU minutes. Every bench took 32 to 53% fewer seconds than in that run. The sampler benches, which do not simulate the core, are among them, so part of the gain is less contention for the cores and part the extracted core's 100 fewer rppd segments, and the two were not separated. The wall time is set by modulator_sine, the longest single run (50 minutes here), which starts 10 minutes in, behind the NSQ benches. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
 
 ## Documents
 

@@ -609,7 +609,7 @@ The kit's rppd puts the capacitance of its body, about 0.1 fF/um at w = 0.5 um (
 | fast_cold | 11 | 0.41 | 0.60 | 0.42 | 1.23 | 203.3 | 199.9 |
 
 - The slow corners sit 0.18 to 0.27 ns above the 1.9 ns that f_Q/12 would need. At slow_cold the chain splits into 0.23 ns for the first inverter into r1, 0.13 ns for the RC stage, 0.24 ns for the inverter that drives pn and 0.13 ns for the one that drives p.
-- modulator_dc on the new core at every corner (`signoff sim`, one run a corner, trim table codes, OTA, sampler and retimer schematic) meets both DC rows with more margin than before (worst 0.60% fast and 0.71% slow, both at slow_hot, against 0.72% and 0.79%), and modulator_sine at typ reads 56.2 dB (57.2 dB before) with the loop at 130.0 MHz:
+- modulator_dc on the new core at every corner (`signoff sim`, one run a corner, trim table codes, OTA, sampler and retimer schematic, and the same figures again in the clean-clone CI of c7e484a) meets both DC rows with more margin than before (worst 0.60% fast and 0.71% slow, both at slow_hot, against 0.72% and 0.79%), and modulator_sine at typ reads 56.2 dB (57.2 dB before) with the loop at 130.0 MHz:
 
 | Corner | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
 |---|---|---|---|---|---|---|
@@ -629,4 +629,4 @@ With block figures from the model bench's own runs at each corner, the model's N
 
 - Cause: R_ELD and G's direct branch were long rppd lines on the drawn core ("G direct and R_ELD as drawn lines" above).
 - Fix: the core carries a T of short lines in their place, and the model carries the T as one more state, its middle node (doc/model.md).
-- The model bench at each corner on the new core (`signoff sim`, one run a corner) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"), worth about 3% at slow_cold.
+- The model bench at each corner on the new core (`signoff sim`, one run a corner, and the clean-clone CI of c7e484a) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"), worth about 3% at slow_cold.

@@ -106,47 +106,48 @@ With vref at 0 V the pulse drivers cannot move, so only Rx moves the A nodes and
 
 The comparator's delay is taken from the crossing of the threshold to its output (cout at vdd/2) in the second cycle at each slope, and fitted as reference times (reference slope / slope) to a shared exponent, in logarithms, with the reference at 15 mV/ns (fast) and 5 mV/ns (slow). The chain delay is the mean from cout to p over both edges. Each edge's difference from that mean is added to the comparator's reference delay of the same edge, so the whole delay from the A node to p is exact at the reference slope.
 
-The bench takes 135 to 215 CPU seconds a corner, of which the nsq run takes about half.
+The bench took 80 to 112 CPU seconds a corner in the clean-clone CI of c7e484a.
 
 ## Figures at the corners
 
-From `signoff sim signoff/diltak.toml model --corner CORNER` at each corner: block runs on the extracted nsq_core and the schematic ota and sampler, and the model with the parameters they give. These runs were made before G's direct branch and R_ELD became the T, on a core and a model with the long lines and the lumped resistors. The noise figures are estimates from `.noise`.
+From the model bench in the clean-clone `.ci/run` of commit c7e484a at each corner: block runs on the extracted nsq_core (with the T of G direct and R_ELD) and the schematic ota and sampler, and the model with the parameters they give. The noise figures are estimates from `.noise`.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sndr_fast_db (row sndr_fast, at least 58) | 57.43 | 56.49 | 58.30 | 59.78 |
-| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 60.45 | 58.09 | 56.24 | 60.92 |
-| fc_error_pct (row model_fc_agreement, at most 8) | 38.4 | 33.1 | 33.6 | 25.1 |
-| f_c of the NSQ alone, model and transistors (MHz) | 197.5, 142.7 | 128.5, 96.6 | 130.7, 97.8 | 200.0, 159.9 |
-| f_c in the loop at zero input and with the sine, fast (MHz) | 165.2, 149.3 | 112.8, 98.4 | 102.5, 91.2 | 162.4, 149.1 |
-| N alone and in the loop, fast | 8.10, 9.68 | 12.45, 14.19 | 12.24, 15.61 | 8.00, 9.85 |
-| f_c alone and in the loop, slow (MHz) | 66.7, 65.8 | 64.9, 66.0 | 66.1, 63.8 | 66.7, 64.6 |
-| Equation (9), fast and slow (dB) | 61.0, 71.9 | 56.0, 71.9 | 54.8, 71.5 | 60.8, 71.7 |
-| SNDR after sinc3, count per clock, fast and slow (dB) | 49.4, 42.0 | 45.1, 43.7 | 46.0, 42.9 | 49.2, 42.7 |
-| SNDR after sinc3, weighted word, fast and slow (dB) | 57.6, 60.3 | 56.6, 58.2 | 58.4, 56.5 | 59.9, 60.6 |
-| NTF slope, fast and slow (dB/decade) | 28.6, 29.8 | 29.0, 32.7 | 28.3, 32.2 | 25.7, 26.7 |
-| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.306, 0.275 | 0.297, 0.264 | 0.346, 0.262 | 0.350, 0.300 |
-| The same from the closed estimate, fast and slow (V) | 0.274, 0.245 | 0.289, 0.236 | 0.300, 0.239 | 0.294, 0.259 |
+| sndr_fast_db (row sndr_fast, at least 58) | 52.27 | 48.54 | 52.28 | 56.54 |
+| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 59.24 | 56.88 | 55.27 | 62.94 |
+| fc_error_pct (row model_fc_agreement, at most 8) | 5.7 | 6.6 | 12.1 | 0.1 |
+| f_c of the NSQ alone, model and transistors (MHz) | 158.7, 150.1 | 129.5, 121.5 | 131.5, 117.3 | 200.0, 199.9 |
+| f_c in the loop at zero input and with the sine, fast (MHz) | 139.3, 122.4 | 118.6, 101.8 | 109.4, 96.0 | 169.0, 152.8 |
+| N alone and in the loop, fast | 10.08, 11.49 | 12.35, 13.49 | 12.17, 14.63 | 8.00, 9.47 |
+| f_c alone and in the loop, slow (MHz) | 67.4, 65.8 | 69.1, 66.3 | 67.2, 66.3 | 66.7, 65.1 |
+| Equation (9), fast and slow (dB) | 58.8, 71.9 | 56.7, 72.0 | 55.6, 72.0 | 61.3, 71.8 |
+| SNDR after sinc3, count per clock, fast and slow (dB) | 43.6, 42.9 | 44.1, 43.4 | 43.8, 42.8 | 49.5, 42.8 |
+| SNDR after sinc3, weighted word, fast and slow (dB) | 52.5, 59.5 | 48.7, 57.1 | 52.5, 55.5 | 56.7, 63.3 |
+| NTF slope, fast and slow (dB/decade) | 26.2, 28.3 | 27.8, 31.1 | 27.2, 30.9 | 24.7, 25.4 |
+| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.290, 0.275 | 0.305, 0.257 | 0.312, 0.261 | 0.352, 0.298 |
+| The same from the closed estimate, fast and slow (V) | 0.285, 0.243 | 0.281, 0.234 | 0.291, 0.235 | 0.288, 0.256 |
 | Input noise estimate, fast and slow (nV/sqrt(Hz)) | 55.7, 71.9 | 64.4, 83.3 | 50.8, 64.8 | 46.2, 59.6 |
 | Share of the input network's rppd in that noise, fast and slow | 0.69, 0.41 | 0.68, 0.41 | 0.70, 0.43 | 0.69, 0.42 |
 | OTA gain (dB) and unity-gain frequency (MHz), fast | 55.1, 495 | 53.6, 293 | 56.5, 758 | 56.4, 1123 |
 | The same, slow | 57.5, 114 | 55.0, 81 | 59.8, 112 | 59.6, 173 |
-| Comparator offset (mV) | -4.4 | -12.2 | -5.9 | 2.4 |
-| Comparator at 15 mV/ns to a rising and a falling p, and its exponent | 0.61, 0.57 ns, 0.21 | 0.85, 0.82 ns, 0.25 | 0.93, 0.85 ns, 0.34 | 0.49, 0.40 ns, 0.17 |
-| Chain delay, fast and slow (ns) | 0.45, 2.10 | 0.70, 1.64 | 0.70, 1.62 | 0.60, 2.37 |
-| Sampler latency rising and falling, fast (ps) | 521, 516 | 799, 788 | 772, 756 | 358, 348 |
-| The same, slow (ps) | 564, 544 | 846, 820 | 824, 798 | 392, 375 |
-| Trim code of the nsq run | 00 | 00 | 00 | 11 |
-| CPU seconds of the bench | 153 | 135 | 147 | 215 |
+| Comparator offset (mV) | -4.1 | -8.4 | -4.1 | 2.3 |
+| Comparator at 15 mV/ns to a rising and a falling p, and its exponent | 0.63, 0.55 ns, 0.21 | 0.85, 0.81 ns, 0.25 | 0.91, 0.83 ns, 0.33 | 0.50, 0.39 ns, 0.17 |
+| Chain delay, fast and slow (ns) | 0.71, 2.09 | 0.67, 1.59 | 0.66, 1.28 | 0.59, 2.34 |
+| Sampler latency rising and falling, fast (ps) | 440, 415 | 681, 641 | 674, 640 | 301, 280 |
+| The same, slow (ps) | 479, 448 | 728, 682 | 725, 686 | 328, 311 |
+| Trim code of the nsq run | 10 | 00 | 00 | 11 |
+| CPU seconds of the bench | 90 | 80 | 81 | 112 |
 
-The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core within 0.6% (96.6 against 96.0 MHz at slow_hot, and within 0.1% elsewhere).
+The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core within 0.6% (117.3 against 118.0 MHz at slow_cold, and within 0.5% elsewhere).
 
 What these runs show:
 
-- model_fc_agreement is missed at every corner: with the measured blocks the model's NSQ alone runs 25 to 38% faster than the transistors. The blocks give a delay from the A node to p of about 1.0 ns at typ (0.59 ns of comparator at 15 mV/ns and 0.45 ns of chain), against 1.52 ns in the fitted typical set, and the model's A node crosses at 19 mV/ns where the transistor loop crosses at 11 mV/ns. The delays themselves agree with the loop: in a scratch run of the nsq deck with the A nodes saved, the transistor loop took 0.64 and 0.59 ns from the A node to cout and 0.49 ns from cout to p at its 11 mV/ns, close to the comparator run's 0.65, 0.63 and 0.46 ns at 10 mV/ns.
-- The difference is in the A-node networks. In scratch runs at typ (not part of the project), the model's networks driven by the transistor run's own p and p_q swung the A-node difference 51 mV peak to peak against 29 mV on the transistors. An AC run of the extracted core from the G and R_ELD drivers to the A node gave 35% less gain and 0.62 rad more lag than the model's G network at 100 MHz, and 45% less and 0.80 rad more at 178 MHz, while the F path agreed within 18% and 0.07 rad and the low-frequency gain within 1%. The A-node capacitance of the extracted core is 1.34 to 1.37 pF from 200 MHz to 1 GHz (AC run) against 1.2 pF in the model, which alone moves the model's f_c by less than 1%. The lumped G, tee and R_ELD of the model do not follow the drawn network, and the bench does not measure that path yet. Until it does, the model's limit cycle is too fast, and its SNDR figures belong to that faster loop.
-- sndr_fast is met at slow_cold and fast_cold and missed at typ and slow_hot. sndr_slow is met at typ, slow_hot (by 0.1 dB) and fast_cold, and missed at slow_cold. The stretch row is missed everywhere.
-- The count per clock loses 8 to 19 dB to the carrier's fold at every corner, and the weighted word recovers it.
+- model_fc_agreement is met at typ, slow_hot and fast_cold (5.7, 6.6 and 0.1%) and missed at slow_cold (12.1%), where the model locks at f_Q/12 and the transistors near f_Q/13.6. The model still runs faster than the transistors wherever the two are not on the same lock step. It leaves out the pulse drivers, 18 to 37 ps from p_q and 37 to 70 ps from p on the drawn core (design notes, "G direct and R_ELD as drawn lines"), and C_T is an estimate.
+- Before the T, on the core with the long R_ELD and G lines, the same bench read 23 to 32% in the last CI run and 25 to 38% before that. An AC run then gave 35 to 45% less gain and 0.6 to 0.8 rad more lag from the G and R_ELD drivers to the A node than the model's lumped network at 100 to 178 MHz (design notes, "Model limit cycle faster than the transistors").
+- sndr_fast is missed at every corner (48.5 to 56.5 dB) and sndr_slow at slow_hot and slow_cold (56.9 and 55.3 dB). The stretch row is missed everywhere. Against the model before the T (the previous CI run), sndr_fast moved by -2.0, -0.4, -1.6 and +4.3 dB and sndr_slow by +1.1, +2.2, +0.2 and -0.6 dB at typ, slow_hot, slow_cold and fast_cold.
+- The model's slow range runs near f_Q/6 at every corner, while the transistor NSQ locks at f_Q/4 at typ (nsq_osc, 94.6 MHz). The bench holds only the fast range to the transistors.
+- The count per clock loses 5 to 21 dB to the carrier's fold at every corner, and the weighted word recovers it.
 - Outside the input network's rppd, mostly in the OTA, lies 30 to 32% of the input noise power in the fast range and 57 to 59% in the slow range, where the OTA's bias is lower.
 
 ## Figures of the typical set

@@ -87,7 +87,7 @@ The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the 
 - nsq has 52 MOS and nsq_core 56 (50 and 54 before): three more in the comparator, two trim switches, and one inverter pair and one bank switch fewer in the chain.
 - On the drawn core the bank's transmission gate and its local range inverter add three more: nsq has 55 MOS and nsq_core 59.
 - The trim search runs two or three fast-range simulations of 100 ns at 27 C before a 150 ns fast-range run and a 300 ns slow-range run at the corner's temperature. signoff/nsq_core.toml skips the search and runs its fast-range f_c at the code of the trim table.
-- The figures above are schematic. On the drawn core the search picked 00 at tt and ss and 11 at ff in attempt 3 (the trim table now holds 10 at ff), and the slow corners stay near 98 MHz ("Limit cycle on the extracted core" below).
+- The figures above are schematic. On the drawn core the search picked 00 at tt and ss and 11 at ff in attempt 3, with the slow corners near 98 MHz, and 10 at tt, 00 at ss and 11 at ff in attempt 4, which the trim table holds ("Limit cycle on the extracted core" below).
 
 ## Declared duty-cycle gain
 
@@ -402,7 +402,7 @@ The floating bank plates of F and G are left as they were. Together with their w
 | 4 | G's direct branch and R_ELD as one T of short lines, C_A's capacitor 1.05 pF for 1.2 pF on the drawn A node ("G direct and R_ELD as drawn lines" below) | 149.4 / 94.6 (10) | 121.5 / 74.0 (00) | 118.0 / 68.4 (00) | 199.9 / 67.2 (11) |
 
 - Attempt 4 meets the row at slow_hot and leaves slow_cold 1.7% short (N = 13.6 against 13.3 for 120 MHz). Its search picked 10 at tt, 00 at ss and 11 at ff, and the trim table of scripts/nsq_trim.py holds those codes. fast_cold sits on f_Q/8 at both 10 and 11.
-- Before attempt 4 the row was missed at both slow corners after three attempts. The best figures then were those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff (the trim table of scripts/nsq_trim.py now holds 10 at ff). At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
+- Before attempt 4 the row was missed at both slow corners after three attempts. The best figures then were those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff (the trim table later held 10 at ff, until attempt 4). At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
 - The schematic figures in the sections above predate this pass, and nsq_osc was not rerun on the new schematic (`--schematic`). nsq_osc in signoff/nsq_core.toml, which runs the trim table's code, was not run either.
 - In attempt 1 the slow range locked at f_Q/4, as described under "nsq_core layout". In attempt 3 it runs near f_Q/6 at every corner, against f_Q/10 on the schematic, because the chain and the feedback are faster while the bank stayed at 1.6 pF. The slow range oscillates cleanly, but its f_c was not sized again.
 - nsq_osc at slow_cold found no operating point in attempt 1 (the transient fallback failed on icomp), as nsq_mismatch did before. The trim script now starts every run from rest, and the loop settles within 30 ns, well inside the 40 and 50 ns that the search and the fast run skip.
@@ -571,8 +571,20 @@ nsq_osc was run at every crossing once more on the core of "G direct and R_ELD a
 - nsq_fc_fast now holds at slow_cold_bcs (121.0 MHz, from 93.9) and misses only at slow_hot_bcs (116.5 MHz, from 97.2). That run was not split by cause.
 - The slow range locks at f_Q/4 at slow_cold_high, as at typ.
 
+modulator_dc was run again at slow_cold_bcs, fast_hot_low and slow_hot_bcs on the same core (`signoff sim signoff/crossed/diltak.toml modulator_dc`, the trim table's codes):
+
+| Crossing | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
+|---|---|---|---|---|---|---|
+| slow_cold_bcs | 0.57 | 0.38 | 67 | 238 | 1.89 | 0.99 |
+| fast_hot_low | 0.82 | 1.18 | 402 | 263 | 2.37 | 1.31 |
+| slow_hot_bcs | 0.80 | 0.79 | 343 | 238 | 2.03 | 1.06 |
+
+- The fast-range miss at slow_cold_bcs (1.22% before) is gone, and every start-up at slow_cold_bcs meets its row.
+- The slow range at fast_hot_low still misses (1.18%, from 1.24%). Read level by level from the bits, it is a gain error of about -2% (+0.5 reads 1.18% low, -0.5 reads 0.89% high, zero 0.15% low), and the slow range there repeats every 4.2 slots at zero input and every 5 slots at the outer levels. slow_hot_bcs shows the same shape at -1.5% (every 4.6 to 6.4 slots). The run saved no p_q, so the bits were not split against what the DAC was fed.
+
 ### Open items
 
+- With the T of G direct and R_ELD (above) modulator_dc misses only in the slow range at fast_hot_low, and nsq_fc_fast only at slow_hot_bcs. The items below are older.
 - On the core before the delay-chain pass, modulator_dc_fast and modulator_dc_slow missed at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reached the OTA's output rails. On the redrawn core slow_cold_bcs misses only in the fast range (1.22%) and fast_hot_low in the slow range (1.24%), and slow_hot_bcs was not rerun. If the fast-range miss at slow_cold_bcs is the same swing, the fix is more integrator capacitance or more output swing from the OTA, sized for bcs passives at ss and 1.08 V, which changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again. The start-up rows miss at every crossing that was run, as at most locked corners.
 - At fast_cold the split in "DC error and start-up on the drawn core" put the old slow-range miss on one late sampler decision inside the 20-clock window, with p_q itself within 0.34%. fast_hot_low's slow-range miss on the redrawn core was not probed.
 - nsq_fc_fast misses at slow_hot_bcs (97.2 MHz) and slow_cold_bcs (93.9 MHz) on the redrawn core, the same shortfall as at the locked slow corners. fast_hot_low (151.8 MHz) and slow_cold_high (136.4 MHz) meet it.
@@ -629,4 +641,5 @@ With block figures from the model bench's own runs at each corner, the model's N
 
 - Cause: R_ELD and G's direct branch were long rppd lines on the drawn core ("G direct and R_ELD as drawn lines" above).
 - Fix: the core carries a T of short lines in their place, and the model carries the T as one more state, its middle node (doc/model.md).
-- The model bench at each corner on the new core (`signoff sim`, one run a corner, and the clean-clone CI of c7e484a) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"), worth about 3% at slow_cold.
+- The model bench at each corner on the new core (`signoff sim`, one run a corner, and the clean-clone CI of c7e484a) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"). In a scratch run of the model on the CI's block figures, 30 to 70 ps more in the chain moved the model's f_c by 0.5% or less at every corner (131.5 to 130.8 MHz at slow_cold), so they do not explain the 12%.
+- At slow_cold the model's loop takes 1.50 to 1.54 ns from the A node to p at 14.8 to 16.9 mV/ns, against 1.62 ns at about 16 mV/ns in the transistor loop (probe run), and its mean p-to-p_q delay is about 0.98 ns (674 ps of latency and half a slot of wait) against 1.10 ns. The first difference is about 0.1 ns. The bench measures the chain with the triangle turning at typ's half period (3.5 ns, against 4.25 ns in the loop at slow_cold), which is a candidate. The second includes the wait from p to the next instant, which depends on where the lock puts the p edges among the instants, so it need not be a latency error. Neither was run further.

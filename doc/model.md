@@ -143,7 +143,7 @@ The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core
 
 What these runs show:
 
-- model_fc_agreement is met at typ, slow_hot and fast_cold (5.7, 6.6 and 0.1%) and missed at slow_cold (12.1%), where the model locks at f_Q/12 and the transistors near f_Q/13.6. The model still runs faster than the transistors wherever the two are not on the same lock step. It leaves out the pulse drivers, 18 to 37 ps from p_q and 37 to 70 ps from p on the drawn core (design notes, "G direct and R_ELD as drawn lines"), and C_T is an estimate.
+- model_fc_agreement is met at typ, slow_hot and fast_cold (5.7, 6.6 and 0.1%) and missed at slow_cold (12.1%), where the model locks at f_Q/12 and the transistors near f_Q/13.6. The model still runs faster than the transistors wherever the two are not on the same lock step. It leaves out the pulse drivers, 18 to 37 ps from p_q and 37 to 70 ps from p on the drawn core (design notes, "G direct and R_ELD as drawn lines"), but 70 ps more in the model's chain moves its f_c by 0.5% or less (scratch run on the same block figures). C_T is an estimate.
 - Before the T, on the core with the long R_ELD and G lines, the same bench read 23 to 32% in the last CI run and 25 to 38% before that. An AC run then gave 35 to 45% less gain and 0.6 to 0.8 rad more lag from the G and R_ELD drivers to the A node than the model's lumped network at 100 to 178 MHz (design notes, "Model limit cycle faster than the transistors").
 - sndr_fast is missed at every corner (48.5 to 56.5 dB) and sndr_slow at slow_hot and slow_cold (56.9 and 55.3 dB). The stretch row is missed everywhere. Against the model before the T (the previous CI run), sndr_fast moved by -2.0, -0.4, -1.6 and +4.3 dB and sndr_slow by +1.1, +2.2, +0.2 and -0.6 dB at typ, slow_hot, slow_cold and fast_cold.
 - The model's slow range runs near f_Q/6 at every corner, while the transistor NSQ locks at f_Q/4 at typ (nsq_osc, 94.6 MHz). The bench holds only the fast range to the transistors.

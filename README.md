@@ -42,7 +42,7 @@ The figures below come from the whole `.ci/run` on a clean clone of commit c7e48
 | decimator_setup_slow, _fast | decimator_flow.setup_slack_*_ns | at least 0 ns | 0.386 slow, 1.728 fast | met |
 | decimator_hold_slow, _fast | decimator_flow.hold_slack_*_ns | at least 0 ns | 0.276 slow, 0.155 fast | met |
 
-In the sampler bench the DAC's pq_dac latencies spread by 2.0, 3.1, 3.9 and 1.4 ps over the slots at the four corners (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 2.1 ps and the limit cycle runs at 130.0 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 1.0002, nsq_duty_gain_mismatch 0.920 at worst and at least 10 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.5 dB at slow_hot, sndr_slow 55.3 dB at slow_cold, model_fc_agreement 12.1% at slow_cold and at most 6.6% elsewhere). `doc/datasheet.md` and its plots were written from the same run.
+In the sampler bench the DAC's slots agree within 0.48, 1.71, 1.91 and 0.83 ps at the four corners, and the pq_dac latencies of every measured edge lie within 2.0, 3.1, 3.9 and 1.4 ps (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 2.1 ps and the limit cycle runs at 130.0 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 1.0002, nsq_duty_gain_mismatch 0.920 at worst and at least 10 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.5 dB at slow_hot, sndr_slow 55.3 dB at slow_cold, model_fc_agreement 12.1% at slow_cold and at most 6.6% elsewhere). `doc/datasheet.md` and its plots were written from the same run.
 
 ![Output spectrum](doc/spectrum_fast.png)
 

@@ -195,10 +195,14 @@ def transistor_fc(run):
     return by_corner
 
 
+def spoken_list(parts):
+    """'a, b and c' from ['a', 'b', 'c']."""
+    return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
+
+
 def trim_text(codes=TRIM_CODES):
     """The trim table in words, e.g. '10 at tt, 00 at ss and 11 at ff'."""
-    parts = [f"{code:02b} at {process}" for process, code in codes.items()]
-    return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
+    return spoken_list([f"{code:02b} at {process}" for process, code in codes.items()])
 
 
 def document(name, rows, power, areas, curves, values):
@@ -206,8 +210,7 @@ def document(name, rows, power, areas, curves, values):
     slow_corner, slow = curves["slow"]
     core_area, cell_area, die_area = areas
     errors = [figure_of(values, corner, "fc_error_pct") for corner in CORNERS]
-    error_parts = [f"{error:.1f}% at {corner}" for corner, error in zip(CORNERS, errors)]
-    error_text = ", ".join(error_parts[:-1]) + " and " + error_parts[-1]
+    error_text = spoken_list([f"{error:.1f}% at {corner}" for corner, error in zip(CORNERS, errors)])
     level_rows = "\n".join(f"| {level} | {fast_value:.1f} | {slow_value:.1f} |"
                            for level, fast_value, slow_value in zip(LEVELS_DBFS, fast, slow))
     return f"""# Diltak datasheet

@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator model datasheet sine-split bench test pytest signoff lock clean layout layout-image extract \
+.PHONY: all modulator model datasheet sine-slow sine-split bench test pytest signoff lock clean layout layout-image extract \
 	crossed crossed-blocks crossed-modulator
 
 all: modulator
@@ -20,6 +20,10 @@ model:
 # doc/datasheet.md and its plots from one whole CI run, e.g. make datasheet RUN=../clone NAME="commit 0123abc"
 datasheet:
 	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)"
+
+# Slow-range SNDR on transistors at typical (outside CI, about 70 CPU minutes)
+sine-slow:
+	signoff sim signoff/long/diltak.toml modulator_sine_slow --corner typ -j 1 --out build/long
 
 # In-band error of the sine record split into sampler timing, DAC drive and loop shaping (schematic)
 sine-split:

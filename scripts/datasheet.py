@@ -19,6 +19,15 @@ sys.path.insert(0, str(ROOT))
 from model import figures, loop, parameters  # noqa: E402
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+
+# The slow range's transistor spectrum is outside CI (make sine-slow), so its figure is written here
+# from that run and not read from the CI run
+SLOW_RANGE_TRANSISTORS = (
+    "The slow range misses 58 dB SNDR on transistors at typ: modulator_sine_slow_typical "
+    "(make sine-slow, outside CI, extracted nsq_core, schematic OTA, sampler and retimer) read "
+    "51.97 dB over 1 MHz at -6 dBFS and 293 kHz, with the loop near f_Q/4.7. "
+    "The model's sndr_slow at typ does not show this miss."
+)
 LEVELS_DBFS = [-60, -50, -40, -30, -20, -12, -6, -3, -1]
 MODEL_RUNS = ["integrator", "passives", "dac", "comparator_fast", "comparator_slow", "sampler_fast", "sampler_slow"]
 EXTRACTED = "extracted nsq_core, schematic sampler"
@@ -249,6 +258,8 @@ Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 f
 Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs), with mismatch samples where the row has them. Rows not met stand in `signoff/pending` with their reasons, and the stretch row gates nothing. Model figures carry thermal noise estimated from `.noise`, because ngspice's devices are silent in transient.
 
 {rows}
+
+{SLOW_RANGE_TRANSISTORS}
 
 ## Area
 

@@ -1,0 +1,79 @@
+Whole modulator, -6 dBFS sine, slow range, coherent record of 512 clocks
+.include ../cells/diltak.spice
+
+.param tq=2.5n edge=200p
+* 3 cycles in 512 clocks of 20 ns (293 kHz), so that the third harmonic, bin 9, lies inside the
+* 1 MHz band (bins 2 to 10)
+.param fin={3/(512*8*tq)} amplitude=0.25
+.csparam record_start=1u
+.csparam stop={1u + 512*8*tq + 8n}
+.csparam fin_value={fin}
+.csparam supply={vdd}
+
+vsupply vdd 0 {vdd}
+vreference vref 0 {vref}
+vrange range 0 0
+veld1 eld1 0 0
+veld0 eld0 0 {vdd}
+* T_d trim code 10, the typical code of scripts/nsq_trim.py
+vtd1 td1 0 {vdd}
+vtd0 td0 0 0
+ibias vdd ibias 10u
+
+* INPUT
+vinputp vinp_source 0 sin(0.5 {amplitude} {fin})
+vinputn vinn_source 0 sin(0.5 {-amplitude} {fin})
+rinputp vinp_source vinp 100
+rinputn vinn_source vinn 100
+
+* CLOCKS
+vclock0 clock0_source 0 pulse(0 {vdd} {1n-edge/2} {edge} {edge} {4*tq-edge} {8*tq})
+vclock1 clock1_source 0 pulse(0 {vdd} {1n+tq-edge/2} {edge} {edge} {4*tq-edge} {8*tq})
+vclock2 clock2_source 0 pulse(0 {vdd} {1n+2*tq-edge/2} {edge} {edge} {4*tq-edge} {8*tq})
+vclock3 clock3_source 0 pulse(0 {vdd} {1n+3*tq-edge/2} {edge} {edge} {4*tq-edge} {8*tq})
+rclock0 clock0_source clk0 50
+rclock1 clock1_source clk1 50
+rclock2 clock2_source clk2 50
+rclock3 clock3_source clk3 50
+
+xdut vinp vinn vref ibias range eld1 eld0 td1 td0 clk0 clk1 clk2 clk3
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd 0 diltak
+
+* DECIMATOR INPUT LOADS
+cbit0 bit0 0 5f
+cbit1 bit1 0 5f
+cbit2 bit2 0 5f
+cbit3 bit3 0 5f
+cbit4 bit4 0 5f
+cbit5 bit5 0 5f
+cbit6 bit6 0 5f
+cbit7 bit7 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xdut.outp xdut.outn xdut.p xdut.pq_dac
+* the tolerance and the steps of modulator_dc's slow range: four times the fast range's slot
+option reltol=5e-4
+tran 50p $&stop 0 200p
+wrdata sine.txt clk0 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7
+let p = v(xdut.p)
+let pq = v(xdut.pq_dac)
+wrdata pq.txt clk0 p pq
+let out = v(xdut.outp) - v(xdut.outn)
+wrdata integrator.txt clk0 out
+let swing = vecmax(abs(v(xdut.outp) - 0.6))
+let swingn = vecmax(abs(v(xdut.outn) - 0.6))
+echo "integrator_swing_v = $&swing"
+echo "integrator_swing_n_v = $&swingn"
+let start_ns = record_start*1e9
+echo "f_in_hz = 292968.75"
+echo "fs_hz = 5e7"
+echo "band_hz = 1e6"
+echo "record_start_ns = $&start_ns"
+echo "clocks = 512"
+echo "range = slow"
+echo "vdd = $&supply"
+.endc
+.end

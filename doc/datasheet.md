@@ -70,6 +70,8 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 | trim_table | at most 0 codes | 0 | typ | extracted nsq_core, schematic sampler | met |
 | nsq_fc_fast (nsq_core) | 120 to 220 MHz | 118 | slow_cold | extracted nsq_core, schematic sampler | not met |
 
+The slow range misses 58 dB SNDR on transistors at typ: modulator_sine_slow_typical (make sine-slow, outside CI, extracted nsq_core, schematic OTA, sampler and retimer) read 51.97 dB over 1 MHz at -6 dBFS and 293 kHz, with the loop near f_Q/4.7. The model's sndr_slow at typ does not show this miss.
+
 ## Area
 
 | Block | Area |

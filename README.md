@@ -60,7 +60,7 @@ Run the tests (pytest on the measurement scripts, the layout and its extraction,
 
     make test
 
-One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI).
+One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors at typ is `make sine-slow` (signoff/long/diltak.toml, row modulator_sine_slow_typical, about 70 CPU minutes, outside CI); its last run read 51.97 dB against 58 (signoff/pending).
 
 `make crossed` runs the block benches at the crossed corners of signoff/crossed/diltak.toml (supply, temperature, MOS process and passives set apart), and modulator_dc at three of them, outside CI. Their figures are in `doc/design_notes.md`, "Crossed corners".
 

@@ -643,3 +643,12 @@ With block figures from the model bench's own runs at each corner, the model's N
 - Fix: the core carries a T of short lines in their place, and the model carries the T as one more state, its middle node (doc/model.md).
 - The model bench at each corner on the new core (`signoff sim`, one run a corner, and the clean-clone CI of c7e484a) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"). In a scratch run of the model on the CI's block figures, 30 to 70 ps more in the chain moved the model's f_c by 0.5% or less at every corner (131.5 to 130.8 MHz at slow_cold), so they do not explain the 12%.
 - At slow_cold the model's loop takes 1.50 to 1.54 ns from the A node to p at 14.8 to 16.9 mV/ns, against 1.62 ns at about 16 mV/ns in the transistor loop (probe run), and its mean p-to-p_q delay is about 0.98 ns (674 ps of latency and half a slot of wait) against 1.10 ns. The first difference is about 0.1 ns. The bench measures the chain with the triangle turning at typ's half period (3.5 ns, against 4.25 ns in the loop at slow_cold), which is a candidate. The second includes the wait from p to the next instant, which depends on where the lock puts the p edges among the instants, so it need not be a latency error. Neither was run further.
+
+## Slow range on transistors
+
+The slow range had no transistor run with a sine. benches/modulator_sine_slow.sp (make sine-slow, signoff/long/diltak.toml) is modulator_sine at 50 MHz with a -6 dBFS tone at 293 kHz, whose third harmonic falls in the 1 MHz band. On the extraction of the drawn core with the T of G direct and R_ELD (make extract), schematic OTA, sampler and retimer, at typ, it read 51.97 dB against the 58 dB of the specification, with the loop at 84.6 MHz (f_Q/4.7).
+
+- Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes.
+- Route: G's drivers take the DAC's p_q in the slow range. A transmission-gate choice of p_q at the drivers' gates (2 and 4 um) added 43 ps to the G path in a driver bench (sampler output stage, driver, T and tee as loads; scratch) and, on a hand-patched copy of the extraction, lost 3.6 MHz of fast-range f_c at typ and 1.4 MHz at slow_cold (nsq_osc, scratch), so it is dropped. Tristate drivers with source-side enables (32 and 16 um on the fast driver, 4 and 2 um inputs on the slow one) added 12 ps in the same driver bench (mean of both edges) and are the form to draw. The slow driver's weaker pull moves only the slow range's NSQ gain, which the integrator's gain suppresses in the DC error.
+- Not built yet: the drivers, their layout, the retimer in nsq_osc's slow run and the DAC merge's latency in the model's slow range.
+

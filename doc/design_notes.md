@@ -649,6 +649,6 @@ With block figures from the model bench's own runs at each corner, the model's N
 The slow range had no transistor run with a sine. benches/modulator_sine_slow.sp (make sine-slow, signoff/long/diltak.toml) is modulator_sine at 50 MHz with a -6 dBFS tone at 293 kHz, whose third harmonic falls in the 1 MHz band. On the extraction of the drawn core with the T of G direct and R_ELD (make extract), schematic OTA, sampler and retimer, at typ, it read 51.97 dB against the 58 dB of the specification, with the loop at 84.6 MHz (f_Q/4.7).
 
 - Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes.
-- Route: G's drivers take the DAC's p_q in the slow range. A transmission-gate choice of p_q at the drivers' gates (2 and 4 um) added 43 ps to the G path in a driver bench (sampler output stage, driver, T and tee as loads; scratch) and, on a hand-patched copy of the extraction, lost 3.6 MHz of fast-range f_c at typ and 1.4 MHz at slow_cold (nsq_osc, scratch), so it is dropped. Tristate drivers with source-side enables (32 and 16 um on the fast driver, 4 and 2 um inputs on the slow one) added 12 ps in the same driver bench (mean of both edges) and are the form to draw. The slow driver's weaker pull moves only the slow range's NSQ gain, which the integrator's gain suppresses in the DC error.
+- Route: G's drivers take the DAC's p_q in the slow range. A transmission-gate choice of p_q at the drivers' gates (2 and 4 um) added 43 ps to the G path in a driver bench (sampler output stage, driver, T and tee as loads; scratch) and, on a hand-patched copy of the extraction, lost 3.6 MHz of fast-range f_c at typ and 1.4 MHz at slow_cold (nsq_osc, scratch), so it is dropped. Tristate drivers with source-side enables (32 and 16 um on the fast driver, 4 and 2 um inputs on the slow one) added 12 ps in the same driver bench (mean of both edges) and are the form to draw. The slow driver's weaker pull should move only the slow range's NSQ gain, which the loop's integrator suppresses in the DC error (an expectation, not yet run).
 - Not built yet: the drivers, their layout, the retimer in nsq_osc's slow run and the DAC merge's latency in the model's slow range.
 

@@ -21,7 +21,7 @@ model:
 datasheet:
 	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)"
 
-# Slow-range SNDR on transistors at typical (outside CI, about 70 CPU minutes)
+# Slow-range SNDR on transistors at typical (outside CI, about 70 minutes a run)
 sine-slow:
 	signoff sim signoff/long/diltak.toml modulator_sine_slow --corner typ -j 1 --out build/long
 

@@ -60,7 +60,7 @@ Run the tests (pytest on the measurement scripts, the layout and its extraction,
 
     make test
 
-One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors at typ is `make sine-slow` (signoff/long/diltak.toml, row modulator_sine_slow_typical, about 70 CPU minutes, outside CI); its last run read 51.97 dB against 58 (signoff/pending).
+One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors at typ is `make sine-slow` (signoff/long/diltak.toml, row modulator_sine_slow_typical, outside CI; one run took 69 minutes of wall time with other runs on the cores); its last run read 51.97 dB against 58 (signoff/pending).
 
 `make crossed` runs the block benches at the crossed corners of signoff/crossed/diltak.toml (supply, temperature, MOS process and passives set apart), and modulator_dc at three of them, outside CI. Their figures are in `doc/design_notes.md`, "Crossed corners".
 
@@ -131,30 +131,30 @@ The benches drive inputs through 100 Ohm per side and the four clock phases thro
 
 ## CPU time
 
-Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit c7e484a named above, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). The four modulator_dc runs start two ngspice runs each, so for much of the run more than eight ngspice runs shared the eight cores and a run's seconds are above its own CPU time.
+Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit 794ced0, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). The four modulator_dc runs start two ngspice runs each, so for much of the run more than eight ngspice runs shared the eight cores and a run's seconds are above its own CPU time.
 
 signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 68 | 1 |
-| integrator_loop | 4 | 11 | 3 |
-| model | 44 | 512 | 12 |
-| modulator_dc | 8 | 12623 | 1578 |
-| modulator_sine | 1 | 3022 | 3022 |
-| nsq_gain | 1 | 380 | 380 |
-| nsq_mismatch | 32 | 3140 | 98 |
-| nsq_osc | 17 | 944 | 56 |
-| sampler | 4 | 1120 | 280 |
-| sampler_aperture | 4 | 1093 | 273 |
-| total | 243 | 22912 | |
+| comparator | 128 | 51 | 0 |
+| integrator_loop | 4 | 8 | 2 |
+| model | 44 | 630 | 14 |
+| modulator_dc | 8 | 12400 | 1550 |
+| modulator_sine | 1 | 2796 | 2796 |
+| nsq_gain | 1 | 321 | 321 |
+| nsq_mismatch | 32 | 2672 | 83 |
+| nsq_osc | 17 | 802 | 47 |
+| sampler | 4 | 1082 | 270 |
+| sampler_aperture | 4 | 1046 | 262 |
+| total | 243 | 21808 | |
 
-signoff/nsq_core.toml: nsq_osc, 4 runs, 260 seconds.
+signoff/nsq_core.toml: nsq_osc, 4 runs, 227 seconds.
 
 - decimator_flow took 3 min 29 s of user CPU in a scratch run of `flow/decimator.sh`; its folder holds no ngspice deck, so the table does not count it.
 - sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
-The whole `.ci/run` took 1 h 2 min 11 s of wall time and 320 CPU minutes (GNU time: 19,124 s user and 67 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The previous run (commit 5ded195) took 97.6 minutes and 515 CPU minutes. Every bench took 32 to 53% fewer seconds than in that run. The sampler benches, which do not simulate the core, are among them, so part of the gain is less contention for the cores and part the extracted core's 100 fewer rppd segments, and the two were not separated. The wall time is set by modulator_sine, the longest single run (50 minutes here), which starts 10 minutes in, behind the NSQ benches. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
+The whole `.ci/run` took 56 min 43 s of wall time and 301 CPU minutes (GNU time: 17,991 s user and 62 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The circuits are those of commit c7e484a, whose run took 62 minutes and 320 CPU minutes; here every bench took 2 to 27% fewer seconds but the model bench, which took 23% more. Circuits, benches and model are the same in both runs, so the differences come from how the runs shared the cores. The wall time is set by modulator_sine, the longest single run (47 minutes here). The slow-range sine (make sine-slow) is not part of CI. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
 
 ## Documents
 

@@ -50,9 +50,9 @@ rinputn xn_source xn 100
 vgroundp dacp 0 0.35
 vgroundn dacn 0 0.35
 
-* DAC drivers and the sampler's slow arms held static
+* DAC drivers held static
 xcore xp xn dacp dacn p pq pqb 0 vdd eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
-xsampler p clk0 clk1 clk2 clk3 range 0 vdd pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
 
 * RETIMER INPUT LOADS
 cs0 s0 0 3f

@@ -1,4 +1,4 @@
-NSQ limit cycle at zero input, with the sampler and the retimer in the loop, fast and slow range
+NSQ limit cycle at zero input, with the sampler in the loop, fast and slow range
 
 .param tq=625p edge=50p rangelevel={vdd}
 * T_d trim code, 0 to 3 (2 is the code chosen at tt)
@@ -33,20 +33,18 @@ rinputn xn_source xn 100
 vgroundp dacp 0 0.35
 vgroundn dacn 0 0.35
 
-* the retimer gives the DAC's p_q, which G takes in the slow range
-xcore xp xn dacp dacn p pq pqb pq_dac pqb_dac eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
-xsampler p clk0 clk1 clk2 clk3 range pq_dac pqb_dac pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
-xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac
-+ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd 0 retimer
+* DAC drivers held static
+xcore xp xn dacp dacn p pq pqb 0 vdd eld1 eld0 td1 td0 range icomp vref vdd 0 nsq_core
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
 
-* DECIMATOR INPUT LOADS
-cbit0 bit0 0 5f
-cbit1 bit1 0 5f
-cbit2 bit2 0 5f
-cbit3 bit3 0 5f
-cbit4 bit4 0 5f
-cbit5 bit5 0 5f
-cbit6 bit6 0 5f
-cbit7 bit7 0 5f
+* RETIMER INPUT LOADS
+cs0 s0 0 3f
+cs1 s1 0 3f
+cs2 s2 0 3f
+cs3 s3 0 3f
+cs4 s4 0 3f
+cs5 s5 0 3f
+cs6 s6 0 3f
+cs7 s7 0 3f
 
 .end

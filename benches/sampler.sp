@@ -2,15 +2,13 @@ Sampler and retimer, p stepped by T_Q through the eight sampling instants
 
 .include ../cells/dac.spice
 
-.param tq=625p edge=50p start=1n rangelevel={vdd}
+.param tq=625p edge=50p start=1n
 .csparam slot={tq}
 .csparam clock_edge={edge}
 .csparam clock_start={start}
 .csparam supply={vdd}
 
 vsupply vdd 0 {vdd}
-* range pin of the sampler: pq takes the early merge in the fast range and the DAC's p_q in the slow
-vrange range 0 {rangelevel}
 
 * CLOCKS
 vclock0 clock0_source 0 pulse(0 {vdd} {start-edge/2} {edge} {edge} {4*tq-edge} {8*tq})
@@ -65,7 +63,7 @@ vpulse pulse_source 0 pwl(
 rpulse pulse_source p 100
 
 * DEVICES UNDER TEST
-xsampler p clk0 clk1 clk2 clk3 range pq_dac pqb_dac pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
 xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
 vground vss 0 0
@@ -114,7 +112,6 @@ foreach range 0 1
     alterparam tq=2.5n
     alterparam edge=200p
     alterparam start=4n
-    alterparam rangelevel=0
     reset
   end
   let stop = clock_start + 19*8*slot

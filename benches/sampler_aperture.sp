@@ -139,9 +139,7 @@ vpulse pulse_source 0 pwl(
 rpulse pulse_source p 100
 
 * DEVICES UNDER TEST
-* fast range: the early merge drives pq
-vrange range 0 {vdd}
-xsampler p clk0 clk1 clk2 clk3 range pq_dac pqb_dac pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
 xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
 vground vss 0 0
 

@@ -38,9 +38,7 @@ vpulse pulse_source 0 pwl(0 0 {instant+index*quantum-15p} 0 {instant+index*quant
 rpulse pulse_source p 100
 
 * DEVICE UNDER TEST
-* fast range; the slow arms' DAC inputs are held
-vrange range 0 {vdd}
-xsampler p clk0 clk1 clk2 clk3 range 0 vdd pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
 vground vss 0 0
 
 * PULSE DRIVER LOADS

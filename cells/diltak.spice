@@ -14,7 +14,7 @@ xintegrator vinp vinn vgp vgn outp outn ibias icomp range vdd vss integrator
 xcore outn outp vgp vgn p pq pqb pq_dac pqb_dac eld1 eld0 td1 td0 range icomp vref vdd vss nsq_core
 
 * SAMPLER AND RETIMER
-xsampler p clk0 clk1 clk2 clk3 range pq_dac pqb_dac pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss sampler
 xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd vss retimer
 
 * ESTIMATED WIRE LOADS

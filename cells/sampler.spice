@@ -74,7 +74,7 @@ xa_n out a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2
 xb_n out b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
 .ends merge_nor
 
-.subckt sampler p clk0 clk1 clk2 clk3 range pq_dac pqb_dac pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
+.subckt sampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
 
 * PULSE BUFFERS
 * One buffer for the instants that decide on rising phase edges and one for those on falling
@@ -125,45 +125,14 @@ xpair45 pair45 window4 window5 vdd vss merge_nand wn=1u wp=1u
 xpair67 pair67 window6 window7 vdd vss merge_nand wn=1u wp=1u
 xhalf0 first_half pair01 pair23 vdd vss merge_nor wn=1.5u wp=3u
 xhalf1 second_half pair45 pair67 vdd vss merge_nor wn=1.5u wp=3u
-* half as wide again as the first cut's 2u/3u, for the stacks in the output arms: the mean p to
-* pq and pqb latency reads 401 ps at typ and 613 ps at slow_cold, against 399 and 612 ps with the
-* plain 8u/4u inverters (the model bench's sampler deck, scratch runs)
-xmerge merged first_half second_half vdd vss merge_nand wn=3u wp=4.5u
+xmerge merged first_half second_half vdd vss merge_nand wn=2u wp=3u
 
 * OUTPUT DRIVERS
-* pq and pqb each drive the NSQ's G and R_ELD driver. Each is two tristate arms with their
-* enables at the supply side: the early merge in the fast range, and in the slow range the DAC's
-* p_q, two slots later. With G on the early p_q the slow range locked at 2 slots high and 2 low.
-* The local range inverter is wide, because rangeb holds the PMOS enables' gates against the
-* charge that each pq edge couples in.
-xrangep rangeb range vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrangen rangeb range vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Fast arms: the 8u/4u inputs of the inverters they replace, enables four times as wide. Wider
-* enables (96u/48u, 192u/96u) slowed nsq_osc's loop at slow_cold by their node capacitance.
-xcomp_out_p pqb merged comp_fp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcomp_out_pe comp_fp rangeb vdd vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xcomp_out_n pqb merged comp_fn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcomp_out_ne comp_fn range vss vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* a sixth wider than before, for the stack in the pq arm
-xtrue_pre_p merged_bar merged vdd vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xtrue_pre_n merged_bar merged vss vss sg13_lv_nmos w=1.75u l=0.13u as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xtrue_out_p pq merged_bar true_fp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtrue_out_pe true_fp rangeb vdd vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xtrue_out_n pq merged_bar true_fn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtrue_out_ne true_fn range vss vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* Slow arms: one small inverter on each DAC line, 1.5 um of gate beside the DAC's 24 um, so its
-* matched edges hold; a 2.5 ns slot leaves time for the small arms' edges, and their drains are
-* all they add to pq in the fast range.
-xdac_inv_p dac_bar pq_dac vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdac_inv_n dac_bar pq_dac vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdacb_inv_p dacb_bar pqb_dac vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdacb_inv_n dacb_bar pqb_dac vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtrue_slow_p pq dac_bar true_sp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtrue_slow_pe true_sp range vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtrue_slow_n pq dac_bar true_sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrue_slow_ne true_sn rangeb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcomp_slow_p pqb dacb_bar comp_sp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcomp_slow_pe comp_sp range vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcomp_slow_n pqb dacb_bar comp_sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcomp_slow_ne comp_sn rangeb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pq and pqb each drive the NSQ's G and R_ELD drivers
+xcomp_out_p pqb merged vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomp_out_n pqb merged vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtrue_pre_p merged_bar merged vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtrue_pre_n merged_bar merged vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtrue_out_p pq merged_bar vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtrue_out_n pq merged_bar vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends sampler

@@ -167,3 +167,8 @@ The plan was reviewed against the specification before design work, and a second
      - The datasheet's td[1:0] row and two design notes gave code 11 at ff, where the trim table holds 10.
      - scripts/datasheet.py writes the row from TRIM_CODES of scripts/nsq_trim.py, and the notes give the table's codes.
      - tests/test_datasheet.py holds the datasheet's trim text to TRIM_CODES.
+   * - W14
+     - major
+     - Since the T, the slow range locks near f_Q/4 at typ: 51.97 dB SNDR, start-up 1550 ns.
+     - Open: G on the DAC's p_q starts in 253 ns but reads 47.1 dB; kept out.
+     - make sine-slow; modulator_dc at typ.

@@ -216,10 +216,9 @@ def typical_slow():
         c_f=4 * fast.c_f,
         # fitted so that the NSQ alone runs at 66.1 MHz, as nsq_osc's slow range at typ
         chain_delay=1.75e-9,
-        # G takes the DAC merge's p_q in the slow range: the model bench's sampler deck at typ with
-        # the retimer reads 5699 ps rising and 5657 ps falling (scratch run)
-        latency_rise=5699e-12,
-        latency_fall=5657e-12,
+        # sampler bench at typ: latency_slow_ps 570, the falling edge taken 19 ps earlier
+        latency_rise=570e-12,
+        latency_fall=551e-12,
     )
 
 

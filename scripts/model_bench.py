@@ -63,9 +63,6 @@ SAMPLER_TIMING = {"fast": (625e-12, 50e-12), "slow": (2.5e-9, 200e-12)}   # T_Q 
 SAMPLER_STEP = {"fast": "25p", "slow": "100p"}
 LEAD_SLOTS = 16
 PULSE_SPACING = 3                          # coprime to 8, so eight pulses start in every slot once
-# In the slow range p_q is the DAC merge's, two slots after its instant and the gates after it,
-# so each edge is looked for within three slots; the next pulse's edges come three slots later.
-LATENCY_WINDOW_SLOTS = 3
 PULSE_EDGE = 30e-12
 
 # ESTIMATES PRINTED WITH THE FIGURES
@@ -398,18 +395,11 @@ def sampler_deck(header, netlist, range_name):
         f"x{net}_load{index}_n {net}_load {net} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
         f"x{net}_load{index}_p {net}_load {net} vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
         for net in ("pq", "pqb") for index in range(4))
-    dac_loads = "\n".join(
-        f"x{net}_dac_n {net}_dac_load {net} 0 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
-        f"x{net}_dac_p {net}_dac_load {net} vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u"
-        for net in ("pq_dac", "pqb_dac"))
-    bits = "\n".join(f"cbit{index} bit{index} 0 5f" for index in range(8))
-    range_level = "{vdd}" if range_name == "fast" else "0"
+    retimer = "\n".join(f"cs{index} s{index} 0 3f" for index in range(8))
     return f"""Sampler latency from p to p_q, {range_name} range
 .include {header}
 .include {netlist}
 vsupply vdd 0 {{vdd}}
-* pq takes the early merge in the fast range and the retimer's p_q in the slow range
-vrange range 0 {range_level}
 
 * CLOCKS
 {clocks}
@@ -419,16 +409,13 @@ vrange range 0 {range_level}
 vpulse pulse_source 0 pwl({pulse})
 rpulse pulse_source p 100
 
-xsampler p clk0 clk1 clk2 clk3 range pq_dac pqb_dac pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
-xretimer s0 s1 s2 s3 s4 s5 s6 s7 clk0 clk1 clk2 clk3 pq_dac pqb_dac
-+ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 vdd 0 retimer
+xsampler p clk0 clk1 clk2 clk3 pq pqb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 sampler
 
-* PULSE DRIVER, DAC DRIVER AND DECIMATOR LOADS
+* PULSE DRIVER AND RETIMER LOADS
 {loads}
 cpq_load pq_load 0 10f
 cpqb_load pqb_load 0 10f
-{dac_loads}
-{bits}
+{retimer}
 
 .control
 set num_threads=1
@@ -554,9 +541,9 @@ def sampler_figures(time, p, pq, start, slot, instants, threshold):
     for instant in instants:
         for edges, latencies, taken in ((q_rise, rises, instant), (q_fall, falls, instant + 1)):
             moment = start + taken * slot
-            later = edges[(edges > moment) & (edges < moment + LATENCY_WINDOW_SLOTS * slot)]
+            later = edges[(edges > moment) & (edges < moment + 2 * slot)]
             if not len(later):
-                raise MeasurementError(f"no p_q edge within {LATENCY_WINDOW_SLOTS} slots of instant {taken}")
+                raise MeasurementError(f"no p_q edge within two slots of instant {taken}")
             latencies[taken % 8] = later[0] - moment
     if np.any(np.isnan(rises)) or np.any(np.isnan(falls)):
         raise MeasurementError("the pattern did not reach every slot")

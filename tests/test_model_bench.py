@@ -171,16 +171,6 @@ def test_sampler_latencies_and_slot_offsets():
         assert figures[f"offset_slot{index}_ps"] == pytest.approx(expected[index], abs=1.5)
 
 
-def test_sampler_slow_latency_beyond_two_slots():
-    # in the slow range p_q is the DAC merge's, about 2.2 slots after its instant
-    rise = 5.50e-9 + np.arange(8) * 2e-12
-    fall = np.full(8, 5.45e-9)
-    time, p, pq, start, slot, instants = sampler_record("slow", rise, fall)
-    figures = sampler_figures(time, p, pq, start, slot, instants, VDD / 2)
-    assert figures["latency_rise_ps"] == pytest.approx(5507.0, abs=2.5)
-    assert figures["latency_fall_ps"] == pytest.approx(5450.0, abs=2.5)
-
-
 def test_sampler_missing_edge_fails():
     rise = np.full(8, 520e-12)
     time, p, pq, start, slot, instants = sampler_record("slow", rise, rise)

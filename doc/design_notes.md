@@ -632,7 +632,7 @@ The kit's rppd puts the capacitance of its body, about 0.1 fF/um at w = 0.5 um (
 
 - nsq_gain at typ reads 1.0002 of the declared gain with nsq_td at 0.94 ns (code 10), and the 16 nsq_mismatch samples read 0.920 to 1.014 at slow_cold and 0.923 to 1.023 at slow_hot, with 10 to 12 cycles each.
 - The slow range locks at f_Q/4 at typ (94.6 MHz) and near f_Q/6 elsewhere (67 to 74 MHz). Code 00 at typ and a 50% larger slow bank (scratch runs) left typ at f_Q/4 and moved fast_cold to f_Q/4 as well, so the bank does not set that lock. With the lines gone, the sampled feedback reaches the A node a latency and a wait after p, and in the slow range that is about a slot and a half. The chain's bank does not settle within a half period there, so its delay shrinks with the period, and a loop of 2 slots high and 2 low sustains itself. In the modulator at typ (modulator_dc) the slow range repeats every 4.05 slots, and its 200 ns mean swings by up to 1.6% for the whole first level, so startup_slow reads 1550 ns there (252 ns before the T).
-- Scratch runs of the slow-range nsq_osc deck with the retimer added and the G and T drivers fed from the DAC's p_q, two slots later, locked at f_Q/10 (39.1, 39.9 and 39.3 MHz at typ, fast_cold and slow_cold), the 40 MHz that the slow range aims for. That needs a range-switched choice of p_q in front of the G drivers, the retimer in the NSQ benches' slow runs and the DAC merge's latency in the model's slow range, and it was not built here. The slow-range decks of modulator_dc with the same change (scratch copies of this section's runs, the G and T drivers on pq_dac and pqb_dac) gave startup_slow 250, 205 and 248 ns and dc_error_slow 0.58, 0.39 and 0.78% at typ, slow_cold and fast_cold, with the loop repeating every 13 to 14 slots at zero input. The model with the DAC merge's slow latency from the CI's sampler bench (5.35 to 5.76 ns) on the CI's block figures (scratch runs) puts the slow NSQ alone at 40.5 to 41.5 MHz at every corner, as the transistors, and sndr_slow at 58.3, 59.2, 56.2 and 61.5 dB at typ, slow_hot, slow_cold and fast_cold (59.2, 56.9, 55.3 and 62.9 dB with the early p_q), with the count per clock 4 to 7 dB better.
+- Scratch runs of the slow-range nsq_osc deck with the retimer added and the G and T drivers fed from the DAC's p_q, two slots later, locked at f_Q/10 (39.1, 39.9 and 39.3 MHz at typ, fast_cold and slow_cold), the 40 MHz that the slow range aims for. With the sine, that route loses more SNDR than it gains in start-up ("Slow range on transistors" below), so it is not built. The slow-range decks of modulator_dc with the same change (scratch copies of this section's runs, the G and T drivers on pq_dac and pqb_dac) gave startup_slow 250, 205 and 248 ns and dc_error_slow 0.58, 0.39 and 0.78% at typ, slow_cold and fast_cold, with the loop repeating every 13 to 14 slots at zero input. The model with the DAC merge's slow latency from the CI's sampler bench (5.35 to 5.76 ns) on the CI's block figures (scratch runs) puts the slow NSQ alone at 40.5 to 41.5 MHz at every corner, as the transistors, and sndr_slow at 58.3, 59.2, 56.2 and 61.5 dB at typ, slow_hot, slow_cold and fast_cold (59.2, 56.9, 55.3 and 62.9 dB with the early p_q), with the count per clock 4 to 7 dB better.
 
 
 ## Model limit cycle faster than the transistors
@@ -646,9 +646,9 @@ With block figures from the model bench's own runs at each corner, the model's N
 
 ## Slow range on transistors
 
-The slow range had no transistor run with a sine. benches/modulator_sine_slow.sp (make sine-slow, signoff/long/diltak.toml) is modulator_sine at 50 MHz with a -6 dBFS tone at 293 kHz, whose third harmonic falls in the 1 MHz band. On the extraction of the drawn core with the T of G direct and R_ELD (make extract), schematic OTA, sampler and retimer, at typ, it read 51.97 dB against the 58 dB of the specification, with the loop at 84.6 MHz (f_Q/4.7).
+The slow range has one transistor run with a sine. benches/modulator_sine_slow.sp (make sine-slow, signoff/long/diltak.toml) is modulator_sine at 50 MHz with a -6 dBFS tone at 293 kHz, whose third harmonic falls in the 1 MHz band. On the extraction of the drawn core with the T of G direct and R_ELD (make extract), schematic OTA, sampler and retimer, at typ, it reads 51.97 dB against the 58 dB of the specification, with the loop at 84.6 MHz (f_Q/4.7). modulator_dc's startup_slow reads 1550 ns at typ in the clean-clone CI of 794ced0. Both stay unmet.
 
-- Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes.
-- Route: G's drivers take the DAC's p_q in the slow range. A transmission-gate choice of p_q at the drivers' gates (2 and 4 um) added 43 ps to the G path in a driver bench (sampler output stage, driver, T and tee as loads; scratch) and, on a hand-patched copy of the extraction, lost 3.6 MHz of fast-range f_c at typ and 1.4 MHz at slow_cold (nsq_osc, scratch), so it is dropped. Tristate drivers with source-side enables (32 and 16 um on the fast driver, 4 and 2 um inputs on the slow one) added 12 ps in the same driver bench (mean of both edges) and are the form to draw. The slow driver's weaker pull should move only the slow range's NSQ gain, which the loop's integrator suppresses in the DC error (an expectation, not yet run).
-- Not built yet: the drivers, their layout, the retimer in nsq_osc's slow run and the DAC merge's latency in the model's slow range.
-
+- Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes. The 200 ns mean swings by up to 1.6% at zero input, which sets startup_slow.
+- Tried: G fed from the DAC's p_q in the slow range, two slots later than the early p_q. Drawn as tristate G drivers inside nsq_core on a hand-patched copy of the extraction (scratch), modulator_dc at typ read startup_slow 252.5 ns and dc_error_slow 0.68%, but modulator_sine_slow read 47.09 dB with the loop at 35.2 MHz, the third harmonic at -52.7 dBc and the integrator output 0.60 V from its 0.6 V common mode on each side, that is at the rails. A lower loop frequency makes a larger carrier triangle at the integrator output, which is the likely cause of the clipping; that was not split further. The same choice built into the sampler's output stage read startup_slow 257.5 ns, and its sine did not finish within the session. The route mends the start-up and loses more SNDR, so it is not built.
+- In the sampler variant, nsq_osc's fast range at slow_cold fell to 117.3 to 117.5 MHz with enables of 96u/48u or 192u/96u in series with the output inverters, and held at 118.15 MHz with 32u/16u enables and an 8u/4u range inverter (scratch runs).
+- The circuit before the T (its nsq, layout, model network and trim table, code 00 at tt) has no slow-range sine reading: its run did not finish within the bench's 150 minutes with other runs on the cores. Whether it meets 58 dB there is open, so the T stays.

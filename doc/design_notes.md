@@ -649,6 +649,6 @@ With block figures from the model bench's own runs at each corner, the model's N
 The slow range has one transistor run with a sine. benches/modulator_sine_slow.sp (make sine-slow, signoff/long/diltak.toml) is modulator_sine at 50 MHz with a -6 dBFS tone at 293 kHz, whose third harmonic falls in the 1 MHz band. On the extraction of the drawn core with the T of G direct and R_ELD (make extract), schematic OTA, sampler and retimer, at typ, it reads 51.97 dB against the 58 dB of the specification, with the loop at 84.6 MHz (f_Q/4.7). modulator_dc's startup_slow reads 1550 ns at typ in the clean-clone CI of 794ced0. Both stay unmet.
 
 - Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes. The 200 ns mean swings by up to 1.6% at zero input, which sets startup_slow.
-- Tried: G fed from the DAC's p_q in the slow range, two slots later than the early p_q. Drawn as tristate G drivers inside nsq_core on a hand-patched copy of the extraction (scratch), modulator_dc at typ read startup_slow 252.5 ns and dc_error_slow 0.68%, but modulator_sine_slow read 47.09 dB with the loop at 35.2 MHz, the third harmonic at -52.7 dBc and the integrator output 0.60 V from its 0.6 V common mode on each side, that is at the rails. A lower loop frequency makes a larger carrier triangle at the integrator output, which is the likely cause of the clipping; that was not split further. The same choice built into the sampler's output stage read startup_slow 257.5 ns, and its sine did not finish within the session. The route mends the start-up and loses more SNDR, so it is not built.
+- Tried: G fed from the DAC's p_q in the slow range, two slots later than the early p_q. Drawn as tristate G drivers inside nsq_core on a hand-patched copy of the extraction (scratch), modulator_dc at typ read startup_slow 252.5 ns and dc_error_slow 0.68%, but modulator_sine_slow read 47.09 dB with the loop at 35.2 MHz, the third harmonic at -52.7 dBc and the integrator output 0.60 V from its 0.6 V common mode on each side, that is at the rails. A lower loop frequency makes a larger carrier triangle at the integrator output, which is the likely cause of the clipping; that was not split further. The same choice built into the sampler's output stage read startup_slow 257.5 ns and 48.03 dB on the sine, with the loop at 33.0 MHz and the integrator output again at the rails (sndr.py run by hand on the finished record). The route mends the start-up and loses more SNDR, so it is not built.
 - In the sampler variant, nsq_osc's fast range at slow_cold fell to 117.3 to 117.5 MHz with enables of 96u/48u or 192u/96u in series with the output inverters, and held at 118.15 MHz with 32u/16u enables and an 8u/4u range inverter (scratch runs).
 - The circuit before the T (its nsq, layout, model network and trim table, code 00 at tt) has no slow-range sine reading: its run did not finish within the bench's 150 minutes with other runs on the cores. Whether it meets 58 dB there is open, so the T stays.

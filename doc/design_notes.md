@@ -632,7 +632,7 @@ The kit's rppd puts the capacitance of its body, about 0.1 fF/um at w = 0.5 um (
 
 - nsq_gain at typ reads 1.0002 of the declared gain with nsq_td at 0.94 ns (code 10), and the 16 nsq_mismatch samples read 0.920 to 1.014 at slow_cold and 0.923 to 1.023 at slow_hot, with 10 to 12 cycles each.
 - The slow range locks at f_Q/4 at typ (94.6 MHz) and near f_Q/6 elsewhere (67 to 74 MHz). Code 00 at typ and a 50% larger slow bank (scratch runs) left typ at f_Q/4 and moved fast_cold to f_Q/4 as well, so the bank does not set that lock. With the lines gone, the sampled feedback reaches the A node a latency and a wait after p, and in the slow range that is about a slot and a half. The chain's bank does not settle within a half period there, so its delay shrinks with the period, and a loop of 2 slots high and 2 low sustains itself. In the modulator at typ (modulator_dc) the slow range repeats every 4.05 slots, and its 200 ns mean swings by up to 1.6% for the whole first level, so startup_slow reads 1550 ns there (252 ns before the T).
-- Scratch runs of the slow-range nsq_osc deck with the retimer added and the G and T drivers fed from the DAC's p_q, two slots later, locked at f_Q/10 (39.1, 39.9 and 39.3 MHz at typ, fast_cold and slow_cold), the 40 MHz that the slow range aims for. With the sine, that route loses more SNDR than it gains in start-up ("Slow range on transistors" below), so it is not built. The slow-range decks of modulator_dc with the same change (scratch copies of this section's runs, the G and T drivers on pq_dac and pqb_dac) gave startup_slow 250, 205 and 248 ns and dc_error_slow 0.58, 0.39 and 0.78% at typ, slow_cold and fast_cold, with the loop repeating every 13 to 14 slots at zero input. The model with the DAC merge's slow latency from the CI's sampler bench (5.35 to 5.76 ns) on the CI's block figures (scratch runs) puts the slow NSQ alone at 40.5 to 41.5 MHz at every corner, as the transistors, and sndr_slow at 58.3, 59.2, 56.2 and 61.5 dB at typ, slow_hot, slow_cold and fast_cold (59.2, 56.9, 55.3 and 62.9 dB with the early p_q), with the count per clock 4 to 7 dB better.
+- Scratch runs of the slow-range nsq_osc deck with the retimer added and the G and T drivers fed from the DAC's p_q, two slots later, locked at f_Q/10 (39.1, 39.9 and 39.3 MHz at typ, fast_cold and slow_cold), the 40 MHz that the slow range aims for. With the sine, that route mends the start-up but loses SNDR ("Slow range on transistors" below), so it is not built. The slow-range decks of modulator_dc with the same change (scratch copies of this section's runs, the G and T drivers on pq_dac and pqb_dac) gave startup_slow 250, 205 and 248 ns and dc_error_slow 0.58, 0.39 and 0.78% at typ, slow_cold and fast_cold, with the loop repeating every 13 to 14 slots at zero input. The model with the DAC merge's slow latency from the CI's sampler bench (5.35 to 5.76 ns) on the CI's block figures (scratch runs) puts the slow NSQ alone at 40.5 to 41.5 MHz at every corner, as the transistors, and sndr_slow at 58.3, 59.2, 56.2 and 61.5 dB at typ, slow_hot, slow_cold and fast_cold (59.2, 56.9, 55.3 and 62.9 dB with the early p_q), with the count per clock 4 to 7 dB better.
 
 
 ## Model limit cycle faster than the transistors

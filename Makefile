@@ -49,7 +49,7 @@ lock:
 
 # CROSSED CORNERS
 # Outside CI. A run whose folder holds a done file is not repeated. modulator_dc runs one
-# corner at a time, because each of its runs holds both ranges at once.
+# corner at a time; each corner runs both ranges, one after the other.
 CROSSED_CONFIG ?= signoff/crossed/diltak.toml
 CROSSED_CORNERS ?= fast_hot_low slow_cold_bcs slow_hot_bcs fast_cold_wcs slow_cold_high
 CROSSED_BENCHES ?= integrator_loop comparator sampler nsq_osc

@@ -1,4 +1,8 @@
-"""Runs benches/modulator_dc.sp for the fast and the slow range at once, one ngspice each."""
+"""Runs benches/modulator_dc.sp for the fast and then the slow range, one ngspice each.
+
+The two runs go one after the other: sign-off runs the four corners beside modulator_sine, and two
+runs a corner would put more runs than cores on the machine and slow modulator_sine, the longest.
+"""
 import os
 import sys
 from pathlib import Path
@@ -43,17 +47,19 @@ def main():
         print(f"modulator_dc_run.py: no value for {missing.args[0]}", file=sys.stderr)
         return 1
 
-    runs = {}
+    names = []
+    failed = []
     for name, fast in (("fast", True), ("slow", False)):
         run_folder = folder / name
         run_folder.mkdir(exist_ok=True)
         (run_folder / "run.sp").write_text(deck(fast, code, header, netlist))
-        runs[name] = ngspice_run.start(run_folder / "run.sp")
-    failed = [name for name, run in runs.items() if ngspice_run.finish(*run)]
+        names.append(name)
+        if ngspice_run.run(run_folder / "run.sp"):
+            failed.append(name)
     if failed:
         print(f"modulator_dc_run.py: ngspice failed in {', '.join(failed)} (see its run.log)", file=sys.stderr)
         return 1
-    return modulator_dc.main([folder / name for name in runs])
+    return modulator_dc.main([folder / name for name in names])
 
 
 if __name__ == "__main__":

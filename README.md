@@ -119,7 +119,7 @@ nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed w
 | nsq_osc | command: trim search at 27 C, then nsq_core with the sampler at zero input, fast and slow range | td_code, td_code_table_error, fc_fast_mhz, fc_slow_mhz, n_fast, n_slow, cycles_fast |
 | nsq_gain | duty of p_q over 50 limit cycles at +-0.25 of the NSQ full scale | duty_gain_ratio_fast |
 | nsq_mismatch | one record from rest stepped through +0.25, -0.25 and zero, 60 ns a level and the last 100 ns at zero, 16 samples at slow_hot and slow_cold | duty_gain_ratio_fast, cycles_fast |
-| modulator_dc | command: the whole modulator from a supply ramp at 0, +0.5 and -0.5 of full scale, both ranges at once | dc_error_*_pct, startup_*_ns, power_*_mw |
+| modulator_dc | command: the whole modulator from a supply ramp at 0, +0.5 and -0.5 of full scale, the fast range and then the slow range | dc_error_*_pct, startup_*_ns, power_*_mw |
 | modulator_sine | whole modulator, -6 dBFS sine, coherent record of 512 clocks, fast range | sndr_fast_db, p_q edge deviation and latencies, fc_loop_mhz |
 | decimator_rtl | command: Icarus testbench of the decimator against its reference, both input modes, mid-stream reset | failures, checked, unknown_outputs |
 | decimator_flow | command: stock OpenROAD flow on sg13g2_stdcell, slack read at the slow and fast corners | route_violations, setup_slack_*_ns, hold_slack_*_ns |

@@ -318,6 +318,10 @@ The modulator_dc rows are from the typ run above (GNU time, user CPU of both ngs
 
 The budget needs fewer devices in the loop, which comes with a smaller sampler.
 
+### Time-outs with more runs than cores
+
+A CI of a45e711 ended in SIGNOFF FAIL after 111 minutes; only the end of its log was read, which gave nsq_core's verdict. A clean-clone `.ci/run` of the same commit here, with one slow-range sine running beside it, failed on time-outs: modulator_dc's four corners started two ngspice runs each beside modulator_sine and three block benches, so twelve of its runs and the sine shared the eight cores at about 60% of a core each. modulator_dc's slow range at typ and fast_cold passed the bench's 60 minutes of wall time, and modulator_sine its 90 minutes after 69 CPU minutes (it took 47 minutes from deck to last log line in the CI of 794ced0). The fix: modulator_dc runs its fast range and then its slow range, so no more runs than cores share the machine, and the two benches have 100 minutes. Every run is bounded by its transient's stop time, so the time-out only stops a hung run.
+
 ## Integrator swing not verified
 
 - Cint was sized for at most 0.6 +- 0.3 V per output at -2 dBFS by the 1/k scaling estimate, and then changed twice for the SNDR. No run at -2 dBFS was made. modulator_sine prints the largest excursion of each output from 0.6 V over its whole run (0.58 V), which includes the start from a saturated operating point and so says nothing about the settled swing. In a 700 ns diagnostic run at 0.1 of full scale the outputs stayed between 0.31 and 0.88 V.
@@ -422,7 +426,7 @@ The four locked corners move supply, temperature, MOS process and the kit's pass
 | fast_cold_wcs | ff | 1.32 | -40 | wcs | fast_cold |
 | slow_cold_high | ss | 1.32 | -40 | wcs | slow_cold |
 
-signoff/crossed/diltak.toml includes signoff/diltak.toml and adds these corners. It sits in a subfolder, so `make signoff` never runs it, and `signoff lock` still passes. `make crossed` runs integrator_loop, comparator (32 samples), sampler and nsq_osc at every crossing, three at a time, and then modulator_dc at fast_hot_low, slow_cold_bcs and slow_hot_bcs one corner at a time, since each of those runs both ranges at once. modulator_dc at fast_cold_wcs was run once more by its own target (`make build/crossed/modulator_dc_fast_cold_wcs/done`). Every run has its folder build/crossed/BENCH_CORNER and its log beside it.
+signoff/crossed/diltak.toml includes signoff/diltak.toml and adds these corners. It sits in a subfolder, so `make signoff` never runs it, and `signoff lock` still passes. `make crossed` runs integrator_loop, comparator (32 samples), sampler and nsq_osc at every crossing, three at a time, and then modulator_dc at fast_hot_low, slow_cold_bcs and slow_hot_bcs one corner at a time, since each of those ran both ranges at once then. modulator_dc at fast_cold_wcs was run once more by its own target (`make build/crossed/modulator_dc_fast_cold_wcs/done`). Every run has its folder build/crossed/BENCH_CORNER and its log beside it.
 
 ### Results
 

@@ -60,7 +60,7 @@ Run the tests (pytest on the measurement scripts, the layout and its extraction,
 
     make test
 
-One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors at typ is `make sine-slow` (signoff/long/diltak.toml, row modulator_sine_slow_typical, outside CI; one run took 69 minutes of wall time with other runs on the cores); its last run read 51.97 dB against 58 (signoff/pending).
+One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors at typ is `make sine-slow` (signoff/long/diltak.toml, row modulator_sine_slow_typical, outside CI; one run took 69 minutes of wall time with other runs on the cores); its last run read 51.97 dB against 58, and a run of the circuit before the T read 60.87 dB (signoff/pending).
 
 `make crossed` runs the block benches at the crossed corners of signoff/crossed/diltak.toml (supply, temperature, MOS process and passives set apart), and modulator_dc at three of them, outside CI. Their figures are in `doc/design_notes.md`, "Crossed corners".
 

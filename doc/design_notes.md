@@ -655,4 +655,4 @@ The slow range has one transistor run with a sine. benches/modulator_sine_slow.s
 - Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes. The 200 ns mean swings by up to 1.6% at zero input, which sets startup_slow.
 - Tried: G fed from the DAC's p_q in the slow range, two slots later than the early p_q. Drawn as tristate G drivers inside nsq_core on a hand-patched copy of the extraction (scratch), modulator_dc at typ read startup_slow 252.5 ns and dc_error_slow 0.68%, but modulator_sine_slow read 47.09 dB with the loop at 35.2 MHz, the third harmonic at -52.7 dBc and the integrator output 0.60 V from its 0.6 V common mode on each side, that is at the rails. A lower loop frequency makes a larger carrier triangle at the integrator output, which is the likely cause of the clipping; that was not split further. The same choice built into the sampler's output stage read startup_slow 257.5 ns and 48.03 dB on the sine, with the loop at 33.0 MHz and the integrator output again at the rails (sndr.py run by hand on the finished record). The route mends the start-up and loses more SNDR, so it is not built.
 - In the sampler variant, nsq_osc's fast range at slow_cold fell to 117.3 to 117.5 MHz with enables of 96u/48u or 192u/96u in series with the output inverters, and held at 118.15 MHz with 32u/16u enables and an 8u/4u range inverter (scratch runs).
-- The circuit before the T (its nsq, layout, model network and trim table, code 00 at tt) has no slow-range sine reading: its run did not finish within the bench's 150 minutes with other runs on the cores. Whether it meets 58 dB there is open, so the T stays.
+- The circuit before the T (a checkout of 5e74082: its nsq, DAC, layout, extraction, model network and trim table, code 00 at tt) read 60.87 dB on the same bench at typ, signal -6.11 dBFS, loop at 81.2 MHz (f_Q/4.9), p_q edges within 2.4 ps (`signoff sim` of signoff/long/diltak.toml; the run took between 166 and 176 CPU minutes and about 3 h 15 min of wall time with other runs on the cores, so signoff was stopped before its 150-minute time-out and ngspice ran on, and sndr.py and pq_timing.py were run by hand on the finished record). Its startup_slow at typ was 252 ns in the CI of 5ded195, so it meets both slow-range figures at typ, while the T's gains are at the fast range's f_c (nsq_fc_fast 104.2 and 99.2 MHz at slow_hot and slow_cold before the T, 121.5 and 118.0 with it) and the model's f_c agreement (31.6% before, 12.1% with it). The slow-range SNDR is the main function, so the NSQ block goes back to the circuit before the T, with its layout, model network and trim table. That change is not built yet; it needs a whole CI run for its figures.

@@ -131,30 +131,30 @@ The benches drive inputs through 100 Ohm per side and the four clock phases thro
 
 ## CPU time
 
-Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit 794ced0, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). The four modulator_dc runs start two ngspice runs each, so for much of the run more than eight ngspice runs shared the eight cores and a run's seconds are above its own CPU time.
+Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit d324047, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). modulator_dc runs the fast range and then the slow range of a corner, so at most about eight ngspice runs share the eight cores; one or two runs outside the CI (a slow-range sine of another checkout and a probe of it) shared them for the first 70 to 80 minutes.
 
 signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 51 | 0 |
-| integrator_loop | 4 | 8 | 2 |
-| model | 44 | 630 | 14 |
-| modulator_dc | 8 | 12400 | 1550 |
-| modulator_sine | 1 | 2796 | 2796 |
-| nsq_gain | 1 | 321 | 321 |
-| nsq_mismatch | 32 | 2672 | 83 |
-| nsq_osc | 17 | 802 | 47 |
-| sampler | 4 | 1082 | 270 |
-| sampler_aperture | 4 | 1046 | 262 |
-| total | 243 | 21808 | |
+| comparator | 128 | 116 | 1 |
+| integrator_loop | 4 | 21 | 5 |
+| model | 44 | 779 | 18 |
+| modulator_dc | 8 | 18067 | 2258 |
+| modulator_sine | 1 | 5010 | 5010 |
+| nsq_gain | 1 | 867 | 867 |
+| nsq_mismatch | 32 | 6901 | 216 |
+| nsq_osc | 17 | 2285 | 134 |
+| sampler | 4 | 1517 | 379 |
+| sampler_aperture | 4 | 1489 | 372 |
+| total | 243 | 37051 | |
 
-signoff/nsq_core.toml: nsq_osc, 4 runs, 227 seconds.
+signoff/nsq_core.toml: nsq_osc, 4 runs, 479 seconds.
 
 - decimator_flow took 3 min 29 s of user CPU in a scratch run of `flow/decimator.sh`; its folder holds no ngspice deck, so the table does not count it.
 - sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
-The whole `.ci/run` took 56 min 43 s of wall time and 301 CPU minutes (GNU time: 17,991 s user and 62 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The circuits are those of commit c7e484a, whose run took 62 minutes and 320 CPU minutes; here every bench took 2 to 27% fewer seconds but the model bench, which took 23% more. Circuits, benches and model are the same in both runs, so the differences come from how the runs shared the cores. The wall time is set by modulator_sine, the longest single run (47 minutes here). The slow-range sine (make sine-slow) is not part of CI. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
+The whole `.ci/run` took 1 h 49 min 46 s of wall time and 597 CPU minutes (GNU time: 35,717 s user and 102 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The circuits, benches and model are those of commit 794ced0, whose run took 56 min 43 s and 301 CPU minutes: the same work took about twice the CPU time here (modulator_sine 5010 seconds against 2796); a CI of a45e711, with the same circuits, failed after 111 minutes (doc/design_notes.md, Time-outs with more runs than cores). The wall time is set by modulator_dc's corners (fast range, then slow range: 67 to 85 minutes from the start of the bench) and by modulator_sine, both started about 22 minutes into the sign-off behind the block benches. The slow-range sine (make sine-slow) is not part of CI. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
 
 ## Documents
 

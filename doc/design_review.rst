@@ -170,5 +170,5 @@ The plan was reviewed against the specification before design work, and a second
    * - W14
      - major
      - Since the T, the slow range locks near f_Q/4 at typ: 51.97 dB SNDR, start-up 1550 ns.
-     - Open: G on the DAC's p_q starts in 253 ns but reads 47.1 dB. The circuit before the T reads 60.9 dB; the NSQ goes back to it.
+     - Open: G on the DAC's p_q reads 47.1 dB; the pre-T circuit reads 60.9 dB and returns.
      - make sine-slow; modulator_dc at typ.

@@ -16,6 +16,8 @@ DECK = ROOT / "benches" / "modulator_dc.sp"
 PARENTS = [ROOT / "cells" / "integrator.spice", ROOT / "cells" / "diltak.spice"]
 RANGE_LINE = ".param fast=1"
 TRIM_LINE = ".param td_code=2"
+# run folders and the range each one runs, in the order of the runs
+RANGES = (("fast", True), ("slow", False))
 
 
 def without_includes(path):
@@ -47,19 +49,17 @@ def main():
         print(f"modulator_dc_run.py: no value for {missing.args[0]}", file=sys.stderr)
         return 1
 
-    names = []
     failed = []
-    for name, fast in (("fast", True), ("slow", False)):
+    for name, fast in RANGES:
         run_folder = folder / name
         run_folder.mkdir(exist_ok=True)
         (run_folder / "run.sp").write_text(deck(fast, code, header, netlist))
-        names.append(name)
         if ngspice_run.run(run_folder / "run.sp"):
             failed.append(name)
     if failed:
         print(f"modulator_dc_run.py: ngspice failed in {', '.join(failed)} (see its run.log)", file=sys.stderr)
         return 1
-    return modulator_dc.main([folder / name for name in names])
+    return modulator_dc.main([folder / name for name, _ in RANGES])
 
 
 if __name__ == "__main__":

@@ -12,21 +12,11 @@ def failed(returncode, log_text):
     return returncode != 0 or FAILURE.search(log_text) is not None
 
 
-def start(deck):
-    """Starts ngspice on deck in its own folder, logging to run.log there."""
-    deck = Path(deck)
-    log = open(deck.parent / "run.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
-    return process, log
-
-
-def finish(process, log):
-    """Waits for a run from start() and returns True when it failed."""
-    returncode = process.wait()
-    log.close()
-    return failed(returncode, Path(log.name).read_text(errors="replace"))
-
-
 def run(deck):
-    """Runs ngspice on deck and returns True when it failed."""
-    return finish(*start(deck))
+    """Runs ngspice on deck in its own folder, logging to run.log there, and returns True when it failed."""
+    deck = Path(deck)
+    log_path = deck.parent / "run.log"
+    with open(log_path, "w") as log:
+        returncode = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+    return failed(returncode, log_path.read_text(errors="replace"))

@@ -3,7 +3,7 @@ BENCH ?= modulator_sine
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all modulator model datasheet sine-slow sine-split bench test pytest signoff lock clean layout layout-image extract \
+.PHONY: all modulator model datasheet sine-slow sine-split bench test pytest signoff lock clean layout layout-image extract vias \
 	crossed crossed-blocks crossed-modulator
 
 all: modulator
@@ -33,7 +33,7 @@ sine-split:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: pytest extract signoff
+test: pytest vias extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -82,6 +82,11 @@ export KLAYOUT_PATH
 
 layout:
 	klayout -zz -r layout/nsq_core.py
+
+# every Via1 to TopVia2 cut wholly inside both its metals, which the kit's enclosure rules
+# in the sign-off DRC do not check for a cut that sticks out of its metal
+vias: layout
+	klayout -zz -rd gds=build/layout/nsq_core.gds -r layout/via_cover.py
 
 layout-image: layout
 	klayout -zz -r layout/nsq_core_image.py

@@ -435,7 +435,7 @@ def comparator_group():
         via(20.6, y, TM1, TM2)
     via(19.6, 161.0, TM1, TM2)
     wire(TM2, (20.6, 140.7), (20.6, 161.0))
-    box(METAL[TM1], 23.0, 146.88, 25.1, 148.52)
+    box(METAL[TM1], 23.0, 146.88, 25.75, 148.52)          # d1's TopVia1 at u = 25.1 sits 0.42 inside (TV1.d)
     box(METAL[M5], 22.0, 143.8, 24.2, 144.6)
     ptap(18.2, 31.6, 158.4)
     via(19.6, 158.65, M1, M5)

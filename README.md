@@ -56,7 +56,7 @@ Run the whole modulator at typical, which prints SNDR (modulator_sine) and power
 
     make extract modulator
 
-Run the tests (pytest on the measurement scripts, the layout and its extraction, then `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest on the measurement scripts, the layout's cut check and its extraction, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
@@ -103,7 +103,7 @@ The weighted word gives bit k of this clock the weight 8 - k and bit k of the la
 
 ## Layout
 
-nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 112 devices and 18 ports. The halves of the A-node networks (Rx, C_A, F, G with R_ELD's T and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
+nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 117 devices and 18 ports. The kit's TV1.d enclosure rule in that DRC passes a TopVia1 that lies half outside its TopMetal1, so `make vias` (`layout/via_cover.py`, run by `make test`) checks that every Via1 to TopVia2 cut lies wholly inside both its metals, and finds none outside. `tests/test_via_cover.py` draws such a TopVia1 from a planted patch (`tests/faults/layout_tv1_outside.patch`) and checks that the script reports it. The halves of the A-node networks (Rx, C_A, F, G with R_ELD's T and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
 
 ![nsq_core layout](doc/nsq_core_layout.png)
 

@@ -374,6 +374,7 @@ The floating bank plates of F and G are left as they were. Together with their w
 - Strap via positions spread over a width such as 16 um fell off the 5 nm grid. They are snapped to it.
 - The 2 x 2 um delay-chain capacitors have a TopMetal1 plate only 1.04 um wide, so a 1.64 um wire ending on it left a narrow stub (TM1.a). The wire now covers the whole plate.
 - A TopVia1 on the 0.6 um Metal5 bus had 0.09 um of enclosure (TV1.c). Stacks through TopVia1 always draw their 0.62 um Metal5 pad.
+- d1's TopVia1 into the TopMetal1 strip of the T_d trim capacitors stood half outside the strip, which ended at the cut's centre (TV1.d asks 0.42 um of TopMetal1 enclosure). The sign-off DRC passed it: the kit's TV1.d is a KLayout 'enclosed' check and does not flag a cut that crosses the metal's edge. The strip now runs 0.42 um beyond the cut. `make vias` (`layout/via_cover.py`) checks that every Via1 to TopVia2 cut lies wholly inside both its metals, and `tests/faults/layout_tv1_outside.patch` plants the short strip for its test.
 - In the redrawn comparator the tail n-tap ended 0.1 um inside its NWell (NW.e, 0.24 um). The tap was shortened by 0.4 um.
 - The p-tap above the preamp loads came 0.14 um from their pSD and EXTBlock outline (pSD.b and EXTB.c, 0.31 um). The loads moved down by 0.2 um.
 - The p-taps of the trim and bank switches and of the last two inverters reached vss only through the substrate, which LVS refuses. They are joined in Metal3 to the C_G bottom plate and to the comparator's tap row.

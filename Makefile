@@ -83,8 +83,8 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/nsq_core.py
 
-# every Via1 to TopVia2 cut wholly inside both its metals, which the kit's enclosure rules
-# in the sign-off DRC do not check for a cut that sticks out of its metal
+# every Via1 to TopVia2 cut wholly inside both its metals; the sign-off DRC's TV1.d passes a
+# TopVia1 half outside TopMetal1 (tests/faults/layout_tv1_outside.patch)
 vias: layout
 	klayout -zz -rd gds=build/layout/nsq_core.gds -r layout/via_cover.py
 

@@ -10,17 +10,11 @@ import sys
 
 import pya
 
-# (cut, metal below, metal above) by GDS layer, Via1 to TopVia2
-STACK = [
-    ("Via1", (19, 0), (8, 0), (10, 0)),
-    ("Via2", (29, 0), (10, 0), (30, 0)),
-    ("Via3", (49, 0), (30, 0), (50, 0)),
-    ("Via4", (66, 0), (50, 0), (67, 0)),
-    ("TopVia1", (125, 0), (67, 0), (126, 0)),
-    ("TopVia2", (133, 0), (126, 0), (134, 0)),
-]
-METAL_NAMES = {(8, 0): "Metal1", (10, 0): "Metal2", (30, 0): "Metal3", (50, 0): "Metal4",
-               (67, 0): "Metal5", (126, 0): "TopMetal1", (134, 0): "TopMetal2"}
+# the metal stack by GDS layer; cut k joins metal k to metal k + 1
+METALS = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)),
+          ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))]
+CUTS = [("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0)),
+        ("TopVia1", (125, 0)), ("TopVia2", (133, 0))]
 
 path = globals().get("gds", "")
 if not path or not os.path.isfile(path):
@@ -36,12 +30,12 @@ def region(layer):
 
 
 misses = 0
-for name, cut, below, above in STACK:
+for k, (name, cut) in enumerate(CUTS):
     cuts = region(cut)
-    for metal in (below, above):
-        for polygon in (cuts - region(metal)).each():
+    for metal, layer in METALS[k:k + 2]:
+        for polygon in (cuts - region(layer)).each():
             centre = polygon.bbox().center()
-            print(f"via_cover: {name} not wholly inside {METAL_NAMES[metal]} "
+            print(f"via_cover: {name} not wholly inside {metal} "
                   f"at ({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})")
             misses += 1
     print(f"via_cover: {name}: {cuts.count()} cuts")

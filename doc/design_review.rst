@@ -169,6 +169,6 @@ The plan was reviewed against the specification before design work, and a second
      - tests/test_datasheet.py holds the datasheet's trim text to TRIM_CODES.
    * - W14
      - major
-     - Since the T, the slow range locks near f_Q/4 at typ: 51.97 dB SNDR, start-up 1550 ns.
+     - Since the T, the slow range locks near f_Q/4 at typ: 51.97 dB SNDR, start-up 1540 ns.
      - Open: G on the DAC's p_q reads 47.1 dB; the pre-T circuit reads 60.9 dB and returns.
      - make sine-slow; modulator_dc at typ.

@@ -25,7 +25,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
 
 nsq_core is drawn, and every bench that uses it simulates its extracted netlist: Magic's extraction of `build/layout/nsq_core.gds` with coupling capacitors under 1 fF lumped to ground (`make extract`). The OTA, integrator, sampler and retimer are schematics with junction areas and estimated wire loads. All runs are ngspice through `signoff`. The noise of the clocked loop is not in these runs, because ngspice's devices are silent in transient.
 
-The figures below come from the whole `.ci/run` on a clean clone of commit c7e484a (G's direct branch and R_ELD as one T of short lines, trim codes 10, 00 and 11), with HOME empty, which ended in SIGNOFF OPEN for both configurations: every item that failed is on the pending list. Rows not met stand in `signoff/pending` with their reasons.
+The figures below come from the whole `.ci/run` on a clean clone of commit 5c12edc (G's direct branch and R_ELD as one T of short lines, trim codes 10, 00 and 11), with HOME empty, which ended in SIGNOFF OPEN for both configurations: every item that failed is on the pending list. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Bench figure | Limit | Figures (typ, slow_hot, slow_cold, fast_cold) | Status |
 |---|---|---|---|---|
@@ -33,20 +33,20 @@ The figures below come from the whole `.ci/run` on a clean clone of commit c7e48
 | sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 28.6, 40.5, 37.1, 19.6 | met |
 | nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 149.4, 121.5, 118.0, 199.9 | not met at slow_cold |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0, 0, 0, 0 | met |
-| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 56.2 at typ | met |
-| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.592, 0.601, 0.504, 0.535 | met |
-| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.705, 0.706, 0.442, 0.551 | met |
+| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 57.7 at typ | met |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.646, 0.835, 0.580, 0.535 | met |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.505, 0.528, 0.406, 0.586 | met |
 | power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW at typ | 2.62 and 1.42 at typ | met |
-| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 396, 367, 405, 208 | not met at typ and the slow corners, out of reach in the lock |
-| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1550, 253, 1385, 1143 | not met at typ and slow_cold |
+| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 396, 391, 405, 208 | not met at typ and the slow corners, out of reach in the lock |
+| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1540, 253, 645, 1085 | not met at typ |
 | decimator_setup_slow, _fast | decimator_flow.setup_slack_*_ns | at least 0 ns | 0.386 slow, 1.728 fast | met |
 | decimator_hold_slow, _fast | decimator_flow.hold_slack_*_ns | at least 0 ns | 0.276 slow, 0.155 fast | met |
 
-In the sampler bench the DAC's slots agree within 0.48, 1.71, 1.91 and 0.83 ps at the four corners, and the pq_dac latencies of every measured edge lie within 2.0, 3.1, 3.9 and 1.4 ps (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 2.1 ps and the limit cycle runs at 130.0 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 1.0002, nsq_duty_gain_mismatch 0.920 at worst and at least 10 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.5 dB at slow_hot, sndr_slow 55.3 dB at slow_cold, model_fc_agreement 12.1% at slow_cold and at most 6.6% elsewhere). `doc/datasheet.md` and its plots were written from the same run.
+In the sampler bench the DAC's slots agree within 0.48, 1.71, 1.91 and 0.83 ps at the four corners, and the pq_dac latencies of every measured edge lie within 2.0, 3.1, 3.9 and 1.4 ps (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 1.7 ps and the limit cycle runs at 130.4 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 1.0002, nsq_duty_gain_mismatch 0.920 at worst and at least 10 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.5 dB at slow_hot, sndr_slow 55.4 dB at slow_cold, model_fc_agreement 12.1% at slow_cold and at most 6.5% elsewhere). `doc/datasheet.md` and its plots were written from the same run.
 
 ![Output spectrum](doc/spectrum_fast.png)
 
-The spectrum of the modulator_sine run of commit c7e484a (Hann window, 512 clocks, drawn core, schematic sampler, retimer and OTA) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
+The spectrum of the modulator_sine run of commit 5c12edc (Hann window, 512 clocks, drawn core, schematic sampler, retimer and OTA) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
 
 ## Set-up
 
@@ -131,30 +131,30 @@ The benches drive inputs through 100 Ohm per side and the four clock phases thro
 
 ## CPU time
 
-Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit d324047, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). modulator_dc runs the fast range and then the slow range of a corner, so at most about eight ngspice runs share the eight cores; one or two runs outside the CI (a slow-range sine of another checkout and a probe of it) shared them for the first 70 to 80 minutes.
+Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit 5c12edc, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). modulator_dc runs the fast range and then the slow range of a corner, so at most about eight ngspice runs share the eight cores.
 
 signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 116 | 1 |
-| integrator_loop | 4 | 21 | 5 |
-| model | 44 | 779 | 18 |
-| modulator_dc | 8 | 18067 | 2258 |
-| modulator_sine | 1 | 5010 | 5010 |
-| nsq_gain | 1 | 867 | 867 |
-| nsq_mismatch | 32 | 6901 | 216 |
-| nsq_osc | 17 | 2285 | 134 |
-| sampler | 4 | 1517 | 379 |
-| sampler_aperture | 4 | 1489 | 372 |
-| total | 243 | 37051 | |
+| comparator | 128 | 66 | 1 |
+| integrator_loop | 4 | 9 | 2 |
+| model | 44 | 435 | 10 |
+| modulator_dc | 8 | 10341 | 1293 |
+| modulator_sine | 1 | 2924 | 2924 |
+| nsq_gain | 1 | 432 | 432 |
+| nsq_mismatch | 32 | 3420 | 107 |
+| nsq_osc | 17 | 1080 | 64 |
+| sampler | 4 | 779 | 195 |
+| sampler_aperture | 4 | 837 | 209 |
+| total | 243 | 20324 | |
 
-signoff/nsq_core.toml: nsq_osc, 4 runs, 479 seconds.
+signoff/nsq_core.toml: nsq_osc, 4 runs, 295 seconds.
 
 - decimator_flow took 3 min 29 s of user CPU in a scratch run of `flow/decimator.sh`; its folder holds no ngspice deck, so the table does not count it.
 - sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
-The whole `.ci/run` took 1 h 49 min 46 s of wall time and 597 CPU minutes (GNU time: 35,717 s user and 102 s system), against 100 minutes of wall time on 8 cores and 180 CPU minutes for a 2-core machine. The circuits, benches and model are those of commit 794ced0, whose run took 56 min 43 s and 301 CPU minutes: the same work took about twice the CPU time here (modulator_sine 5010 seconds against 2796); a CI of a45e711, with the same circuits, failed after 111 minutes (doc/design_notes.md, Time-outs with more runs than cores). The wall time is set by modulator_dc's corners (fast range, then slow range: 67 to 85 minutes from the start of the bench) and by modulator_sine, both started about 22 minutes into the sign-off behind the block benches. The slow-range sine (make sine-slow) is not part of CI. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
+The whole `.ci/run` took 1 h 2 min 9 s of wall time and 349 CPU minutes (GNU time: 20,853 s user and 73 s system), within 100 minutes of wall time on 8 cores and over the 180 CPU minutes for a 2-core machine. The wall time is set by modulator_dc's corners (fast range, then slow range: 36 to 49 minutes from the start of the bench) and by modulator_sine (49 minutes), both started about 10 minutes into the sign-off behind the block benches. The slow-range sine (make sine-slow) is not part of CI. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # Diltak datasheet
 
-Written by `scripts/datasheet.py` from the whole `.ci/run` on a clean clone of commit c7e484a. Do not edit it by hand: rerun the script on that run instead.
+Written by `scripts/datasheet.py` from the whole `.ci/run` on a clean clone of commit 5c12edc. Do not edit it by hand: rerun the script on that run instead.
 
 Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 from a 1.2 V supply. A first-order active-RC integrator drives a noise-shaped quantizer, an asynchronous oscillatory pulse-width modulator whose pulse is sampled at f_Q = 8 f_s by a poly-phase sampler and fed back through a resistor DAC. Its eight bits a clock go to a sinc3 decimator by 5 on sg13g2_stdcell.
 
@@ -37,7 +37,7 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 |---|---|---|---|---|---|
 | nsq_fc_fast | 120 to 220 MHz | 118 | slow_cold | extracted nsq_core, schematic sampler | not met |
 | nsq_duty_gain_typical | 0.99 to 1.01 ratio | 1 | typ | extracted nsq_core, schematic sampler | met |
-| nsq_duty_gain_mismatch | 0.909 to 1.089 ratio | 0.9201 | slow_cold sample 15 | extracted nsq_core, schematic sampler | met |
+| nsq_duty_gain_mismatch | 0.909 to 1.089 ratio | 0.9198 | slow_cold sample 15 | extracted nsq_core, schematic sampler | met |
 | nsq_oscillates_mismatch | at least 4 cycles | 10 | slow_cold sample 10 | extracted nsq_core, schematic sampler | met |
 | comparator_offset_sigma | at most 6 mV | 2.659 | typ, sigma of 32 samples | schematic | met |
 | ota_dc_gain | at least 50 dB | 53.64 | slow_hot | schematic | met |
@@ -46,17 +46,17 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 | ota_phase_margin_slow_range | at least 55 deg | 67.31 | fast_cold | schematic | met |
 | cmfb_phase_margin | at least 45 deg | 60.59 | slow_cold | schematic | met |
 | cmfb_phase_margin_slow_range | at least 45 deg | 56.1 | fast_cold | schematic | met |
-| modulator_dc_fast | at most 1 % of full scale | 0.6011 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| modulator_dc_slow | at most 1 % of full scale | 0.7057 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| modulator_dc_fast | at most 1 % of full scale | 0.8352 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| modulator_dc_slow | at most 1 % of full scale | 0.5863 | fast_cold | extracted nsq_core, schematic OTA, sampler and retimer | met |
 | startup_fast | at most 300 ns | 405 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| startup_slow | at most 1200 ns | 1550 | typ | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| modulator_sine_typical | at least 55 dB | 56.25 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| startup_slow | at most 1200 ns | 1540 | typ | extracted nsq_core, schematic OTA, sampler and retimer | not met |
+| modulator_sine_typical | at least 55 dB | 57.71 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
 | power_fast | at most 5 mW | 2.617 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
 | power_slow | at most 2 mW | 1.415 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| sndr_fast | at least 58 dB | 48.54 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
-| sndr_slow | at least 58 dB | 55.27 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
-| sndr_slow_stretch | at least 66 dB | 55.27 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | stretch, not met |
-| model_fc_agreement | at most 8 % | 12.07 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_fast | at least 58 dB | 48.48 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_slow | at least 58 dB | 55.38 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_slow_stretch | at least 66 dB | 55.38 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | stretch, not met |
+| model_fc_agreement | at most 8 % | 12.06 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
 | decimator_bench | at most 0 outputs | 0 | typ | RTL in Icarus | met |
 | decimator_bench_coverage | at least 1000 outputs | 3198 | typ | RTL in Icarus | met |
 | decimator_reset | at most 0 outputs | 0 | typ | RTL in Icarus | met |
@@ -93,17 +93,17 @@ SNDR of the model against the input level at the worst corner of each range in t
 
 | Level (dBFS) | Fast, slow_hot (dB) | Slow, slow_cold (dB) |
 |---|---|---|
-| -60 | 8.1 | 11.6 |
-| -50 | 17.6 | 13.9 |
-| -40 | 24.2 | 21.6 |
-| -30 | 35.8 | 35.6 |
-| -20 | 44.9 | 38.9 |
-| -12 | 50.0 | 46.4 |
-| -6 | 48.5 | 55.3 |
-| -3 | 48.9 | 52.5 |
-| -1 | 45.4 | 51.5 |
+| -60 | 7.8 | 11.6 |
+| -50 | 17.8 | 13.6 |
+| -40 | 24.6 | 21.6 |
+| -30 | 35.3 | 35.9 |
+| -20 | 44.7 | 38.7 |
+| -12 | 49.9 | 46.5 |
+| -6 | 48.5 | 55.4 |
+| -3 | 49.0 | 52.6 |
+| -1 | 45.0 | 51.6 |
 
-The model's NSQ alone differs from the transistors in f_c by 5.7% at typ, 6.6% at slow_hot, 12.1% at slow_cold and 0.1% at fast_cold (row model_fc_agreement). Where that row is missed, these curves belong to a loop whose limit cycle is not the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
+The model's NSQ alone differs from the transistors in f_c by 5.7% at typ, 6.5% at slow_hot, 12.1% at slow_cold and 0.1% at fast_cold (row model_fc_agreement). Where that row is missed, these curves belong to a loop whose limit cycle is not the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
 
 ![Limit cycle over the corners](datasheet_fc_corners.png)
 

@@ -320,7 +320,7 @@ The budget needs fewer devices in the loop, which comes with a smaller sampler.
 
 ### Time-outs with more runs than cores
 
-A CI of a45e711 ended in SIGNOFF FAIL after 111 minutes; only the end of its log was read, which gave nsq_core's verdict. A clean-clone `.ci/run` of the same commit here, with one slow-range sine running beside it, failed on time-outs: modulator_dc's four corners started two ngspice runs each beside modulator_sine and three block benches, so twelve of its runs and the sine shared the eight cores at about 60% of a core each. modulator_dc's slow range at typ and fast_cold passed the bench's 60 minutes of wall time, and modulator_sine its 90 minutes after 69 CPU minutes (it took 47 minutes from deck to last log line in the CI of 794ced0). The fix: modulator_dc runs its fast range and then its slow range, so no more runs than cores share the machine, and the two benches have 100 minutes. Every run is bounded by its transient's stop time, so the time-out only stops a hung run. In the clean-clone CI of d324047 (one or two runs outside it on the cores for its first 70 to 80 minutes) both ran through: modulator_dc's corners took 67 to 85 minutes and modulator_sine 84, and the whole run 1 h 50 min and 597 CPU minutes, twice the CPU time of the same work in the CI of 794ced0. That is over the 100 minutes the project's CI allows itself; ci_cpu_budget stays open.
+A CI of a45e711 ended in SIGNOFF FAIL after 111 minutes; only the end of its log was read, which gave nsq_core's verdict. A clean-clone `.ci/run` of the same commit here, with one slow-range sine running beside it, failed on time-outs: modulator_dc's four corners started two ngspice runs each beside modulator_sine and three block benches, so twelve of its runs and the sine shared the eight cores at about 60% of a core each. modulator_dc's slow range at typ and fast_cold passed the bench's 60 minutes of wall time, and modulator_sine its 90 minutes after 69 CPU minutes (it took 47 minutes from deck to last log line in the CI of 794ced0). The fix: modulator_dc runs its fast range and then its slow range, so no more runs than cores share the machine, and the two benches have 100 minutes. Every run is bounded by its transient's stop time, so the time-out only stops a hung run. In the clean-clone CI of d324047 (one or two runs outside it on the cores for its first 70 to 80 minutes) both ran through: modulator_dc's corners took 67 to 85 minutes and modulator_sine 84, and the whole run 1 h 50 min and 597 CPU minutes, twice the CPU time of the same work in the CI of 794ced0. That is over the 100 minutes the project's CI allows itself. The clean-clone CI of 5c12edc, with no other runs on the machine, took 1 h 2 min and 349 CPU minutes, with modulator_dc's corners at 36 to 49 minutes and modulator_sine at 49. ci_cpu_budget stays open for the CPU minutes.
 
 ## Integrator swing not verified
 

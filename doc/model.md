@@ -106,26 +106,26 @@ With vref at 0 V the pulse drivers cannot move, so only Rx moves the A nodes and
 
 The comparator's delay is taken from the crossing of the threshold to its output (cout at vdd/2) in the second cycle at each slope, and fitted as reference times (reference slope / slope) to a shared exponent, in logarithms, with the reference at 15 mV/ns (fast) and 5 mV/ns (slow). The chain delay is the mean from cout to p over both edges. Each edge's difference from that mean is added to the comparator's reference delay of the same edge, so the whole delay from the A node to p is exact at the reference slope.
 
-The bench took 80 to 112 CPU seconds a corner in the clean-clone CI of c7e484a.
+The bench took 106 to 118 CPU seconds a corner in the clean-clone CI of 5c12edc.
 
 ## Figures at the corners
 
-From the model bench in the clean-clone `.ci/run` of commit c7e484a at each corner: block runs on the extracted nsq_core (with the T of G direct and R_ELD) and the schematic ota and sampler, and the model with the parameters they give. The noise figures are estimates from `.noise`.
+From the model bench in the clean-clone `.ci/run` of commit 5c12edc at each corner: block runs on the extracted nsq_core (with the T of G direct and R_ELD) and the schematic ota and sampler, and the model with the parameters they give. The noise figures are estimates from `.noise`.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sndr_fast_db (row sndr_fast, at least 58) | 52.27 | 48.54 | 52.28 | 56.54 |
-| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 59.24 | 56.88 | 55.27 | 62.94 |
-| fc_error_pct (row model_fc_agreement, at most 8) | 5.7 | 6.6 | 12.1 | 0.1 |
-| f_c of the NSQ alone, model and transistors (MHz) | 158.7, 150.1 | 129.5, 121.5 | 131.5, 117.3 | 200.0, 199.9 |
-| f_c in the loop at zero input and with the sine, fast (MHz) | 139.3, 122.4 | 118.6, 101.8 | 109.4, 96.0 | 169.0, 152.8 |
-| N alone and in the loop, fast | 10.08, 11.49 | 12.35, 13.49 | 12.17, 14.63 | 8.00, 9.47 |
+| sndr_fast_db (row sndr_fast, at least 58) | 52.44 | 48.48 | 52.11 | 56.24 |
+| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 59.24 | 57.12 | 55.38 | 62.75 |
+| fc_error_pct (row model_fc_agreement, at most 8) | 5.7 | 6.5 | 12.1 | 0.1 |
+| f_c of the NSQ alone, model and transistors (MHz) | 158.7, 150.1 | 129.4, 121.5 | 131.5, 117.3 | 200.0, 199.9 |
+| f_c in the loop at zero input and with the sine, fast (MHz) | 139.4, 122.4 | 118.6, 101.9 | 109.4, 96.0 | 168.9, 152.8 |
+| N alone and in the loop, fast | 10.08, 11.48 | 12.36, 13.50 | 12.17, 14.63 | 8.00, 9.47 |
 | f_c alone and in the loop, slow (MHz) | 67.4, 65.8 | 69.1, 66.3 | 67.2, 66.3 | 66.7, 65.1 |
 | Equation (9), fast and slow (dB) | 58.8, 71.9 | 56.7, 72.0 | 55.6, 72.0 | 61.3, 71.8 |
-| SNDR after sinc3, count per clock, fast and slow (dB) | 43.6, 42.9 | 44.1, 43.4 | 43.8, 42.8 | 49.5, 42.8 |
-| SNDR after sinc3, weighted word, fast and slow (dB) | 52.5, 59.5 | 48.7, 57.1 | 52.5, 55.5 | 56.7, 63.3 |
+| SNDR after sinc3, count per clock, fast and slow (dB) | 43.5, 42.9 | 44.3, 43.1 | 43.6, 42.5 | 49.4, 42.9 |
+| SNDR after sinc3, weighted word, fast and slow (dB) | 52.7, 59.5 | 48.7, 57.4 | 52.3, 55.6 | 56.4, 63.3 |
 | NTF slope, fast and slow (dB/decade) | 26.2, 28.3 | 27.8, 31.1 | 27.2, 30.9 | 24.7, 25.4 |
-| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.290, 0.275 | 0.305, 0.257 | 0.312, 0.261 | 0.352, 0.298 |
+| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.300, 0.275 | 0.305, 0.259 | 0.310, 0.259 | 0.352, 0.298 |
 | The same from the closed estimate, fast and slow (V) | 0.285, 0.243 | 0.281, 0.234 | 0.291, 0.235 | 0.288, 0.256 |
 | Input noise estimate, fast and slow (nV/sqrt(Hz)) | 55.7, 71.9 | 64.4, 83.3 | 50.8, 64.8 | 46.2, 59.6 |
 | Share of the input network's rppd in that noise, fast and slow | 0.69, 0.41 | 0.68, 0.41 | 0.70, 0.43 | 0.69, 0.42 |
@@ -137,17 +137,17 @@ From the model bench in the clean-clone `.ci/run` of commit c7e484a at each corn
 | Sampler latency rising and falling, fast (ps) | 440, 415 | 681, 641 | 674, 640 | 301, 280 |
 | The same, slow (ps) | 479, 448 | 728, 682 | 725, 686 | 328, 311 |
 | Trim code of the nsq run | 10 | 00 | 00 | 11 |
-| CPU seconds of the bench | 90 | 80 | 81 | 112 |
+| CPU seconds of the bench | 108 | 106 | 118 | 114 |
 
 The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core within 0.6% (117.3 against 118.0 MHz at slow_cold, and within 0.5% elsewhere).
 
 What these runs show:
 
-- model_fc_agreement is met at typ, slow_hot and fast_cold (5.7, 6.6 and 0.1%) and missed at slow_cold (12.1%), where the model locks at f_Q/12 and the transistors near f_Q/13.6. The model still runs faster than the transistors wherever the two are not on the same lock step. It leaves out the pulse drivers, 18 to 37 ps from p_q and 37 to 70 ps from p on the drawn core (design notes, "G direct and R_ELD as drawn lines"), but 70 ps more in the model's chain moves its f_c by 0.5% or less (scratch run on the same block figures). C_T is an estimate.
+- model_fc_agreement is met at typ, slow_hot and fast_cold (5.7, 6.5 and 0.1%) and missed at slow_cold (12.1%), where the model locks at f_Q/12 and the transistors near f_Q/13.6. The model still runs faster than the transistors wherever the two are not on the same lock step. It leaves out the pulse drivers, 18 to 37 ps from p_q and 37 to 70 ps from p on the drawn core (design notes, "G direct and R_ELD as drawn lines"), but 70 ps more in the model's chain moves its f_c by 0.5% or less (scratch run on the same block figures). C_T is an estimate.
 - Before the T, on the core with the long R_ELD and G lines, the same bench read 23 to 32% in the last CI run and 25 to 38% before that. An AC run then gave 35 to 45% less gain and 0.6 to 0.8 rad more lag from the G and R_ELD drivers to the A node than the model's lumped network at 100 to 178 MHz (design notes, "Model limit cycle faster than the transistors").
-- sndr_fast is missed at every corner (48.5 to 56.5 dB) and sndr_slow at slow_hot and slow_cold (56.9 and 55.3 dB). The stretch row is missed everywhere. Against the model before the T (the previous CI run), sndr_fast moved by -2.0, -0.4, -1.6 and +4.3 dB and sndr_slow by +1.1, +2.2, +0.2 and -0.6 dB at typ, slow_hot, slow_cold and fast_cold.
+- sndr_fast is missed at every corner (48.5 to 56.2 dB) and sndr_slow at slow_hot and slow_cold (57.1 and 55.4 dB). The stretch row is missed everywhere. In the clean-clone CI of c7e484a, against the model before the T (the CI run before it), sndr_fast moved by -2.0, -0.4, -1.6 and +4.3 dB and sndr_slow by +1.1, +2.2, +0.2 and -0.6 dB at typ, slow_hot, slow_cold and fast_cold.
 - The model's slow range runs near f_Q/6 at every corner, while the transistor NSQ locks at f_Q/4 at typ (nsq_osc, 94.6 MHz). The bench holds only the fast range to the transistors.
-- The count per clock loses 5 to 21 dB to the carrier's fold at every corner, and the weighted word recovers it.
+- The count per clock loses 4 to 20 dB to the carrier's fold at every corner, and the weighted word recovers it.
 - Outside the input network's rppd, mostly in the OTA, lies 30 to 32% of the input noise power in the fast range and 57 to 59% in the slow range, where the OTA's bias is lower.
 
 ## Figures of the typical set

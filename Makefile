@@ -21,9 +21,13 @@ model:
 datasheet:
 	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)"
 
-# Slow-range SNDR on transistors at typical (outside CI, about 70 minutes a run)
+# Slow-range SNDR on transistors (outside CI, about 70 minutes a run): 293 kHz at typ and at
+# 1.08 V, 195 kHz at typ, side by side
 sine-slow:
-	signoff sim signoff/long/diltak.toml modulator_sine_slow --corner typ -j 1 --out build/long
+	signoff sim signoff/long/diltak.toml modulator_sine_slow --corner typ -j 1 --out build/long/typ & one=$$!; \
+	signoff sim signoff/long/diltak.toml modulator_sine_slow --corner typ_low_supply -j 1 --out build/long/low_supply & two=$$!; \
+	signoff sim signoff/long/diltak.toml modulator_sine_slow_bin2 --corner typ -j 1 --out build/long/bin2 & three=$$!; \
+	status=0; for job in $$one $$two $$three; do wait $$job || status=1; done; exit $$status
 
 # In-band error of the sine record split into sampler timing, DAC drive and loop shaping (schematic)
 sine-split:

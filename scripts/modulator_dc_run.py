@@ -20,24 +20,9 @@ TRIM_LINE = ".param td_code=2"
 RANGES = (("fast", True), ("slow", False))
 
 
-def without_includes(path):
-    return [line for line in path.read_text().splitlines() if not line.lower().startswith(".include")]
-
-
 def deck(fast, code, header, netlist):
-    """The bench deck with the sign-off's models and cells, and the parent cells inlined.
-
-    The leaf cells come from the sign-off's netlist (extracted where drawn), so the parents'
-    own includes of them are dropped.
-    """
-    title, *body = without_includes(DECK)
-    for line in (RANGE_LINE, TRIM_LINE):
-        if line not in body:
-            raise SystemExit(f"{DECK}: no line '{line}'")
     values = {RANGE_LINE: f".param fast={int(fast)}", TRIM_LINE: f".param td_code={code}"}
-    body = [values.get(line, line) for line in body]
-    parents = [line for path in PARENTS for line in without_includes(path)]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *parents, *body]) + "\n"
+    return ngspice_run.bench_deck(DECK, header, netlist, PARENTS, values)
 
 
 def main():

@@ -20,3 +20,23 @@ def run(deck):
         returncode = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                     stderr=subprocess.STDOUT).returncode
     return failed(returncode, log_path.read_text(errors="replace"))
+
+
+def without_includes(path):
+    return [line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include")]
+
+
+def bench_deck(deck, header, netlist, parents, values):
+    """A bench deck with the sign-off's models and cells, the parent cells inlined and lines replaced.
+
+    The leaf cells come from the sign-off's netlist (extracted where drawn), so the parents' own
+    includes of them are dropped. values maps each line of the deck that must be there to the line
+    that takes its place.
+    """
+    title, *body = without_includes(deck)
+    for line in values:
+        if line not in body:
+            raise SystemExit(f"{deck}: no line '{line}'")
+    body = [values.get(line, line) for line in body]
+    inlined = [line for path in parents for line in without_includes(path)]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *inlined, *body]) + "\n"

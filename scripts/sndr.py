@@ -32,15 +32,17 @@ def sndr(stream, signal_bin, band_bin):
 
     A rectangular window lets the shaped noise and the carrier far above the band leak into it
     over a record of a few thousand samples. Under the Hann window the coherent tone fills bins
-    k - 1 to k + 1 and DC fills bins 0 and 1, so the noise per bin is taken from the other
-    in-band bins and applied to the whole band.
+    k - 1 to k + 1 and DC would fill bins 0 and 1, so the record's mean is taken out first (a
+    whole number of cycles has none of the tone's), which lets the tone lie in bin 2. The noise
+    per bin is taken from the other in-band bins from bin 2 up and applied to the whole band.
     """
-    if not 3 <= signal_bin <= band_bin - 1 or band_bin >= len(stream) // 2:
+    if not 2 <= signal_bin <= band_bin - 1 or band_bin >= len(stream) // 2:
         raise MeasurementError("signal bin outside the band")
     noise_bins = [index for index in range(2, band_bin + 1) if abs(index - signal_bin) > 1]
     if not noise_bins:
         raise MeasurementError("no in-band bin is left for the noise")
-    power = np.abs(np.fft.rfft(stream * hann(len(stream)))) ** 2
+    stream = np.asarray(stream, dtype=float)
+    power = np.abs(np.fft.rfft((stream - stream.mean()) * hann(len(stream)))) ** 2
     signal = power[signal_bin - 1:signal_bin + 2].sum()
     noise = power[noise_bins].mean() * band_bin
     if signal <= 0 or noise <= 0:

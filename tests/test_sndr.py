@@ -22,11 +22,11 @@ def sine_record(signals, stream, clocks=CLOCKS + 8, period=1 / FS):
     return signals.grid(signals.bits(edges, stream(index), stop))
 
 
-def dithered_sine(amplitude, offset=0.0, seed=7):
+def dithered_sine(amplitude, offset=0.0, seed=7, cycles=CYCLES):
     """Comparator with uniform dither over +-1: the mean output is the input, the rest is white noise."""
     def stream(index):
         generator = np.random.default_rng(seed)
-        sine = offset + amplitude * np.sin(2 * np.pi * CYCLES * index / (8 * CLOCKS))
+        sine = offset + amplitude * np.sin(2 * np.pi * cycles * index / (8 * CLOCKS))
         return np.where(sine + generator.uniform(-1, 1, index.shape) > 0, 1.0, -1.0)
     return stream
 
@@ -49,6 +49,16 @@ def test_sine_with_white_noise_gives_the_expected_sndr(sine_folder):
     noise = (1 - 0.05 ** 2 - 0.9 ** 2 / 2) * 100e6 / 800e6
     assert result.figures["sndr_fast_db"] == pytest.approx(10 * math.log10(0.9 ** 2 / 2 / noise), abs=0.5)
     assert result.figures["signal_dbfs"] == pytest.approx(20 * math.log10(0.9), abs=0.2)
+
+
+def test_tone_in_bin_2_beside_an_offset_gives_the_expected_sndr(run_folder, signals):
+    # the record's mean is taken out, so the offset's DC does not reach bin 1 under the tone
+    run_folder.log(**dict(LOG, f_in_hz=2 * FS / CLOCKS))
+    run_folder.write("sine.txt", sine_record(signals, dithered_sine(0.9, offset=0.2, cycles=2)))
+    result = run_folder.run(sndr.main)
+    assert result.code == 0, result.error
+    noise = (1 - 0.2 ** 2 - 0.9 ** 2 / 2) * 100e6 / 800e6
+    assert result.figures["sndr_fast_db"] == pytest.approx(10 * math.log10(0.9 ** 2 / 2 / noise), abs=0.5)
 
 
 def test_square_wave_counts_in_band_harmonics_as_distortion(run_folder, signals):

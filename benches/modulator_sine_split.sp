@@ -14,8 +14,8 @@ vreference vref 0 {vref}
 vrange range 0 {vdd}
 veld1 eld1 0 0
 veld0 eld0 0 {vdd}
-* T_d trim code 10, the typical code of scripts/nsq_trim.py
-vtd1 td1 0 {vdd}
+* T_d trim code 00, the typical code of scripts/nsq_trim.py
+vtd1 td1 0 0
 vtd0 td0 0 0
 ibias vdd ibias 10u
 

@@ -274,10 +274,9 @@ def ntap(u0, u1, y):
 # FLOOR PLAN
 Y_NMOS, Y_PMOS = 1.4, 5.0          # bottom band: drivers, trim switches, control inverters
 TRACK = {"eld1b": 8.8, "eld0b": 9.5, "eld1": 10.2, "eld0": 10.9,
-         "pqdb": 11.6, "tc": 12.3, "sb": 13.0, "dp": 13.7, "sa": 14.4}
+         "pqdb": 11.6, "te1p": 12.3, "te0p": 13.0, "dp": 13.7}
 Y_RES = 16.5                       # resistor bodies start
 Y_AP = 66.5                        # A-node bus in Metal5
-Y_T = 48.0                         # middle node of the T in Metal2
 Y_SINKBIAS, Y_RANGEB = 67.3, 68.0
 Y_SWITCH = 69.6                    # middle band: A-node sinks and bank switches
 Y_CAP1, Y_CAP2 = 74.5, 105.2       # capacitor rows
@@ -476,23 +475,17 @@ def half(side):
     pdb_rf, fp_rf = resistor(0.5, 3, 119.6, 12.0, Y_RES)
     pqdb_rga, gp_rga = resistor(0.5, 3, 72.88, 16.5, Y_RES)
     gp_rgb, ap_rgb = resistor(0.5, 2, 72.88, 21.0, Y_RES, "top")
-    pqdb_rt1, t_rt1 = resistor(0.5, 1, 19.415, 24.5, Y_RES)
-    t_rt2, ap_rt2 = resistor(0.5, 2, 58.53, 27.0, Y_RES, "top")
-    t_rsf, tc_rsf = resistor(0.5, 1, 30.05, 30.5, Y_RES, "top")
-    t_rsb, sb_rsb = resistor(0.5, 1, 22.47, 33.0, Y_RES, "top")
-    t_rsa, sa_rsa = resistor(0.5, 3, 54.705, 35.5, Y_RES, "top")
+    pqdb_rgd, ap_rgd = resistor(0.5, 7, 282.69, 24.5, Y_RES)
+    te1_re1, ap_re1 = resistor(0.5, 9, 384.62, 33.0, Y_RES)
+    te0_re0, ap_re0 = resistor(0.5, 17, 769.23, 43.5, Y_RES)
+    pqdb_reld, ap_reld = resistor(0.5, 17, 769.23, 62.0, Y_RES)
     via(*xin, M1, M2)
     label("x" + name, M2, *xin)
 
-    # A-node bus, on to C_A at u = 66
-    for point in (ap_rx, ap_rgb, ap_rt2):
+    # A-node bus
+    for point in (ap_rx, ap_rgb, ap_rgd, ap_re1, ap_re0, ap_reld):
         route([point, (point[0], Y_AP)], [M5], M1)
-    wire(M5, (ap_rx[0], Y_AP), (78.25, Y_AP))
-
-    # middle node of the T over the resistor tops
-    for point in (t_rt1, t_rt2, t_rsf, t_rsb, t_rsa):
-        route([point, (point[0], Y_T)], [M2], M1)
-    wire(M2, (t_rt1[0], Y_T), (t_rsa[0], Y_T))
+    wire(M5, (ap_rx[0], Y_AP), (ap_reld[0], Y_AP))
 
     # G and F nodes up to the plates
     route([gp_rga, (gp_rga[0], 63.5), (34.0, 63.5)], [M3, M4], M1, TM1)
@@ -508,8 +501,13 @@ def half(side):
     ntap(7.9, 39.7, 6.3)
     for u in (15.0, 20.0, 25.0, 35.0):
         via(u, 6.55, M1, TM1)
-    ssb = Mos("nmos", 8, 0.13, 43.0, Y_NMOS)
-    ssa = Mos("nmos", 4, 0.13, 53.0, Y_NMOS)
+    te1_n = Mos("nmos", 0.5, 0.13, 43.0, Y_NMOS)
+    te0_n = Mos("nmos", 0.5, 0.13, 45.5, Y_NMOS)
+    te1_p = Mos("pmos", 1, 0.13, 49.0, Y_PMOS)
+    te0_p = Mos("pmos", 1, 0.13, 52.0, Y_PMOS)
+    box(NWELL, 48.1, 4.4, 55.4, 7.1)
+    ntap(48.4, 55.1, 6.3)
+    route([(54.7, 7.9), (54.7, 6.55)], [M5], None, M1)
     ptap(0.0, 81.0, 0.4)
 
     # inputs of the drivers
@@ -524,20 +522,28 @@ def half(side):
     route([(dp, dac_p.bottom), (dp, TRACK["dp"]), (2.7, TRACK["dp"]), (2.7, Y_RES - 0.28)], [M3, M4, M3], M2, M1)
     route([(pqdb, gdrv_p.bottom), (pqdb, TRACK["pqdb"])], [M3], M2, M4)
 
-    # T shunt switches, on the shared node tc
-    ssb.strap("bottom")
-    ssb.strap("top")
-    ssa.strap("bottom")
-    ssa.strap("top")
-    route([ssb.gate, (ssb.gate_u, TRACK["eld1b"])], [M3], M1, M4)
-    route([ssa.gate, (ssa.gate_u, TRACK["eld0b"])], [M3], M1, M4)
-    for u, y, net in ((43.5, ssb.bottom, "tc"), (50.5, ssb.top, "sb"), (53.5, ssa.bottom, "tc"), (56.5, ssa.top, "sa")):
+    # trim switches
+    te1_n.strap("bottom")
+    te0_n.strap("bottom")
+    te1_n.strap("top", 44.2)
+    te0_n.strap("top", 46.7)
+    te1_p.strap("bottom")
+    te0_p.strap("bottom")
+    te1_p.strap("top", 50.6)
+    te0_p.strap("top", 53.6)
+    route([te1_n.gate, (te1_n.gate_u, TRACK["eld1"])], [M3], M1, M4)
+    route([te0_n.gate, (te0_n.gate_u, TRACK["eld0"])], [M3], M1, M4)
+    route([te1_p.gate, (te1_p.gate_u, TRACK["eld1b"])], [M3], M1, M4)
+    route([te0_p.gate, (te0_p.gate_u, TRACK["eld0b"])], [M3], M1, M4)
+    for u, y, net in ((44.2, te1_n.top, "pqdb"), (46.7, te0_n.top, "pqdb"), (49.4, te1_p.bottom, "pqdb"),
+                      (52.4, te0_p.bottom, "pqdb"), (43.25, te1_n.bottom, "te1p"), (50.6, te1_p.top, "te1p"),
+                      (45.75, te0_n.bottom, "te0p"), (53.6, te0_p.top, "te0p")):
         route([(u, y), (u, TRACK[net])], [M3], M2, M4)
-    wire(M4, (pqdb_rga[0], TRACK["pqdb"]), (40.0, TRACK["pqdb"]))
-    wire(M4, (0.0, TRACK["tc"]), (53.5, TRACK["tc"]))
-    wire(M4, (sb_rsb[0], TRACK["sb"]), (50.5, TRACK["sb"]))
-    wire(M4, (sa_rsa[0], TRACK["sa"]), (56.5, TRACK["sa"]))
-    for point, net in ((pqdb_rga, "pqdb"), (pqdb_rt1, "pqdb"), (tc_rsf, "tc"), (sb_rsb, "sb"), (sa_rsa, "sa")):
+    wire(M4, (pqdb_rga[0], TRACK["pqdb"]), (pqdb_reld[0], TRACK["pqdb"]))
+    wire(M4, (te1_re1[0], TRACK["te1p"]), (50.6, TRACK["te1p"]))
+    wire(M4, (te0_re0[0], TRACK["te0p"]), (53.6, TRACK["te0p"]))
+    for point, net in ((pqdb_rga, "pqdb"), (pqdb_rgd, "pqdb"), (pqdb_reld, "pqdb"),
+                       (te1_re1, "te1p"), (te0_re0, "te0p")):
         route([(point[0], TRACK[net]), point], [M3], M4, M1)
 
     # middle band: sink and bank switches
@@ -568,12 +574,12 @@ def half(side):
     # capacitors: C_A, F and G with their slow-range banks
     cap(7.1, 16.0, Y_CAP1)             # C_F
     cap(25.17, 25.7, Y_CAP1)           # C_G bank
-    cap(26.46, 53.3, Y_CAP1)           # C_A
+    cap(28.28, 53.3, Y_CAP1)           # C_A
     cap(13.99, 16.0, Y_CAP2)           # C_G
     cap(12.57, 16.0, Y_CAP2 + 17.0)    # C_F bank
     cap(48.99, 32.6, Y_CAP2)           # C_A bank
     route([(66.0, Y_AP), (66.0, 76.0)], [TM1], M5)
-    wire(TM1, (70.0, 100.5), (70.0, 106.7))
+    wire(TM1, (70.0, 102.5), (70.0, 106.7))
     wire(TM1, (29.0, 99.4), (29.0, 106.7))
     via(20.2, 79.0, TM1, TM2)
     via(20.2, 126.0, TM1, TM2)
@@ -598,6 +604,7 @@ def centre():
     ntap(-4.9, 3.0, 6.3)
     label("vdd", M1, 0.0, 6.55)
     route([(-2.3, 6.55), (-2.3, 70.0)], [M5], M1)
+    wire(M5, (-54.7, 7.9), (54.7, 7.9))
     route([range_n.gate, (range_n.gate_u, 0.2)], [M3], M1)
     label("range", M3, range_n.gate_u, 0.2)
     route([eld1_n.gate, (eld1_n.gate_u, TRACK["eld1"])], [M3], M1, M4)
@@ -605,10 +612,10 @@ def centre():
     route([(eld1b, eld1_p.bottom), (eld1b, TRACK["eld1b"])], [M3], M2, M4)
     route([(eld0b, eld0_p.bottom), (eld0b, TRACK["eld0b"])], [M3], M2, M4)
     route([(rangeb, range_p.bottom), (rangeb, Y_RANGEB)], [M3], M2, M2)
-    wire(M4, (-42.64, TRACK["eld1b"]), (42.64, TRACK["eld1b"]))
-    wire(M4, (-52.64, TRACK["eld0b"]), (52.64, TRACK["eld0b"]))
-    wire(M4, (-21.0, TRACK["eld1"]), (21.0, TRACK["eld1"]))
-    wire(M4, (-21.0, TRACK["eld0"]), (21.0, TRACK["eld0"]))
+    wire(M4, (-48.64, TRACK["eld1b"]), (48.64, TRACK["eld1b"]))
+    wire(M4, (-51.64, TRACK["eld0b"]), (51.64, TRACK["eld0b"]))
+    wire(M4, (-42.64, TRACK["eld1"]), (42.64, TRACK["eld1"]))
+    wire(M4, (-45.14, TRACK["eld0"]), (45.14, TRACK["eld0"]))
     label("eld1", M4, -20.0, TRACK["eld1"])
     label("eld0", M4, -20.0, TRACK["eld0"])
 

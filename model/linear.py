@@ -5,7 +5,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import tustin
-from .parameters import G_DIRECT
 
 # LINEARIZED NSQ
 # Equations of the time-based modulator paper (Tamaddon and Yavari), Sections 2.3 to 2.5 and 3.2.
@@ -91,7 +90,8 @@ def outer_filter(s, blocks):
     """
     r_in = blocks.r_in + blocks.r_source
     g_sum = 1 / r_in + 1 / blocks.r_dac + 1 / blocks.r_shunt
-    scale = (blocks.dac_level / blocks.r_dac) / (blocks.drive_level * blocks.g_unit) / blocks.r_x
+    g_g = 1 / blocks.r_g_direct + 1 / (2 * blocks.r_g_tee)
+    scale = (blocks.dac_level / blocks.r_dac) / (blocks.drive_level * g_g) / blocks.r_x
     return scale / (s * blocks.c_int * (1 + 1 / blocks.ota_gain) + g_sum / blocks.ota_gain)
 
 
@@ -103,23 +103,11 @@ def networks(s, blocks):
     return evaluate(g), evaluate(f)
 
 
-def t_network(s, blocks):
-    """Transfer admittance of the T into the held A node over G's DC conductance,
-    1/(R_T g_unit (1 + s tau_t)). Its one pole is exact for the lumped T."""
-    return 1 / (blocks.r_t_transfer * blocks.g_unit) / (1 + s * blocks.tau_t)
-
-
-def eld_term(s, blocks):
-    """k_ELD(s): the T less G's direct branch. The T carries that branch, so G(s) + k_ELD(s) holds the
-    T's lag on both; at DC it is blocks.k_eld."""
-    return t_network(s, blocks) - G_DIRECT
-
-
 def loop_terms(s, blocks, integrator=True):
     g, f = networks(s, blocks)
     h = outer_filter(s, blocks) if integrator else 0.0 * s
     return dict(a=a_filter(s, blocks.omega_a), e=delay_exact(s, blocks.loop_delay), f=f, g=g, h=h,
-                k_eld=eld_term(s, blocks), sampled=sampler_response(s, blocks))
+                k_eld=blocks.k_eld, sampled=sampler_response(s, blocks))
 
 
 def open_loop(omega, blocks, integrator=True):

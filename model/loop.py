@@ -43,23 +43,21 @@ def state_space(blocks, integrator=True):
     """Continuous-time A and B of the differential loop.
 
     States are the integrator output w (= outn - outp, the A node's input), the virtual-ground
-    difference e, the A node, the G tee's middle node, the voltage across C_F and the middle node
-    of the T that carries G's direct branch and R_ELD. Without the integrator, w is the input
-    itself, as in the nsq_osc bench. Drivers swing between 0 and their level on each side, so a
-    +-1 feedback signal y gives -level * y differentially. The T's shunts end on a node shared by
-    both halves, which is ground for the difference.
+    difference e, the A node, the G tee's middle node and the voltage across C_F. Without the
+    integrator, w is the input itself, as in the nsq_osc bench. Drivers swing between 0 and
+    their level on each side, so a +-1 feedback signal y gives -level * y differentially.
     """
     b = blocks
-    g_x, g_tee, g_f = 1 / b.r_x, 1 / b.r_g_tee, 1 / b.r_f
-    g_in, g_out, g_shunt = 1 / b.r_t_in, 1 / b.r_t_out, 1 / b.r_t_shunt
+    g_x, g_t, g_f = 1 / b.r_x, 1 / b.r_g_tee, 1 / b.r_f
+    g_direct = 1 / b.r_g_direct + 1 / b.r_eld
     drive = b.drive_level
 
-    names = (["w", "e"] if integrator else []) + ["a", "g", "f", "t"]
+    names = (["w", "e"] if integrator else []) + ["a", "g", "f"]
     index = {name: position for position, name in enumerate(names)}
     size = len(names)
     a_matrix = np.zeros((size, size))
     b_matrix = np.zeros((size, 3))
-    a, g, f, t = index["a"], index["g"], index["f"], index["t"]
+    a, g, f = index["a"], index["g"], index["f"]
 
     # INTEGRATOR
     if integrator:
@@ -79,24 +77,19 @@ def state_space(blocks, integrator=True):
         b_matrix[a, INPUT] = g_x / b.c_a
 
     # A NODE
-    a_matrix[a, a] = -(g_x + g_out + g_tee + g_f + b.g_sink) / b.c_a
-    a_matrix[a, g] = g_tee / b.c_a
+    a_matrix[a, a] = -(g_x + g_direct + g_t + g_f + b.g_sink) / b.c_a
+    a_matrix[a, g] = g_t / b.c_a
     a_matrix[a, f] = -g_f / b.c_a
-    a_matrix[a, t] = g_out / b.c_a
+    b_matrix[a, FEEDBACK_SAMPLED] = -drive * g_direct / b.c_a
     b_matrix[a, FEEDBACK_PULSE] = -drive * g_f / b.c_a
 
     # G TEE AND F CAPACITOR
-    a_matrix[g, g] = -2 * g_tee / b.c_g
-    a_matrix[g, a] = g_tee / b.c_g
-    b_matrix[g, FEEDBACK_SAMPLED] = -drive * g_tee / b.c_g
+    a_matrix[g, g] = -2 * g_t / b.c_g
+    a_matrix[g, a] = g_t / b.c_g
+    b_matrix[g, FEEDBACK_SAMPLED] = -drive * g_t / b.c_g
     a_matrix[f, f] = -g_f / b.c_f
     a_matrix[f, a] = -g_f / b.c_f
     b_matrix[f, FEEDBACK_PULSE] = -drive * g_f / b.c_f
-
-    # T OF G DIRECT AND R_ELD
-    a_matrix[t, t] = -(g_in + g_out + g_shunt) / b.c_t
-    a_matrix[t, a] = g_out / b.c_t
-    b_matrix[t, FEEDBACK_SAMPLED] = -drive * g_in / b.c_t
     return a_matrix, b_matrix, index
 
 

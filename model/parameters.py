@@ -8,7 +8,6 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 ROOM_KELVIN = 300.15
 NETWORK_UNIT = 50e3                        # 1/nsq_g0 in cells/nsq_design.spice
-G_DIRECT = 0.34                            # G's direct branch over G's DC conductance, inside the T
 
 
 @dataclass(frozen=True)
@@ -37,14 +36,12 @@ class Blocks:
     r_x: float
     c_a: float
     g_sink: float                          # output conductance of the A-node sink
+    r_g_direct: float
     r_g_tee: float                         # each of the two tee resistors
     c_g: float
     r_f: float
     c_f: float
-    r_t_in: float                          # T of G direct and R_ELD, driver to middle node
-    r_t_out: float                         # middle node to the A node
-    r_t_shunt: float                       # middle node to differential ground, at the eld code in use
-    c_t: float                             # middle node to ground, per side
+    r_eld: float
     drive_ratio: float                     # high level of the F and G pulse drivers over vref
 
     # COMPARATOR AND DELAY CHAIN
@@ -85,33 +82,13 @@ class Blocks:
         return self.dac_level * (self.r_in + self.r_source) / self.r_dac
 
     @property
-    def r_t_transfer(self):
-        """R_T = R1 + R2 + R1 R2 / R_shunt, from the G driver into the held A node."""
-        return self.r_t_in + self.r_t_out + self.r_t_in * self.r_t_out / self.r_t_shunt
-
-    @property
-    def g_t_leak(self):
-        """Conductance of the T seen from the A node with the G driver held."""
-        return 1 / (self.r_t_out + 1 / (1 / self.r_t_in + 1 / self.r_t_shunt))
-
-    @property
-    def tau_t(self):
-        """Pole of the T's transfer admittance with the A node held, C_T (R1 || R2 || R_shunt)."""
-        return self.c_t / (1 / self.r_t_in + 1 / self.r_t_out + 1 / self.r_t_shunt)
-
-    @property
-    def g_unit(self):
-        """DC conductance of G, tee and direct branch, the unit of the networks' gains."""
-        return 1 / (2 * self.r_g_tee) / (1 - G_DIRECT)
-
-    @property
     def g_network(self):
-        """DC transfer conductance from the G driver into the held A node, tee and T."""
-        return 1 / (2 * self.r_g_tee) + 1 / self.r_t_transfer
+        """DC conductance from the G and R_ELD drivers into the A node."""
+        return 1 / self.r_g_direct + 1 / (2 * self.r_g_tee) + 1 / self.r_eld
 
     @property
     def g_leak(self):
-        return 1 / self.r_x + 1 / (2 * self.r_g_tee) + self.g_t_leak + self.g_sink
+        return 1 / self.r_x + self.g_network + self.g_sink
 
     @property
     def omega_a(self):
@@ -119,7 +96,7 @@ class Blocks:
 
     @property
     def k_eld(self):
-        return 1 / (self.r_t_transfer * self.g_unit) - G_DIRECT
+        return (1 / self.r_eld) / (1 / self.r_g_direct + 1 / (2 * self.r_g_tee))
 
     @property
     def nsq_full_scale(self):
@@ -170,17 +147,12 @@ def typical_fast():
         c_a=1.2e-12,
         # estimate for the 2 um NMOS sink at 16 uA, not simulated
         g_sink=1e-6,
+        r_g_direct=NETWORK_UNIT / 0.34,
         r_g_tee=NETWORK_UNIT / 0.66 / 2,
         c_g=6e-9 / (NETWORK_UNIT / 0.66 / 4),
         r_f=NETWORK_UNIT / 0.66,
         c_f=6e-9 / (NETWORK_UNIT / 0.66),
-        # the T at eld = 01, the fixed 15.4k and the eld1 shunt of 11.9k in parallel
-        r_t_in=10e3,
-        r_t_out=30e3,
-        r_t_shunt=1 / (1 / 15.4e3 + 1 / 11.9e3),
-        # estimate: rppd segment ends, switch junctions and wiring at the middle node (10 to 15 fF),
-        # not simulated
-        c_t=12e-15,
+        r_eld=NETWORK_UNIT / 0.25,
         drive_ratio=1.0,
         # comparator triangle testbench at 15 mV/ns, schematic (design notes, declared gain);
         # the square-root law is the slope limit of its first stage
@@ -319,8 +291,8 @@ def parameters_from_runs(corner, run_folders):
     run_folders names the folder of each run: integrator, passives, dac, comparator_fast,
     comparator_slow, sampler_fast and sampler_slow, each holding its figures.txt. The kit's
     resistors and capacitors scale the design values by the ratio of a kit device at the corner
-    to the same device at typical. The virtual-ground capacitance, the sink conductance and the T's
-    middle-node capacitance stay estimates.
+    to the same device at typical. The virtual-ground capacitance and the sink conductance stay
+    estimates.
     """
     integrator = RunFigures(run_folders["integrator"])
     passives = RunFigures(run_folders["passives"])
@@ -345,13 +317,12 @@ def parameters_from_runs(corner, run_folders):
             dac_ratio=dac["dac_level_v"] / vref,
             r_x=design.r_x * wide,
             c_a=design.c_a * capacitor,
+            r_g_direct=design.r_g_direct * narrow,
             r_g_tee=design.r_g_tee * narrow,
             c_g=design.c_g * capacitor,
             r_f=design.r_f * narrow,
             c_f=design.c_f * capacitor,
-            r_t_in=design.r_t_in * narrow,
-            r_t_out=design.r_t_out * narrow,
-            r_t_shunt=design.r_t_shunt * narrow,
+            r_eld=design.r_eld * narrow,
             drive_ratio=dac["drive_level_v"] / vref,
             **comparator_blocks(comparator, REFERENCE_SLOPE[range_name]),
             latency_rise=sampler["latency_rise_ps"] * 1e-12,

@@ -2,8 +2,6 @@ import numpy as np
 from numpy.polynomial import polynomial
 from scipy import signal
 
-from .parameters import G_DIRECT
-
 # First-order NSQ: the discrete-time low-pass L(z) = 1 / (1 - z^-1), in powers of z^-1
 LOW_PASS_FIRST_ORDER = ([1.0], [1.0, -1.0])
 
@@ -67,16 +65,15 @@ def response(transfer, omega):
 # NETLIST NETWORKS
 
 def netlist_g(blocks, omega):
-    """G of cells/nsq.spice over its DC conductance at omega (rad/s): the RC tee, and the direct
-    branch with the pole of the T that carries it."""
+    """G of cells/nsq.spice: direct branch and RC tee, over the DC conductance, at omega (rad/s)."""
     s = 1j * np.asarray(omega)
-    direct = G_DIRECT / (1 + s * blocks.tau_t)
-    tee = 1 / (2 * blocks.r_g_tee) / blocks.g_unit / (1 + s * blocks.network_tau)
-    return direct + tee
+    direct = 1 / blocks.r_g_direct
+    tee = 1 / (2 * blocks.r_g_tee) / (1 + s * blocks.network_tau)
+    return (direct + tee) / (direct + 1 / (2 * blocks.r_g_tee))
 
 
 def netlist_f(blocks, omega):
     """F of cells/nsq.spice: series R_F and C_F into the A node, over the same conductance."""
     s = 1j * np.asarray(omega)
     tau = blocks.r_f * blocks.c_f
-    return (1 / blocks.r_f) * s * tau / (1 + s * tau) / blocks.g_unit
+    return (1 / blocks.r_f) * s * tau / (1 + s * tau) / (1 / blocks.r_g_direct + 1 / (2 * blocks.r_g_tee))

@@ -71,8 +71,7 @@ ESTIMATES = [
     "from .noise of Rin, Rdac, Rs and the OTA at this corner, input-referred and averaged over the band, and enter "
     "the loop as a seeded white sequence, because ngspice has no periodic noise analysis of the clocked loop",
     "swing_estimate_fast_v, swing_estimate_slow_v and the duty_gain_leak_estimate figures are closed-form estimates",
-    "the virtual-ground capacitance, the A-node sink conductance and the capacitance of the T's middle node are "
-    "estimates, not simulated",
+    "the virtual-ground capacitance and the A-node sink conductance of the model are estimates, not simulated",
 ]
 
 
@@ -212,7 +211,7 @@ def passives_deck(header):
 vbias bias 0 dc 0.2 ac 1
 xwide bias wide_end 0 rppd w=1u l=77.25u
 vwide wide_end 0 0
-xnarrow bias narrow_end 0 rppd w=0.5u l=29.265u
+xnarrow bias narrow_end 0 rppd w=0.5u l=282.69u
 vnarrow narrow_end 0 0
 xcapacitor bias capacitor_end cap_cmim w=28.28u l=28.28u
 vcapacitor capacitor_end 0 0

@@ -17,7 +17,7 @@ TEST_TEMP = 27
 
 # Codes that the search picks at each process on the drawn core. The modulator benches run
 # at these codes, and nsq_osc prints how far its own pick lies from them.
-TRIM_CODES = {"tt": 2, "ss": 0, "ff": 3}
+TRIM_CODES = {"tt": 0, "ss": 0, "ff": 2}
 
 FQ_FAST = 1.6e9
 FQ_SLOW = 4e8

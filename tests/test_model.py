@@ -8,8 +8,8 @@ from scipy import signal
 import modulator_dc
 from model import figures, linear, tustin
 from model.__main__ import main as model_main
-from model.loop import FEEDBACK_SAMPLED, INPUT, simulate, state_space
-from model.parameters import G_DIRECT, NETWORK_UNIT, typical_fast, typical_slow
+from model.loop import simulate
+from model.parameters import typical_fast, typical_slow
 from model.sizing import chain_delay_for, slots_alone
 from model.studies import loop_slowdown, slow_cold_estimate
 
@@ -19,27 +19,12 @@ CLOSED_F = ([0.67, 0.0], [1.0, 0.67])
 PLANNED_N = range(9, 14)
 
 
-def lumped_t(resistance):
-    """T fields of a plain resistor: no shunt and a negligible middle node."""
-    return dict(r_t_in=resistance / 2, r_t_out=resistance / 2, r_t_shunt=math.inf, c_t=1e-18)
-
-
 def relay(t_d, ratio=100.0, omega_a=None):
     """NSQ reduced to the A node, one direct G branch and a fixed delay, sampled finely with no latency."""
     omega_a = omega_a or math.pi / (2 * t_d) / ratio
-    return replace(typical_fast(), r_x=1e12, r_f=1e12, c_f=1e-15, r_g_tee=1e12, **lumped_t(50e3),
+    return replace(typical_fast(), r_x=1e12, r_f=1e12, c_f=1e-15, r_g_tee=1e12, r_eld=1e12, r_g_direct=50e3,
                    g_sink=0.0, c_a=1 / (50e3 * omega_a), comparator_rise=0.0, comparator_fall=0.0,
                    slope_exponent=0.0, chain_delay=t_d, latency_rise=0.0, latency_fall=0.0, f_q=160e9)
-
-
-def held_a_current(blocks, column, s=0.0):
-    """Current into the A node of the NSQ alone, held at 0 V, per unit of one input at s."""
-    a_matrix, b_matrix, index = state_space(blocks, integrator=False)
-    a = index["a"]
-    others = [position for position in range(len(index)) if position != a]
-    inner = s * np.eye(len(others)) - a_matrix[np.ix_(others, others)]
-    states = np.linalg.solve(inner, b_matrix[others, column])
-    return blocks.c_a * (a_matrix[a, others] @ states + b_matrix[a, column])
 
 
 def duty_over_cycles(bits):
@@ -143,36 +128,6 @@ def test_typical_nsq_gain_below_resistor_ratio():
     assert figures.duty_gain(blocks) == pytest.approx(gain, abs=0.01)
 
 
-def test_t_keeps_the_duty_gain_of_a_lumped_resistor_with_its_leak():
-    blocks = replace(typical_fast(), c_t=1e-18)
-    extra_leak = blocks.g_t_leak - 1 / blocks.r_t_transfer
-    lumped = replace(blocks, **lumped_t(blocks.r_t_transfer), g_sink=blocks.g_sink + extra_leak)
-    bare = replace(lumped, g_sink=blocks.g_sink)
-    assert lumped.nsq_full_scale == pytest.approx(blocks.nsq_full_scale, rel=1e-3)
-    assert lumped.omega_a == pytest.approx(blocks.omega_a, rel=1e-3)
-    gains = [figures.duty_gain(case) for case in (blocks, lumped, bare)]
-    assert gains[0] == pytest.approx(gains[1], abs=0.002)
-    assert gains[2] - gains[0] == pytest.approx((blocks.omega_a - bare.omega_a) * blocks.loop_delay, abs=0.01)
-
-
-def test_state_space_t_transfer_with_the_a_node_held():
-    blocks = typical_fast()
-    r_t = blocks.r_t_in + blocks.r_t_out + blocks.r_t_in * blocks.r_t_out / blocks.r_t_shunt
-    assert r_t == pytest.approx(NETWORK_UNIT / (G_DIRECT + 0.25), rel=1e-3)
-    tee = 1 / (2 * blocks.r_g_tee)
-    feedback = -held_a_current(blocks, FEEDBACK_SAMPLED) / blocks.drive_level
-    assert feedback - tee == pytest.approx(1 / r_t, rel=1e-3)
-    assert feedback * blocks.drive_level / held_a_current(blocks, INPUT) == pytest.approx(
-        blocks.drive_level * 1.25 * blocks.r_x / NETWORK_UNIT, rel=1e-3)
-
-    s = 2j * math.pi * 100e6
-    feedback = -held_a_current(blocks, FEEDBACK_SAMPLED, s) / blocks.drive_level
-    t_part = feedback - tee / (1 + s * blocks.network_tau)
-    assert abs(t_part * r_t - 1 / (1 + s * blocks.tau_t)) < 1e-3
-    assert t_part / blocks.g_unit == pytest.approx(linear.t_network(s, blocks), rel=1e-3)
-    assert linear.eld_term(0.0, blocks) == pytest.approx(blocks.k_eld) == pytest.approx(0.25, abs=1e-3)
-
-
 def test_ntf_of_the_nsq_alone():
     s = 1j * np.array([1e6, 1e7])
     assert np.allclose(linear.ntf_nsq(s, 10.0, 1.0, 1.0, 1.0), 1 / 11)
@@ -187,9 +142,6 @@ def test_outer_loop_slows_the_limit_cycle():
         assert looped.slots_per_cycle > alone.slots_per_cycle
 
 
-@pytest.mark.xfail(strict=True, reason="with the T of G direct and R_ELD the slow_cold estimate gives 23.58, 19.09 and "
-                   "17.94 slots at C_int times 1, 2 and 4 against 26.8, 20.8 and 18.7 in transistor runs made on the "
-                   "core before the T (12% and 8.2% short at times 1 and 2); the transistor runs were not repeated")
 def test_loop_slowdown_at_slow_cold_against_transistors():
     transistors = {1: 26.8, 2: 20.8, 4: 18.7}
     rows = loop_slowdown(slow_cold_estimate(), clocks=3000, settle_clocks=400)
@@ -198,14 +150,12 @@ def test_loop_slowdown_at_slow_cold_against_transistors():
 
 
 @pytest.mark.xfail(strict=True, reason="the model's loop runs at 13.2 slots a cycle at typ against 16.8 in the "
-                   "transistor loop at zero input (21% short), with the NSQ alone at 11.1 and 11.2 slots")
+                   "transistor loop at zero input (21% short), with the NSQ alone at 11.2 slots in both")
 def test_loop_limit_cycle_at_typ_against_transistors():
     _, looped = figures.limit_cycles(typical_fast())
     assert abs(looped.slots_per_cycle / 16.8 - 1) < 0.08
 
 
-@pytest.mark.xfail(strict=True, reason="with the T's extra leak at the A node the 1/k factor of 1.22 brings the swing "
-                   "to 0.310 V, 3.4% over the 0.3 V aimed for (the loop keeps 13.19 against 13.22 slots)")
 def test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop():
     blocks = typical_fast()
     swing = figures.swing_figures(blocks)
@@ -229,8 +179,8 @@ def test_raised_cosine_means_match_modulator_dc():
 
 
 @pytest.mark.xfail(strict=True, reason="worst wander at zero input over 2048 clocks after 512, seed 1, chain delay "
-                   "at the nearest lock of the NSQ alone: the fast 50 ns mean reads 1.62, 1.37, 1.16, 1.19 and 1.35% "
-                   "at f_Q/9 to f_Q/13, the slow 200 ns mean 1.62, 2.00, 0.93, 1.21 and 2.06%")
+                   "at the nearest lock of the NSQ alone: the fast 50 ns mean reads 1.66, 1.16, 1.16, 1.09 and 1.35% "
+                   "at f_Q/9 to f_Q/13, the slow 200 ns mean 1.62, 1.98, 0.97, 1.06 and 2.06%")
 def test_raised_cosine_means_within_one_percent_at_planned_n():
     wander = {}
     for blocks, window, delays in ((typical_fast(), 50e-9, np.linspace(0.2e-9, 1.6e-9, 29)),

@@ -102,12 +102,8 @@ def test_runs_map_to_blocks(tmp_path):
         assert block.f_q == design.f_q and block.band == design.band
         assert block.r_in == pytest.approx(design.r_in * 1.10)
         assert block.r_x == pytest.approx(design.r_x * 1.10)
-        assert block.r_g_tee == pytest.approx(design.r_g_tee * 1.12)
-        assert block.r_t_in == pytest.approx(design.r_t_in * 1.12)
-        assert block.r_t_out == pytest.approx(design.r_t_out * 1.12)
-        assert block.r_t_shunt == pytest.approx(design.r_t_shunt * 1.12)
-        assert block.c_t == design.c_t
-        assert block.k_eld == pytest.approx(design.k_eld)
+        assert block.r_g_direct == pytest.approx(design.r_g_direct * 1.12)
+        assert block.r_eld == pytest.approx(design.r_eld * 1.12)
         assert block.c_int == pytest.approx(design.c_int * 0.90)
         assert block.c_a == pytest.approx(design.c_a * 0.90)
         assert block.c_ground == design.c_ground and block.g_sink == design.g_sink

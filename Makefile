@@ -17,9 +17,10 @@ modulator:
 model:
 	$(PYTHON) -m model
 
-# doc/datasheet.md and its plots from one whole CI run, e.g. make datasheet RUN=../clone NAME="commit 0123abc"
+# doc/datasheet.md and its plots from one whole CI run and the slow-range sines of make sine-slow, e.g.
+# make datasheet RUN=../clone NAME="commit 0123abc" LONG=build/long LONG_NAME="commit 0123abc"
 datasheet:
-	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)"
+	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)" "$(abspath $(LONG))" "$(LONG_NAME)"
 
 # Slow-range SNDR on transistors (outside CI, about 70 minutes a run): 293 kHz at typ and at
 # 1.08 V, 195 kHz at typ, side by side

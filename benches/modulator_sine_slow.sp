@@ -17,9 +17,11 @@ Whole modulator, -6 dBFS sine, slow range, coherent record of 512 clocks, from a
 
 * SUPPLIES FROM A RAMP, no initial condition
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-* the reference through the 10 Ohm of its pad and line
+* the reference through the 10 Ohm of its pad and line, with the pad's 1 pF: without it a run
+* stopped on a vanishing time step at node vref
 vreference vref_source 0 pwl(0 0 {ramp} {vref})
 rreference vref_source vref 10
+creference vref 0 1p
 ibias vdd ibias pwl(0 0 {ramp} 10u)
 vrange range 0 0
 veld1 eld1 0 0

@@ -20,14 +20,15 @@ from model import figures, loop, parameters  # noqa: E402
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 
-# The slow range's transistor spectrum is outside CI (make sine-slow), so its figure is written here
-# from that run and not read from the CI run
-SLOW_RANGE_TRANSISTORS = (
-    "The slow range misses 58 dB SNDR on transistors at typ: modulator_sine_slow_typical "
-    "(make sine-slow, outside CI, extracted nsq_core, schematic OTA, sampler and retimer) read "
-    "51.97 dB over 1 MHz at -6 dBFS and 293 kHz, with the loop near f_Q/4.7. "
-    "The model's sndr_slow at typ does not show this miss."
-)
+# The slow range's transistor sines are outside CI (make sine-slow, signoff/long/diltak.toml): the run
+# folder of each case under build/long, its bench and corner, its row and what it runs
+SLOW_SINES = [
+    ("typ", "modulator_sine_slow", "typ", "modulator_sine_slow_typical", "293 kHz, typ (tt, 1.2 V, 27 C)"),
+    ("low_supply", "modulator_sine_slow", "typ_low_supply", "modulator_sine_slow_low_supply",
+     "293 kHz, tt, 1.08 V, 27 C"),
+    ("bin2", "modulator_sine_slow_bin2", "typ", "modulator_sine_slow_bin2_typical", "195 kHz, typ"),
+]
+SLOW_SINE_LIMIT_DB = 58
 LEVELS_DBFS = [-60, -50, -40, -30, -20, -12, -6, -3, -1]
 MODEL_RUNS = ["integrator", "passives", "dac", "comparator_fast", "comparator_slow", "sampler_fast", "sampler_slow"]
 EXTRACTED = "extracted nsq_core, schematic sampler"
@@ -204,6 +205,19 @@ def transistor_fc(run):
     return by_corner
 
 
+def slow_sines(long_run):
+    """One table row for each slow-range sine of make sine-slow, read from its command.log."""
+    lines = ["| Row | Tone and corner | SNDR (dB) | Signal (dBFS) | Status |", "|---|---|---|---|---|"]
+    for folder, bench, corner, row, what in SLOW_SINES:
+        figures = command_figures(long_run / folder / "spec" / bench / corner / "command.log")
+        for name in ("sndr_slow_db", "signal_dbfs"):
+            if name not in figures:
+                raise DatasheetError(f"{bench} at {corner}: no figure {name}")
+        status = "met" if figures["sndr_slow_db"] >= SLOW_SINE_LIMIT_DB else "not met"
+        lines.append(f"| {row} | {what} | {figures['sndr_slow_db']:.2f} | {figures['signal_dbfs']:.2f} | {status} |")
+    return "\n".join(lines)
+
+
 def spoken_list(parts):
     """'a, b and c' from ['a', 'b', 'c']."""
     return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
@@ -214,7 +228,7 @@ def trim_text(codes=TRIM_CODES):
     return spoken_list([f"{code:02b} at {process}" for process, code in codes.items()])
 
 
-def document(name, rows, power, areas, curves, values):
+def document(name, rows, power, areas, curves, values, sines, long_name):
     fast_corner, fast = curves["fast"]
     slow_corner, slow = curves["slow"]
     core_area, cell_area, die_area = areas
@@ -259,7 +273,9 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 
 {rows}
 
-{SLOW_RANGE_TRANSISTORS}
+The slow range on transistors, outside CI (make sine-slow on {long_name}: extracted nsq_core, schematic OTA, sampler and retimer, no device noise): SNDR over 1 MHz at -6 dBFS from 512 clocks of the bits after 1 us, Hann window, from a supply ramp, vref through 10 Ohm, 0.5 pF at each input and one sg13g2_inv_1 input and 5 fF on each bit, at least {SLOW_SINE_LIMIT_DB} dB:
+
+{sines}
 
 ## Area
 
@@ -300,6 +316,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Datasheet from one whole CI run")
     parser.add_argument("run", help="the clone in which .ci/run ran, holding build/signoff")
     parser.add_argument("name", help="how the run is named, e.g. 'commit 0123abc'")
+    parser.add_argument("long", help="the build/long folder of make sine-slow")
+    parser.add_argument("long_name", help="how that run is named")
     options = parser.parse_args(arguments)
     run = Path(options.run).resolve()
     spec = run / "build" / "signoff" / "diltak" / "spec"
@@ -313,6 +331,7 @@ def main(arguments=None):
         measured = results_table.read_values(spec / "values.csv")
         power = {name: row_value(measured, f"power_{name}") for name in ("fast", "slow")}
         areas = (nsq_core_area(run), *decimator_area(spec))
+        sines = slow_sines(Path(options.long).resolve())
         curves = sndr_curves(spec, values)
         plot_levels(curves, ROOT / "doc" / "datasheet_sndr_level.png")
         plot_limit_cycle(transistor_fc(run), values, ROOT / "doc" / "datasheet_fc_corners.png")
@@ -320,7 +339,8 @@ def main(arguments=None):
     except (DatasheetError, parameters.RunFigureError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
-    (ROOT / "doc" / "datasheet.md").write_text(document(options.name, rows, power, areas, curves, values))
+    (ROOT / "doc" / "datasheet.md").write_text(document(options.name, rows, power, areas, curves, values, sines,
+                                                         options.long_name))
     return 0
 
 

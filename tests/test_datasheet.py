@@ -46,3 +46,26 @@ def test_trim_pin_text_follows_the_trim_table():
     assert datasheet.trim_text({"tt": 2, "ss": 0, "ff": 3}) == "10 at tt, 00 at ss and 11 at ff"
     for process, code in datasheet.TRIM_CODES.items():
         assert f"{code:02b} at {process}" in datasheet.trim_text()
+
+
+def write_slow_sines(long_run, sndr, skip=()):
+    for folder, bench, corner, _, _ in datasheet.SLOW_SINES:
+        if folder in skip:
+            continue
+        log = long_run / folder / "spec" / bench / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"sndr_slow_db = {sndr[folder]}\nsignal_dbfs = -6.1\n")
+
+
+def test_slow_sines_table_marks_each_case_against_58_db(tmp_path):
+    write_slow_sines(tmp_path, {"typ": 60.87, "low_supply": 57.9, "bin2": 58.0})
+    table = datasheet.slow_sines(tmp_path)
+    assert "| modulator_sine_slow_typical | 293 kHz, typ (tt, 1.2 V, 27 C) | 60.87 | -6.10 | met |" in table
+    assert "| 57.90 | -6.10 | not met |" in table
+    assert "| modulator_sine_slow_bin2_typical | 195 kHz, typ | 58.00 | -6.10 | met |" in table
+
+
+def test_missing_slow_sine_fails(tmp_path):
+    write_slow_sines(tmp_path, {"typ": 60.87, "low_supply": 58.5}, skip=("bin2",))
+    with pytest.raises(datasheet.DatasheetError, match="missing file"):
+        datasheet.slow_sines(tmp_path)

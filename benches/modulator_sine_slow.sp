@@ -11,7 +11,8 @@ Whole modulator, -6 dBFS sine, slow range, coherent record of 512 clocks, from a
 .param fin={cycles/(512*8*tq)} amplitude=0.25
 .param ramp=50n clock_start=55n
 .csparam record_start=1u
-.csparam stop={1u + 512*8*tq + 8n}
+* one clock beyond the record, because the clocks start at 55 ns
+.csparam stop={1u + 513*8*tq + 8n}
 .csparam fin_value={fin}
 .csparam supply={vdd}
 
@@ -86,12 +87,15 @@ let swingn = vecmax(abs(v(xdut.outn) - 0.6))
 echo "integrator_swing_v = $&swing"
 echo "integrator_swing_n_v = $&swingn"
 let start_ns = record_start*1e9
-echo "f_in_hz = $&fin_value"
 echo "fs_hz = 5e7"
 echo "band_hz = 1e6"
 echo "record_start_ns = $&start_ns"
 echo "clocks = 512"
 echo "range = slow"
 echo "vdd = $&supply"
+* print and not echo, so that the tone keeps the digits that sndr.py's coherence check needs
+set numdgt=12
+let f_in_hz = fin_value
+print f_in_hz
 .endc
 .end

@@ -25,14 +25,21 @@ def deck(fast, code, header, netlist):
     return ngspice_run.bench_deck(DECK, header, netlist, PARENTS, values)
 
 
-def main():
+def bench_inputs(script):
+    """The run folder, model header, cell netlist and trim code that signoff gives a command bench, or None."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        code = TRIM_CODES[os.environ["SIGNOFF_PROCESS"]]
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                TRIM_CODES[os.environ["SIGNOFF_PROCESS"]])
     except KeyError as missing:
-        print(f"modulator_dc_run.py: no value for {missing.args[0]}", file=sys.stderr)
+        print(f"{script}: no value for {missing.args[0]}", file=sys.stderr)
+        return None
+
+
+def main():
+    inputs = bench_inputs("modulator_dc_run.py")
+    if inputs is None:
         return 1
+    folder, header, netlist, code = inputs
 
     failed = []
     for name, fast in RANGES:

@@ -4,14 +4,13 @@ Usage: modulator_sine_slow_run.py CYCLES. The T_d trim code is the trim table's 
 process, as in modulator_dc. A command bench takes no post, so the SNDR and the p_q timing of the
 record are read here once ngspice has run.
 """
-import os
 import sys
 from pathlib import Path
 
 import ngspice_run
 import pq_timing
 import sndr
-from nsq_trim import TRIM_CODES
+from modulator_dc_run import bench_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator_sine_slow.sp"
@@ -24,13 +23,10 @@ def main(argv):
     if len(argv) != 1 or not argv[0].isdigit():
         print("usage: modulator_sine_slow_run.py CYCLES", file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        code = TRIM_CODES[os.environ["SIGNOFF_PROCESS"]]
-    except KeyError as missing:
-        print(f"modulator_sine_slow_run.py: no value for {missing.args[0]}", file=sys.stderr)
+    inputs = bench_inputs("modulator_sine_slow_run.py")
+    if inputs is None:
         return 1
+    folder, header, netlist, code = inputs
     values = {CYCLES_LINE: f".param cycles={argv[0]}", TRIM_LINE: f".param td_code={code}"}
     (folder / "run.sp").write_text(ngspice_run.bench_deck(DECK, header, netlist, PARENTS, values))
     if ngspice_run.run(folder / "run.sp"):

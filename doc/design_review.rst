@@ -36,16 +36,16 @@ The plan was reviewed against the specification before design work, and a second
      - major
      - With sampled feedback the limit cycle locks to f_Q/N, and the closed formula reads 19% high, so a model using it misses the 8% agreement row.
      - T_d was sized on the transistor loop with the sampler in place (nsq_osc). A per-corner budget showed that the comparator and the sampler latency alone span more than the lock points f_Q/13 to f_Q/8 allow, after three recorded attempts with a faster comparator and more RC. A static T_d trim (td1, td0) and a trim search at 27 C hold f_c at 126.3 to 199.9 MHz over the corners (schematic, 152.3 MHz at typ). The model's time-domain loop has the f_Q grid and the sampler's rising and falling latencies, and its linearized loop reads 136 MHz at typ where the time-domain NSQ reads 143.5 MHz and equation (3) 171 MHz (doc/model.md). Its chain delay is still fitted to nsq_osc.
-     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner. The f_Q/N staircase test of the model. The model bench at every corner (model_fc_agreement, pending): with its own block runs the model's NSQ runs 25 to 38% faster than the transistors, because its lumped G and R_ELD network does not follow the drawn one (doc/model.md).
+     - The trim search (scripts/nsq_trim.py) as nsq_osc at every corner. The f_Q/N staircase test of the model. The model bench at every corner (model_fc_agreement, pending): with its own block runs the model's NSQ runs 23 to 32% faster than the transistors, because its lumped G and R_ELD network does not follow the drawn one (doc/model.md).
    * - R6
      - major
      - Equation (9) of the time-based modulator paper gives 55 to 58 dB at slow-corner f_c.
-     - Not met. The model bench fills the model from block runs at each corner and prints equation (9) beside its own figure: 56.5 to 59.8 dB fast (equation (9) 54.8 to 61.0) and 56.2 to 60.9 dB slow (71.5 to 71.9), from a model whose limit cycle runs 25 to 38% fast (R5).
+     - Not met. The model bench fills the model from block runs at each corner and prints equation (9) beside its own figure: 48.7 to 54.6 dB fast (equation (9) 55.3 to 62.7) and 54.7 to 63.5 dB slow (71.6 to 72.0) in the clean-clone CI of e2fbfad, from a model whose limit cycle runs 23 to 32% fast (R5).
      - model at every corner (sndr_fast, sndr_slow, pending); the model test of equation (9) against the time-domain SNDR at one setting.
    * - R7
      - major
      - At slow_cold a PMOS pair at 0.5 V common mode leaves its tail 0.01 to 0.09 V, and a transmission gate at 0.5 V decouples the slow Cint bank above 1.6 MHz.
-     - Rs pulls the virtual grounds to about 0.35 V. The A node is held near 0.35 V by NMOS current sinks. Range switches are NMOS on the virtual-ground plate or on grounded plates. The R_ELD trim switches are NMOS on tc, the shared end of the T's shunts near 0.46 V, which carries no difference signal.
+     - Rs pulls the virtual grounds to about 0.35 V. The A node is held near 0.35 V by NMOS current sinks. Range switches are NMOS on the virtual-ground plate or on grounded plates, and R_ELD trim gates sit on the driver side.
      - integrator_loop prints tail_headroom_mv at every corner (88 mV at slow_cold). modulator_dc at slow_cold.
    * - R8
      - major
@@ -135,8 +135,8 @@ The plan was reviewed against the specification before design work, and a second
    * - W4
      - major
      - The drawn R_ELD (two 400 kOhm lines of 769 um) and G's direct branch (147 kOhm, 283 um) are RC lines that the kit's rppd hides by putting its capacitance at its ends. R_ELD passed little of its current at f_c and that late, the model's lumped network ran 25 to 38% faster than the transistors, and the drawn core lost 17% of f_c at slow_cold.
-     - G's direct branch and R_ELD are one T a side of lines of 10 and 30 kOhm with shunts to a node shared by both halves, switched by eld[1:0] (84.7 kOhm through at eld = 01). The T alone lags 0.035 rad at 100 MHz at typ. The schematic writes every rppd longer than 50 um as the segments the layout draws, and the model carries the T's middle node as a state.
-     - model_fc_agreement at every corner (5.7, 6.6, 12.1 and 0.05% in the clean-clone CI of c7e484a); nsq_osc on the extracted core; an AC run of the T alone at four corners (design notes, "G direct and R_ELD as drawn lines").
+     - Not met. The schematic writes every long rppd as the segments the layout draws. A T of short lines in their place was undone (W14), so the model's lumped network still runs faster than the transistors.
+     - model_fc_agreement at every corner (pending); nsq_osc on the extracted core (design notes, "G direct and R_ELD as drawn lines").
    * - W5
      - major
      - ``.ci/run`` installed no matplotlib, which tests/test_datasheet.py imports through scripts/datasheet.py, so pytest stopped at collection on a machine without it.
@@ -157,11 +157,6 @@ The plan was reviewed against the specification before design work, and a second
      - modulator_dc and nsq_mismatch alone exceed 180 CPU minutes, and regeneration adds devices.
      - The NSQ benches carry only the sampler cell (captures and early merge). The retimer cell with the DAC's merge and both ranks is only in the modulator benches. Repeated captures, windows, gates and latches are subcircuits instanced. sampler_resolution has no row, so CI does not run it.
      - CPU seconds of each bench in the README from the final clean-clone run.
-   * - W13
-     - major
-     - Current cells for G's direct branch and R_ELD would move the duty-cycle gain with the resistor corner against the mismatch rows, and a network at a tenth of the impedance would double the core and load the OTA.
-     - The T keeps the impedance and the resistors. Its price is 18 uS more leak at the A node, which the declared duty-cycle gain carries (nsq_td 0.94 ns at code 10).
-     - nsq_gain at typ (1.0002) and nsq_mismatch at slow_hot and slow_cold (0.920 to 1.023, 10 to 12 cycles) in the clean-clone CI of c7e484a.
    * - D1
      - minor
      - The datasheet's td[1:0] row and two design notes gave code 11 at ff, where the trim table holds 10.
@@ -169,6 +164,6 @@ The plan was reviewed against the specification before design work, and a second
      - tests/test_datasheet.py holds the datasheet's trim text to TRIM_CODES.
    * - W14
      - major
-     - Since the T, the slow range locks near f_Q/4 at typ: 51.97 dB SNDR, start-up 1540 ns.
-     - Open: G on the DAC's p_q reads 47.1 dB; the pre-T circuit reads 60.9 dB and returns.
-     - make sine-slow; modulator_dc at typ.
+     - The T of G direct and R_ELD locked the slow range near f_Q/4: 56.7 dB at 195 kHz, start-up 1540 ns at typ.
+     - Pre-T NSQ back, TV1.d strip kept; 293 kHz at typ still 56.1 dB.
+     - make sine-slow; modulator_dc.

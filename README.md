@@ -25,28 +25,29 @@ Diltak is a time-quantized continuous-time delta-sigma modulator for the baseban
 
 nsq_core is drawn, and every bench that uses it simulates its extracted netlist: Magic's extraction of `build/layout/nsq_core.gds` with coupling capacitors under 1 fF lumped to ground (`make extract`). The OTA, integrator, sampler and retimer are schematics with junction areas and estimated wire loads. All runs are ngspice through `signoff`. The noise of the clocked loop is not in these runs, because ngspice's devices are silent in transient.
 
-The figures below come from the whole `.ci/run` on a clean clone of commit 5c12edc (G's direct branch and R_ELD as one T of short lines, trim codes 10, 00 and 11), with HOME empty, which ended in SIGNOFF OPEN for both configurations: every item that failed is on the pending list. Rows not met stand in `signoff/pending` with their reasons.
+The figures below come from the whole `.ci/run` on a clean clone of commit e2fbfad (G's direct branch and R_ELD as long lines, trim codes 00, 00 and 10), with HOME empty and three slow-range sines running beside it. It ended in SIGNOFF OPEN for nsq_core and in SIGNOFF FAIL for diltak, whose one failing item not on the pending list was nsq_duty_gain_mismatch at slow_cold sample 4 (1.183). That row is on the pending list since, and no CI has run after it was added. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Bench figure | Limit | Figures (typ, slow_hot, slow_cold, fast_cold) | Status |
 |---|---|---|---|---|
 | sampler_bit_errors | sampler.bit_errors | at most 0 bits | 0, 0, 0, 0 | met |
 | sampler_aperture_area | sampler_aperture.pq_area_error_ps | at most 60 ps | 28.6, 40.5, 37.1, 19.6 | met |
-| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 149.4, 121.5, 118.0, 199.9 | not met at slow_cold |
+| nsq_fc_fast | nsq_osc.fc_fast_mhz | 120 to 220 MHz | 153.0, 104.2, 99.2, 160.0 | not met at the slow corners |
 | trim_table | nsq_osc.td_code_table_error | at most 0 codes | 0, 0, 0, 0 | met |
-| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 57.7 at typ | met |
-| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.646, 0.835, 0.580, 0.535 | met |
-| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.505, 0.528, 0.406, 0.586 | met |
-| power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW at typ | 2.62 and 1.42 at typ | met |
-| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 396, 391, 405, 208 | not met at typ and the slow corners, out of reach in the lock |
-| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 1540, 253, 645, 1085 | not met at typ |
+| nsq_duty_gain_mismatch | nsq_mismatch.duty_gain_ratio_fast | 0.909 to 1.089, 16 samples at slow_hot and slow_cold | 0.940 to 0.999 at slow_hot, 0.934 to 1.183 at slow_cold | not met at slow_cold sample 4 |
+| modulator_sine_typical | modulator_sine.sndr_fast_db | at least 55 dB | 57.8 at typ | met |
+| modulator_dc_fast | modulator_dc.dc_error_fast_pct | at most 1 % | 0.690, 0.652, 0.568, 0.533 | met |
+| modulator_dc_slow | modulator_dc.dc_error_slow_pct | at most 1 % | 0.781, 0.447, 0.365, 0.292 | met |
+| power_fast, power_slow | modulator_dc.power_*_mw | at most 5 and 2 mW at typ | 2.60 and 1.40 at typ | met |
+| startup_fast | modulator_dc.startup_fast_ns | at most 300 ns | 232.5, 393, 405, 405 | not met at the slow corners and fast_cold, out of reach in the lock |
+| startup_slow | modulator_dc.startup_slow_ns | at most 1200 ns | 252.5, 262.5, 1530, 240.0 | not met at slow_cold |
 | decimator_setup_slow, _fast | decimator_flow.setup_slack_*_ns | at least 0 ns | 0.386 slow, 1.728 fast | met |
 | decimator_hold_slow, _fast | decimator_flow.hold_slack_*_ns | at least 0 ns | 0.276 slow, 0.155 fast | met |
 
-In the sampler bench the DAC's slots agree within 0.48, 1.71, 1.91 and 0.83 ps at the four corners, and the pq_dac latencies of every measured edge lie within 2.0, 3.1, 3.9 and 1.4 ps (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 1.7 ps and the limit cycle runs at 130.4 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 1.0002, nsq_duty_gain_mismatch 0.920 at worst and at least 10 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.5 dB at slow_hot, sndr_slow 55.4 dB at slow_cold, model_fc_agreement 12.1% at slow_cold and at most 6.5% elsewhere). `doc/datasheet.md` and its plots were written from the same run.
+In the sampler bench the DAC's slots agree within 0.48, 1.71, 1.91 and 0.83 ps at the four corners, and the pq_dac latencies of every measured edge lie within 2.0, 3.1, 3.9 and 1.4 ps (1709 and 1708 ps rising and falling at typ), and the bits change 2.01 to 2.25 ns after a clk0 rising edge, which the decimator registers as they arrive. Inside the loop at typ (modulator_sine) the pq_dac latencies are 1707 and 1701 ps, the worst p_q edge deviation is 3.0 ps and the limit cycle runs at 134.7 MHz. The early p_q follows its instant by 415 to 440 ps at typ and 280 to 681 ps over the corners (the model bench's sampler runs) and, being read while the captures still regenerate, can differ from the bits by a whole slot, which enters at the A node and is shaped. The capture regenerates with a time constant of 39 ps at typ, 81 ps at slow_hot, 147 ps at slow_cold and 22 ps at fast_cold (sampler_resolution, `signoff sim`, outside CI). The same run gave nsq_duty_gain_typical 0.994, at least 8 cycles in every mismatch sample, the OTA and CMFB rows (53.6 dB, 293 MHz, 97.9 and 67.3 degrees, 60.6 and 56.1 degrees at their worst corners), every decimator row met, and the model rows still missed (sndr_fast 48.7 dB at slow_hot, sndr_slow 54.7 dB at slow_hot, model_fc_agreement 31.7% at slow_cold and at least 22.8% elsewhere). `doc/datasheet.md` and its plots were written from the same run and from the slow-range sines below.
 
 ![Output spectrum](doc/spectrum_fast.png)
 
-The spectrum of the modulator_sine run of commit 5c12edc (Hann window, 512 clocks, drawn core, schematic sampler, retimer and OTA) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
+The spectrum of the modulator_sine run of commit e2fbfad (Hann window, 512 clocks, drawn core, schematic sampler, retimer and OTA) was drawn by `scripts/plot_spectrum.py` from that run's folder, through `make datasheet`.
 
 ## Set-up
 
@@ -60,7 +61,7 @@ Run the tests (pytest on the measurement scripts, the layout's cut check and its
 
     make test
 
-One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors at typ is `make sine-slow` (signoff/long/diltak.toml, row modulator_sine_slow_typical, outside CI; one run took 69 minutes of wall time with other runs on the cores); its last run read 51.97 dB against 58, and a run of the circuit before the T read 60.87 dB (signoff/pending).
+One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors is `make sine-slow` (signoff/long/diltak.toml, outside CI): three rows of at least 58 dB over 1 MHz at -6 dBFS, 293 kHz at typ, 293 kHz at tt, 1.08 V and 27 C, and 195 kHz at typ, each from a supply ramp with vref through 10 Ohm and its pad's 1 pF, 0.5 pF at each input and one sg13g2_inv_1 input and 5 fF on each bit. A run takes about 170 CPU minutes, and the three run side by side. On this core they read 56.08 dB (293 kHz, typ; not met, its third harmonic at -58.7 dBc), 58.41 dB (1.08 V) and 60.16 dB (195 kHz), each record read by hand one clock early (doc/design_notes.md, Slow range on transistors); with the T the same deck read 55.07 and 56.66 dB at 1.08 V and 195 kHz. startup_slow at +0.4 V from power-up at typ, a scratch run, reads 2966 ns against 1200 (signoff/pending).
 
 `make crossed` runs the block benches at the crossed corners of signoff/crossed/diltak.toml (supply, temperature, MOS process and passives set apart), and modulator_dc at three of them, outside CI. Their figures are in `doc/design_notes.md`, "Crossed corners".
 
@@ -71,16 +72,16 @@ One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band
 | ota | two-stage Miller OTA, PMOS input pair, resistive CMFB, range-switched bias from ibias | 22 |
 | integrator | ota, Rin, Rs, Cint 0.5 pF and a 1.5 pF slow bank, shorted to the output by a transmission gate in the fast range | 30 |
 | comparator | PMOS preamp into rppd loads, PMOS pair into an NMOS mirror, CMOS inverter output | 11 |
-| nsq | A node with NMOS sinks, comparator, one RC stage with the T_d trim td[1:0] and a slow bank behind a transmission gate, vref pulse drivers, F(s), the RC tee of G(s), and one T of short lines for G's direct branch and R_ELD with its shunts switched by eld[1:0] | 51 |
+| nsq | A node with NMOS sinks, comparator, one RC stage with the T_d trim td[1:0] and a slow bank behind a transmission gate, vref pulse drivers, G(s), F(s), R_ELD with eld[1:0] | 55 |
 | dac | vref inverters into rppd branches | 4 |
-| nsq_core | nsq and dac, the drawn core | 55 |
+| nsq_core | nsq and dac, the drawn core | 59 |
 | sampler | eight regenerating master-slave captures (one subcircuit), a pulse buffer for each decision group, matched phase splitters, NAND3 slot windows and a balanced OR tree for the early p_q | 260 |
 | retimer | phase splitters, NAND3 windows two slots after each instant and a balanced OR tree for pq_dac and pqb_dac, two ranks of pulsed latches with their pulse gates, static bit outputs | 266 |
-| diltak | the whole modulator | 611 |
+| diltak | the whole modulator | 615 |
 
-MOS counts are instances, counted by `scripts/mos_count.py`. The decimator is 1,221 standard cells (16,531 um2 on a 240 um by 240 um die) after the stock flow of the run named above. The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (611 and 315), because of the regenerating captures, the second merge and the second retimer rank.
+MOS counts are instances, counted by `scripts/mos_count.py`. The decimator is 1,221 standard cells (16,531 um2 on a 240 um by 240 um die) after the stock flow of the run named above. The plan's budget of 320 MOS in the modulator and 200 in nsq_core with the sampler is not met (615 and 319), because of the regenerating captures, the second merge and the second retimer rank.
 
-The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core with the T of G direct and R_ELD the search picks 10 at tt, 00 at ss and 11 at ff.
+The T_d trim pins td1 and td0 follow eld0 on nsq, nsq_core and diltak. They switch 38 fF and 77 fF of cap_cmim onto the delay chain's RC node. nsq_osc in signoff/diltak.toml is the trim search (`scripts/nsq_trim.py`): it picks the code at the corner's process and supply at 27 C, the test temperature, aiming for 155 MHz, and then measures f_c at the corner's own temperature. The modulator benches run the code of their process from the same script's trim table, and the project row trim_table holds the search to that table. On the drawn core the search picks 00 at tt and ss and 10 at ff.
 
 ## Model
 
@@ -103,7 +104,7 @@ The weighted word gives bit k of this clock the weight 8 - k and bit k of the la
 
 ## Layout
 
-nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 117 devices and 18 ports. The kit's TV1.d enclosure rule in that DRC passes a TopVia1 that lies half outside its TopMetal1, so `make vias` (`layout/via_cover.py`, run by `make test`) checks that every Via1 to TopVia2 cut lies wholly inside both its metals, and finds none outside. `tests/test_via_cover.py` draws such a TopVia1 from a planted patch (`tests/faults/layout_tv1_outside.patch`) and checks that the script reports it. The halves of the A-node networks (Rx, C_A, F, G with R_ELD's T and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
+nsq_core is drawn by `layout/nsq_core.py` on the kit's PCells with hand-placed wiring. `make layout` writes `build/layout/nsq_core.gds` and `make layout-image` redraws the picture below. The cell is 165.6 um by 171.8 um (28,438 um2), set by the capacitors. `signoff run signoff/nsq_core.toml` reports no DRC violation and an LVS match of 205 devices and 18 ports. The kit's TV1.d enclosure rule in that DRC passes a TopVia1 that lies half outside its TopMetal1, so `make vias` (`layout/via_cover.py`, run by `make test`) checks that every Via1 to TopVia2 cut lies wholly inside both its metals, and finds none outside. `tests/test_via_cover.py` draws such a TopVia1 from a planted patch (`tests/faults/layout_tv1_outside.patch`) and checks that the script reports it. The halves of the A-node networks (Rx, C_A, F, G, R_ELD and their switches) and of the DAC are mirrored about the vertical axis with equal wiring, the DAC branch resistors are interdigitated, and the comparator's two input pairs are common-centroid rows with dummies at their ends. The planted layout fault (`tests/faults/layout_f_plate.patch`) lifts the F capacitor's plate off the A node and is caught by LVS.
 
 ![nsq_core layout](doc/nsq_core_layout.png)
 
@@ -131,30 +132,30 @@ The benches drive inputs through 100 Ohm per side and the four clock phases thro
 
 ## CPU time
 
-Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit 5c12edc, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). modulator_dc runs the fast range and then the slow range of a corner, so at most about eight ngspice runs share the eight cores.
+Each ngspice run is single-threaded. The seconds below are the time from each run's deck to its last log line in the clean-clone `.ci/run` of commit e2fbfad, on 8 cores, read by `scripts/bench_seconds.py` (command benches count each of their decks). Five slow-range sines (three of this core, two of the core with the T) ran beside that CI on the same cores for most of it, so these are wall seconds of shared cores and read high against the CPU time the benches need: the clean-clone CI of 5c12edc, the same benches on the core with the T and no other runs on the machine, counted 20,324 seconds. modulator_dc runs the fast range and then the slow range of a corner.
 
 signoff/diltak.toml:
 
 | Bench | Runs | Seconds | Seconds a run |
 |---|---|---|---|
-| comparator | 128 | 66 | 1 |
-| integrator_loop | 4 | 9 | 2 |
-| model | 44 | 435 | 10 |
-| modulator_dc | 8 | 10341 | 1293 |
-| modulator_sine | 1 | 2924 | 2924 |
-| nsq_gain | 1 | 432 | 432 |
-| nsq_mismatch | 32 | 3420 | 107 |
-| nsq_osc | 17 | 1080 | 64 |
-| sampler | 4 | 779 | 195 |
-| sampler_aperture | 4 | 837 | 209 |
-| total | 243 | 20324 | |
+| comparator | 128 | 114 | 1 |
+| integrator_loop | 4 | 17 | 4 |
+| model | 44 | 1021 | 23 |
+| modulator_dc | 8 | 17683 | 2210 |
+| modulator_sine | 1 | 5121 | 5121 |
+| nsq_gain | 1 | 1285 | 1285 |
+| nsq_mismatch | 32 | 9594 | 300 |
+| nsq_osc | 17 | 3118 | 183 |
+| sampler | 4 | 1732 | 433 |
+| sampler_aperture | 4 | 1707 | 427 |
+| total | 243 | 41392 | |
 
-signoff/nsq_core.toml: nsq_osc, 4 runs, 295 seconds.
+signoff/nsq_core.toml: nsq_osc, 4 runs, 476 seconds.
 
 - decimator_flow took 3 min 29 s of user CPU in a scratch run of `flow/decimator.sh`; its folder holds no ngspice deck, so the table does not count it.
 - sampler_resolution has no row, so CI does not run it. One run at one corner takes 505 to 603 CPU seconds.
 
-The whole `.ci/run` took 1 h 2 min 9 s of wall time and 349 CPU minutes (GNU time: 20,853 s user and 73 s system), within 100 minutes of wall time on 8 cores and over the 180 CPU minutes for a 2-core machine. The wall time is set by modulator_dc's corners (fast range, then slow range: 36 to 49 minutes from the start of the bench) and by modulator_sine (49 minutes), both started about 10 minutes into the sign-off behind the block benches. The slow-range sine (make sine-slow) is not part of CI. The modulator has 611 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
+The whole `.ci/run` of e2fbfad took 1 h 59 min 24 s of wall time and 543 CPU minutes (GNU time: 32,482 s user and 89 s system), with the runs above beside it, over the project's 100 minutes of wall time and the 180 CPU minutes for a 2-core machine. The clean-clone CI of 5c12edc, with no other runs on the machine, took 1 h 2 min and 349 CPU minutes. The wall time is set by modulator_dc's corners (fast range, then slow range) and modulator_sine, both started about half an hour into this sign-off behind the block benches. The slow-range sines (make sine-slow) are not part of CI. The modulator has 615 MOS, of which the sampler and retimer are 526. ci_cpu_budget stays on the pending list.
 
 ## Documents
 

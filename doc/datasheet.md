@@ -1,6 +1,6 @@
 # Diltak datasheet
 
-Written by `scripts/datasheet.py` from the whole `.ci/run` on a clean clone of commit 5c12edc. Do not edit it by hand: rerun the script on that run instead.
+Written by `scripts/datasheet.py` from the whole `.ci/run` on a clean clone of commit e2fbfad. Do not edit it by hand: rerun the script on that run instead.
 
 Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 from a 1.2 V supply. A first-order active-RC integrator drives a noise-shaped quantizer, an asynchronous oscillatory pulse-width modulator whose pulse is sampled at f_Q = 8 f_s by a poly-phase sampler and fed back through a resistor DAC. Its eight bits a clock go to a sinc3 decimator by 5 on sg13g2_stdcell.
 
@@ -14,7 +14,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 f
 | vinp, vinn | input | differential input, 1.0 V peak at full scale, common mode 0.5 V |
 | range | input | 1 fast range, 0 slow range |
 | eld[1:0] | input | static trim of R_ELD, 01 in every bench |
-| td[1:0] | input | static trim of the loop delay by MOS process, 10 at tt, 00 at ss and 11 at ff |
+| td[1:0] | input | static trim of the loop delay by MOS process, 00 at tt, 00 at ss and 10 at ff |
 | clk0 to clk3 | input | sampler phases at f_s, clk_k delayed by k T_s/8 |
 | bit[7:0] | output | sampler bits valid at the clk0 rising edge |
 | weighted | input | decimator input: 0 count of ones, 1 weighted word |
@@ -27,7 +27,7 @@ Diltak is a time-quantized continuous-time delta-sigma modulator on IHP SG13G2 f
 | Sampler clock f_s, f_Q | 200 MHz, 1.6 GHz | 50 MHz, 400 MHz |
 | Signal band, OSR | 5 MHz, 20 | 1 MHz, 25 |
 | Decimator output rate | 40 MS/s | 10 MS/s |
-| Power at typ (transistors) | 2.62 mW | 1.42 mW |
+| Power at typ (transistors) | 2.60 mW | 1.40 mW |
 
 ## Rows
 
@@ -35,10 +35,10 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| nsq_fc_fast | 120 to 220 MHz | 118 | slow_cold | extracted nsq_core, schematic sampler | not met |
-| nsq_duty_gain_typical | 0.99 to 1.01 ratio | 1 | typ | extracted nsq_core, schematic sampler | met |
-| nsq_duty_gain_mismatch | 0.909 to 1.089 ratio | 0.9198 | slow_cold sample 15 | extracted nsq_core, schematic sampler | met |
-| nsq_oscillates_mismatch | at least 4 cycles | 10 | slow_cold sample 10 | extracted nsq_core, schematic sampler | met |
+| nsq_fc_fast | 120 to 220 MHz | 99.22 | slow_cold | extracted nsq_core, schematic sampler | not met |
+| nsq_duty_gain_typical | 0.99 to 1.01 ratio | 0.9938 | typ | extracted nsq_core, schematic sampler | met |
+| nsq_duty_gain_mismatch | 0.909 to 1.089 ratio | 1.183 | slow_cold sample 4 | extracted nsq_core, schematic sampler | not met |
+| nsq_oscillates_mismatch | at least 4 cycles | 8 | slow_cold sample 1 | extracted nsq_core, schematic sampler | met |
 | comparator_offset_sigma | at most 6 mV | 2.659 | typ, sigma of 32 samples | schematic | met |
 | ota_dc_gain | at least 50 dB | 53.64 | slow_hot | schematic | met |
 | ota_unity_gain_bandwidth | at least 200 MHz | 293.2 | slow_hot | schematic | met |
@@ -46,17 +46,17 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 | ota_phase_margin_slow_range | at least 55 deg | 67.31 | fast_cold | schematic | met |
 | cmfb_phase_margin | at least 45 deg | 60.59 | slow_cold | schematic | met |
 | cmfb_phase_margin_slow_range | at least 45 deg | 56.1 | fast_cold | schematic | met |
-| modulator_dc_fast | at most 1 % of full scale | 0.8352 | slow_hot | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| modulator_dc_slow | at most 1 % of full scale | 0.5863 | fast_cold | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| modulator_dc_fast | at most 1 % of full scale | 0.6904 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| modulator_dc_slow | at most 1 % of full scale | 0.781 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
 | startup_fast | at most 300 ns | 405 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| startup_slow | at most 1200 ns | 1540 | typ | extracted nsq_core, schematic OTA, sampler and retimer | not met |
-| modulator_sine_typical | at least 55 dB | 57.71 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| power_fast | at most 5 mW | 2.617 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| power_slow | at most 2 mW | 1.415 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
-| sndr_fast | at least 58 dB | 48.48 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
-| sndr_slow | at least 58 dB | 55.38 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
-| sndr_slow_stretch | at least 66 dB | 55.38 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | stretch, not met |
-| model_fc_agreement | at most 8 % | 12.06 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| startup_slow | at most 1200 ns | 1530 | slow_cold | extracted nsq_core, schematic OTA, sampler and retimer | not met |
+| modulator_sine_typical | at least 55 dB | 57.82 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| power_fast | at most 5 mW | 2.602 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| power_slow | at most 2 mW | 1.401 | typ | extracted nsq_core, schematic OTA, sampler and retimer | met |
+| sndr_fast | at least 58 dB | 48.73 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_slow | at least 58 dB | 54.75 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
+| sndr_slow_stretch | at least 66 dB | 54.75 | slow_hot | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | stretch, not met |
+| model_fc_agreement | at most 8 % | 31.65 | slow_cold | model, from block runs on the extracted nsq_core and the schematic OTA and sampler | not met |
 | decimator_bench | at most 0 outputs | 0 | typ | RTL in Icarus | met |
 | decimator_bench_coverage | at least 1000 outputs | 3198 | typ | RTL in Icarus | met |
 | decimator_reset | at most 0 outputs | 0 | typ | RTL in Icarus | met |
@@ -68,9 +68,15 @@ Each row's worst value over the corners typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.0
 | sampler_bit_errors | at most 0 bits | 0 | typ | schematic | met |
 | sampler_aperture_area | at most 60 ps | 40.55 | slow_hot | schematic | met |
 | trim_table | at most 0 codes | 0 | typ | extracted nsq_core, schematic sampler | met |
-| nsq_fc_fast (nsq_core) | 120 to 220 MHz | 118 | slow_cold | extracted nsq_core, schematic sampler | not met |
+| nsq_fc_fast (nsq_core) | 120 to 220 MHz | 99.22 | slow_cold | extracted nsq_core, schematic sampler | not met |
 
-The slow range misses 58 dB SNDR on transistors at typ: modulator_sine_slow_typical (make sine-slow, outside CI, extracted nsq_core, schematic OTA, sampler and retimer) read 51.97 dB over 1 MHz at -6 dBFS and 293 kHz, with the loop near f_Q/4.7. The model's sndr_slow at typ does not show this miss.
+The slow range on transistors, outside CI (make sine-slow on commit 7767174 (293 kHz at typ: e2fbfad), read by hand as doc/design_notes.md, Slow range on transistors, says: extracted nsq_core, schematic OTA, sampler and retimer, no device noise): SNDR over 1 MHz at -6 dBFS from 512 clocks of the bits after 1 us, Hann window, from a supply ramp, vref through 10 Ohm, 0.5 pF at each input and one sg13g2_inv_1 input and 5 fF on each bit, at least 58 dB:
+
+| Row | Tone and corner | SNDR (dB) | Signal (dBFS) | Status |
+|---|---|---|---|---|
+| modulator_sine_slow_typical | 293 kHz, typ (tt, 1.2 V, 27 C) | 56.08 | -6.10 | not met |
+| modulator_sine_slow_low_supply | 293 kHz, tt, 1.08 V, 27 C | 58.41 | -6.11 | met |
+| modulator_sine_slow_bin2_typical | 195 kHz, typ | 60.16 | -6.10 | met |
 
 ## Area
 
@@ -89,21 +95,21 @@ The transistor spectrum of modulator_sine at typ in the same run (bits, Hann win
 
 ![SNDR against input level](datasheet_sndr_level.png)
 
-SNDR of the model against the input level at the worst corner of each range in the model bench (slow_hot fast, slow_cold slow), with the block figures that the bench measured there:
+SNDR of the model against the input level at the worst corner of each range in the model bench (slow_hot fast, slow_hot slow), with the block figures that the bench measured there:
 
-| Level (dBFS) | Fast, slow_hot (dB) | Slow, slow_cold (dB) |
+| Level (dBFS) | Fast, slow_hot (dB) | Slow, slow_hot (dB) |
 |---|---|---|
-| -60 | 7.8 | 11.6 |
-| -50 | 17.8 | 13.6 |
-| -40 | 24.6 | 21.6 |
-| -30 | 35.3 | 35.9 |
-| -20 | 44.7 | 38.7 |
-| -12 | 49.9 | 46.5 |
-| -6 | 48.5 | 55.4 |
-| -3 | 49.0 | 52.6 |
-| -1 | 45.0 | 51.6 |
+| -60 | 6.1 | 13.1 |
+| -50 | 16.0 | 14.3 |
+| -40 | 23.7 | 21.4 |
+| -30 | 34.4 | 36.1 |
+| -20 | 44.6 | 39.3 |
+| -12 | 51.4 | 46.0 |
+| -6 | 48.7 | 54.7 |
+| -3 | 49.3 | 51.8 |
+| -1 | 45.1 | 50.9 |
 
-The model's NSQ alone differs from the transistors in f_c by 5.7% at typ, 6.5% at slow_hot, 12.1% at slow_cold and 0.1% at fast_cold (row model_fc_agreement). Where that row is missed, these curves belong to a loop whose limit cycle is not the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
+The model's NSQ alone differs from the transistors in f_c by 28.4% at typ, 22.8% at slow_hot, 31.7% at slow_cold and 25.0% at fast_cold (row model_fc_agreement). Where that row is missed, these curves belong to a loop whose limit cycle is not the transistors' own. The transistor SNDR at typ is the row modulator_sine_typical above.
 
 ![Limit cycle over the corners](datasheet_fc_corners.png)
 

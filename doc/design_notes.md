@@ -87,7 +87,7 @@ The slow range spreads further (24.5 to 63.9 MHz, 40.4 MHz at typ), because the 
 - nsq has 52 MOS and nsq_core 56 (50 and 54 before): three more in the comparator, two trim switches, and one inverter pair and one bank switch fewer in the chain.
 - On the drawn core the bank's transmission gate and its local range inverter add three more: nsq has 55 MOS and nsq_core 59.
 - The trim search runs two or three fast-range simulations of 100 ns at 27 C before a 150 ns fast-range run and a 300 ns slow-range run at the corner's temperature. signoff/nsq_core.toml skips the search and runs its fast-range f_c at the code of the trim table.
-- The figures above are schematic. On the drawn core the search picked 00 at tt and ss and 11 at ff in attempt 3, with the slow corners near 98 MHz, and 10 at tt, 00 at ss and 11 at ff in attempt 4, which the trim table holds ("Limit cycle on the extracted core" below).
+- The figures above are schematic. On the drawn core the search picked 00 at tt and ss and 11 at ff in attempt 3, with the slow corners near 98 MHz, and the trim table holds 00 at tt and ss and 10 at ff ("Limit cycle on the extracted core" below).
 
 ## Declared duty-cycle gain
 
@@ -320,7 +320,7 @@ The budget needs fewer devices in the loop, which comes with a smaller sampler.
 
 ### Time-outs with more runs than cores
 
-A CI of a45e711 ended in SIGNOFF FAIL after 111 minutes; only the end of its log was read, which gave nsq_core's verdict. A clean-clone `.ci/run` of the same commit here, with one slow-range sine running beside it, failed on time-outs: modulator_dc's four corners started two ngspice runs each beside modulator_sine and three block benches, so twelve of its runs and the sine shared the eight cores at about 60% of a core each. modulator_dc's slow range at typ and fast_cold passed the bench's 60 minutes of wall time, and modulator_sine its 90 minutes after 69 CPU minutes (it took 47 minutes from deck to last log line in the CI of 794ced0). The fix: modulator_dc runs its fast range and then its slow range, so no more runs than cores share the machine, and the two benches have 100 minutes. Every run is bounded by its transient's stop time, so the time-out only stops a hung run. In the clean-clone CI of d324047 (one or two runs outside it on the cores for its first 70 to 80 minutes) both ran through: modulator_dc's corners took 67 to 85 minutes and modulator_sine 84, and the whole run 1 h 50 min and 597 CPU minutes, twice the CPU time of the same work in the CI of 794ced0. That is over the 100 minutes the project's CI allows itself. The clean-clone CI of 5c12edc, with no other runs on the machine, took 1 h 2 min and 349 CPU minutes, with modulator_dc's corners at 36 to 49 minutes and modulator_sine at 49. ci_cpu_budget stays open for the CPU minutes.
+A CI of a45e711 ended in SIGNOFF FAIL after 111 minutes; only the end of its log was read, which gave nsq_core's verdict. A clean-clone `.ci/run` of the same commit here, with one slow-range sine running beside it, failed on time-outs: modulator_dc's four corners started two ngspice runs each beside modulator_sine and three block benches, so twelve of its runs and the sine shared the eight cores at about 60% of a core each. modulator_dc's slow range at typ and fast_cold passed the bench's 60 minutes of wall time, and modulator_sine its 90 minutes after 69 CPU minutes (it took 47 minutes from deck to last log line in the CI of 794ced0). The fix: modulator_dc runs its fast range and then its slow range, so no more runs than cores share the machine, and the two benches have 100 minutes. Every run is bounded by its transient's stop time, so the time-out only stops a hung run. In the clean-clone CI of d324047 (one or two runs outside it on the cores for its first 70 to 80 minutes) both ran through: modulator_dc's corners took 67 to 85 minutes and modulator_sine 84, and the whole run 1 h 50 min and 597 CPU minutes, twice the CPU time of the same work in the CI of 794ced0. That is over the 100 minutes the project's CI allows itself. The clean-clone CI of 5c12edc, with no other runs on the machine, took 1 h 2 min and 349 CPU minutes, with modulator_dc's corners at 36 to 49 minutes and modulator_sine at 49. The clean-clone CI of e2fbfad ran with five slow-range sines beside it and took 1 h 59 min and 543 CPU minutes, over the 100 minutes; modulator_dc ran from 30 to 111 minutes into it. ci_cpu_budget stays open for the CPU minutes.
 
 ## Integrator swing not verified
 
@@ -404,16 +404,16 @@ The floating bank plates of F and G are left as they were. Together with their w
 | 1 | slow bank's plates behind a 2 um and 4 um transmission gate with the Metal5 plate on vss, r1 1.3 kOhm, chain inverters 2/1, 3/1.5 and 4/2 um (PMOS/NMOS), p and pn down opposite edges of the comparator | 130.6 / 98.3 (00) | not run | no operating point at -40 C (the search at 27 C read 91.2 at 00) | 159.9 / 99.9 (10) |
 | 2 | gate 4 um and 8 um, r1 2.6 kOhm again, the first node's strap moved off the tail strap, every trim run starts from rest | 131.6 / 50.5 (00) | not run | 86.2 / 51.7 (00) | 159.8 / 66.6 (01) |
 | 3 | icomp riser in Metal4, away from p; R_F at 0.82 of its design value, C_F 4% and C_G 7% smaller for the drawn fp and gp | 142.8 / 66.1 (00) | 96.0 / 63.7 (00) | 97.8 / 64.7 (00) | 159.9 / 66.5 (11) |
-| 4 | G's direct branch and R_ELD as one T of short lines, C_A's capacitor 1.05 pF for 1.2 pF on the drawn A node ("G direct and R_ELD as drawn lines" below) | 149.4 / 94.6 (10) | 121.5 / 74.0 (00) | 118.0 / 68.4 (00) | 199.9 / 67.2 (11) |
+| 4 | G's direct branch and R_ELD as one T of short lines, C_A's capacitor 1.05 pF for 1.2 pF on the drawn A node ("G direct and R_ELD as drawn lines" below); undone | 149.4 / 94.6 (10) | 121.5 / 74.0 (00) | 118.0 / 68.4 (00) | 199.9 / 67.2 (11) |
 
-- Attempt 4 meets the row at slow_hot and leaves slow_cold 1.7% short (N = 13.6 against 13.3 for 120 MHz). Its search picked 10 at tt, 00 at ss and 11 at ff, and the trim table of scripts/nsq_trim.py holds those codes. fast_cold sits on f_Q/8 at both 10 and 11.
-- Before attempt 4 the row was missed at both slow corners after three attempts. The best figures then were those of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff (the trim table later held 10 at ff, until attempt 4). At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8, and typ runs at 142.8 MHz (f_Q/11).
+- Attempt 4 met the row at slow_hot and left slow_cold 1.7% short, but it locked the slow range near f_Q/4 and cost the slow range its SNDR and start-up ("Slow range on transistors" below). The core is attempt 3 again, with the TopMetal1 strip at d1's TopVia1 ("nsq_core layout", DRC list).
+- So the row stays missed at both slow corners after four attempts, with the figures of attempt 3, which stays inside 120 to 220 MHz at typ and fast_cold and reaches 97.8 MHz at slow_cold and 96.0 MHz at slow_hot. Its search picked 00 at tt and ss and 11 at ff then. At ff codes 10 and 11 both lock at f_Q/10 (160.1 and 160.0 MHz at 27 C), so fast_cold holds 40 MHz of margin under f_Q/8. In the clean-clone CI of e2fbfad, on the same core with the strip, nsq_osc read 153.0, 104.2, 99.2 and 160.0 MHz at typ, slow_hot, slow_cold and fast_cold, and the search picked 00, 00, 00 and 10, the trim table's codes.
 - The schematic figures in the sections above predate this pass, and nsq_osc was not rerun on the new schematic (`--schematic`). nsq_osc in signoff/nsq_core.toml, which runs the trim table's code, was not run either.
 - In attempt 1 the slow range locked at f_Q/4, as described under "nsq_core layout". In attempt 3 it runs near f_Q/6 at every corner, against f_Q/10 on the schematic, because the chain and the feedback are faster while the bank stayed at 1.6 pF. The slow range oscillates cleanly, but its f_c was not sized again.
 - nsq_osc at slow_cold found no operating point in attempt 1 (the transient fallback failed on icomp), as nsq_mismatch did before. The trim script now starts every run from rest, and the loop settles within 30 ns, well inside the 40 and 50 ns that the search and the fast run skip.
 - Scratch runs on the attempt-1 netlist at ss and 27 C, code 00, show where the rest goes (100 ns runs from rest, not part of the project), against 91.2 MHz in the search run of attempt 1: 92.7 MHz with c1 removed, r1 halved and the first node's coupling to the tail cut, 97.4 MHz without the F, G and driver wiring, 100.0 MHz without the comparator's wiring and 128.4 MHz without any wiring in the core. Earlier scratch runs on the previous cut's netlist, edited to approximate the attempt-1 circuit, at ss and -40 C: chain inverters 1.5 times wider gained nothing (97.1 against 97.2 MHz), twice the current in the comparator's second stage gained 1.4%, and twice the current in both stages lost 11%. The loss is spread over every node and compounds, because a slower loop gives the comparator a flatter A-node slope (9.5 mV/ns at the crossing in that netlist against 13.4 mV/ns on the schematic).
 - Closing the slow corners needs a comparator that is faster on the drawn core than the schematic's is on its own, for example one whose first node carries far less than its 5.4 fF of wiring, about half of that node's load (estimate), and the F and G banks switched at their node side so that their idle plates leave fp and gp.
-- Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above a single device of the same length. The schematic now writes every rppd longer than 50 um as the segments the layout draws, so it carries the same ends.
+- Each rppd segment carries its own end resistance in the kit model (35 Ohm um divided by w, at each end), so the segmented resistors read 0.4 to 0.8% above a single device of the same length. The schematic writes every long rppd as the segments the layout draws, so it carries the same ends.
 
 ## Crossed corners
 
@@ -561,35 +561,9 @@ modulator_dc was run again at slow_cold_bcs and fast_hot_low on the redrawn core
 - The slow range at slow_cold_bcs fell from 4.97 to 0.13%. Its limit cycle now runs at 52 MHz there instead of near 20 MHz, so the integrator ripple that took the outputs to the OTA's rails is about 2.5 times smaller. Its waveforms were not probed again.
 - The fast range at slow_cold_bcs still misses (1.22%), and the slow range at fast_hot_low misses (1.24%). fast_hot_low runs code 11 from the table where its own search picks 00, so its loop is slower than a trimmed die would be. Neither run was split by cause.
 
-### With the T of G direct and R_ELD
-
-nsq_osc was run at every crossing once more on the core of "G direct and R_ELD as drawn lines" (`signoff sim signoff/crossed/diltak.toml nsq_osc`, one run a crossing):
-
-| Crossing | Search code | Table code | fc_fast_mhz | fc_slow_mhz | cycles_fast |
-|---|---|---|---|---|---|
-| fast_hot_low | 10 | 11 | 152.4 | 70.6 | 14 |
-| slow_cold_bcs | 00 | 00 | 121.0 | 63.1 | 12 |
-| slow_hot_bcs | 00 | 00 | 116.5 | 76.0 | 11 |
-| fast_cold_wcs | 11 | 11 | 160.0 | 66.6 | 15 |
-| slow_cold_high | 01 | 00 | 159.0 | 100.1 | 15 |
-
-- nsq_fc_fast now holds at slow_cold_bcs (121.0 MHz, from 93.9) and misses only at slow_hot_bcs (116.5 MHz, from 97.2). That run was not split by cause.
-- The slow range locks at f_Q/4 at slow_cold_high, as at typ.
-
-modulator_dc was run again at slow_cold_bcs, fast_hot_low and slow_hot_bcs on the same core (`signoff sim signoff/crossed/diltak.toml modulator_dc`, the trim table's codes):
-
-| Crossing | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
-|---|---|---|---|---|---|---|
-| slow_cold_bcs | 0.57 | 0.38 | 67 | 238 | 1.89 | 0.99 |
-| fast_hot_low | 0.82 | 1.18 | 402 | 263 | 2.37 | 1.31 |
-| slow_hot_bcs | 0.80 | 0.79 | 343 | 238 | 2.03 | 1.06 |
-
-- The fast-range miss at slow_cold_bcs (1.22% before) is gone, and every start-up at slow_cold_bcs meets its row.
-- The slow range at fast_hot_low still misses (1.18%, from 1.24%). Read level by level from the bits, it is a gain error of about -2% (+0.5 reads 1.18% low, -0.5 reads 0.89% high, zero 0.15% low), and the slow range there repeats every 4.2 slots at zero input and every 5 slots at the outer levels. slow_hot_bcs shows the same shape at -1.5% (every 4.6 to 6.4 slots). The run saved no p_q, so the bits were not split against what the DAC was fed.
-
 ### Open items
 
-- With the T of G direct and R_ELD (above) modulator_dc misses only in the slow range at fast_hot_low, and nsq_fc_fast only at slow_hot_bcs. The items below are older.
+- The crossings above were run on the core of attempt 3 ("Limit cycle on the extracted core") before the TopMetal1 strip at d1's TopVia1, which the core carries now, and not since.
 - On the core before the delay-chain pass, modulator_dc_fast and modulator_dc_slow missed at slow_cold_bcs (1.81% and 4.97%), and modulator_dc_slow at slow_hot_bcs (2.38%), because the integrator swing reached the OTA's output rails. On the redrawn core slow_cold_bcs misses only in the fast range (1.22%) and fast_hot_low in the slow range (1.24%), and slow_hot_bcs was not rerun. If the fast-range miss at slow_cold_bcs is the same swing, the fix is more integrator capacitance or more output swing from the OTA, sized for bcs passives at ss and 1.08 V, which changes the loop's scaling and needs modulator_dc and modulator_sine at every corner again. The start-up rows miss at every crossing that was run, as at most locked corners.
 - At fast_cold the split in "DC error and start-up on the drawn core" put the old slow-range miss on one late sampler decision inside the 20-clock window, with p_q itself within 0.34%. fast_hot_low's slow-range miss on the redrawn core was not probed.
 - nsq_fc_fast misses at slow_hot_bcs (97.2 MHz) and slow_cold_bcs (93.9 MHz) on the redrawn core, the same shortfall as at the locked slow corners. fast_hot_low (151.8 MHz) and slow_cold_high (136.4 MHz) meet it.
@@ -607,53 +581,41 @@ The first cut of `rtl/decimator.sv` formed the input word (count or weighted) an
 
 ## G direct and R_ELD as drawn lines
 
-The kit's rppd puts the capacitance of its body, about 0.1 fF/um at w = 0.5 um (AC run of one device), at its two ends. One schematic device therefore shows no delay, but the layout draws a long resistor as segments at a 1 um pitch, and the extraction sees an RC line. R_ELD was two lines of 400 kOhm (769 um in 17 segments, about 29 ns of RC each) and G's direct branch one of 147 kOhm (283 um). At the limit cycle R_ELD passed a fraction of its current half a cycle late and G's direct branch lagged 0.6 rad, so the path that the sampled feedback takes straight to the A node was both weak and slow on the drawn core. This was the difference between the model and the transistors under "Model limit cycle faster than the transistors" below, and part of the drawn core's shortfall at the slow corners.
+The kit's rppd puts the capacitance of its body, about 0.1 fF/um at w = 0.5 um (AC run of one device), at its two ends. One schematic device therefore shows no delay, but the layout draws a long resistor as segments at a 1 um pitch, and the extraction sees an RC line. R_ELD is two lines of 400 kOhm (769 um in 17 segments, about 29 ns of RC each) and G's direct branch one of 147 kOhm (283 um in 7). At the limit cycle R_ELD passes a fraction of its current half a cycle late and G's direct branch lags 0.6 rad, so the path that the sampled feedback takes straight to the A node is both weak and slow on the drawn core. This is the difference between the model and the transistors under "Model limit cycle faster than the transistors" below, and part of the drawn core's shortfall at the slow corners. Open.
 
 - Scratch runs of nsq_osc on the extraction of attempt 3 with those 100 segments replaced by ideal resistors of the same value gave 162.3 MHz against 153.0 MHz at typ (code 00) and 116.6 against 99.2 MHz at slow_cold. With every w = 0.5 um segment replaced (R_F and the G tee as well) slow_cold also read 116.6 MHz, so the shorter lines do not matter.
-- Fix: G's direct branch and R_ELD are now one T a side in cells/nsq.spice, R1 = 10 kOhm from the G driver to a middle node and R2 = 30 kOhm (two segments) from there to the A node, with shunts from the middle node to tc, a node that both halves share. tc does not move with the difference, and the shunts carry no common-mode current. A fixed 15.4 kOhm shunt gives 59.5 kOhm through at eld = 11, and a shunt switched in by each eld bit that is low gives 69.9, 84.7 (eld = 01, G direct and R_ELD of the lumped design in parallel) and 95.2 kOhm. The switches sit at tc, so an idle shunt hangs from a quiet node.
-- An AC run of the T alone (schematic, A nodes held) gave 84.9 kOhm through at eld = 01 and a lag of 0.035 rad at 100 MHz at typ, 90.4 kOhm at slow_cold, 93.2 kOhm at slow_hot and 76.0 kOhm at fast_cold. The first cut had R1 = 20 kOhm and its switches at the middle node, and it lagged 0.19 rad at 143 MHz, because the middle node sat at 9.5 kOhm with the switch junctions and the idle 75 kOhm shunt line on it. With R1 short the middle node sits at about 4 kOhm.
-- The price is leak. Seen from the A node the T is 1/(R2 + R1 || R_shunt) = 29.4 uS where the two resistors were 11.8 uS, so omega_a rises by 23%. cells/nsq_design.spice carries it in the declared duty-cycle gain.
-- The drawn A node held 1.33 pF against the 1.2 pF of the design (its Metal5 bus, the comparator's input gates, the bank switch's junction). C_A's own capacitor is now 26.46 um square (1.05 pF), and an AC run of the new extraction reads 1.18 pF a side at 300 to 600 MHz.
-- The layout lost 41 resistor columns a side, and with them the driver-side trim transmission gates and their well. nsq has 51 MOS and nsq_core 55 (55 and 59 before). Two NMOS switches of 8 and 4 um sit in the bottom band, and tc crosses the axis in Metal4. DRC and LVS pass (`signoff run signoff/nsq_core.toml --only drc,lvs`, 112 devices and 18 ports) with the area unchanged, and the extraction puts 3.9 fF of wiring on each middle node.
-- nsq_osc on the new extraction (attempt 4 in the table above) gained 8 to 22% at every corner and meets nsq_fc_fast everywhere but slow_cold, 118.0 MHz. Scratch runs at slow_cold from the same decks did not close it: r1 halved gave 119.8 MHz, c1 removed 118.0 MHz, a wider third chain inverter 117.4 MHz, C_A's capacitor for 1.1 pF 117.6 MHz, and eld = 10 and 00 gave 111.9 and 118.3 MHz. More weight on p_q slows the loop, because p_q comes a sampler latency after p.
-- Probe runs of nsq_osc on the new extraction at the trim table's codes (scratch copies of the bench's deck with the inner nodes saved) split the loop delay of the drawn core. Comparator is the mean time from the A-node difference crossing zero to cout over both edges, chain is cout to p, and T_eff is their sum plus half the mean p-to-p_q delay. The F driver adds 37 to 70 ps after p and the G driver 18 to 37 ps after p_q.
-
-| Corner | Code | Comparator (ns) | Chain (ns) | Mean p to p_q (ns) | T_eff (ns) | 1/(4 T_eff) (MHz) | f_c (MHz) |
-|---|---|---|---|---|---|---|---|
-| typ | 10 | 0.56 | 0.74 | 0.74 | 1.67 | 150.1 | 149.4 |
-| slow_hot | 00 | 0.85 | 0.73 | 1.01 | 2.08 | 120.0 | 121.5 |
-| slow_cold | 00 | 0.90 | 0.72 | 1.10 | 2.17 | 115.4 | 118.0 |
-| fast_cold | 11 | 0.41 | 0.60 | 0.42 | 1.23 | 203.3 | 199.9 |
-
-- The slow corners sit 0.18 to 0.27 ns above the 1.9 ns that f_Q/12 would need. At slow_cold the chain splits into 0.23 ns for the first inverter into r1, 0.13 ns for the RC stage, 0.24 ns for the inverter that drives pn and 0.13 ns for the one that drives p.
-- modulator_dc on the new core at every corner (`signoff sim`, one run a corner, trim table codes, OTA, sampler and retimer schematic, and the same figures again in the clean-clone CI of c7e484a) meets both DC rows with more margin than before (worst 0.60% fast and 0.71% slow, both at slow_hot, against 0.72% and 0.79%), and modulator_sine at typ reads 56.2 dB (57.2 dB before) with the loop at 130.0 MHz:
-
-| Corner | dc_error_fast_pct | dc_error_slow_pct | startup_fast_ns | startup_slow_ns | power_fast_mw | power_slow_mw |
-|---|---|---|---|---|---|---|
-| typ | 0.59 | 0.70 | 396 | 1550 | 2.62 | 1.42 |
-| slow_hot | 0.60 | 0.71 | 367 | 253 | 2.00 | 1.04 |
-| slow_cold | 0.50 | 0.44 | 405 | 1385 | 1.88 | 0.97 |
-| fast_cold | 0.53 | 0.55 | 208 | 1143 | 3.30 | 1.82 |
-
-- nsq_gain at typ reads 1.0002 of the declared gain with nsq_td at 0.94 ns (code 10), and the 16 nsq_mismatch samples read 0.920 to 1.014 at slow_cold and 0.923 to 1.023 at slow_hot, with 10 to 12 cycles each.
-- The slow range locks at f_Q/4 at typ (94.6 MHz) and near f_Q/6 elsewhere (67 to 74 MHz). Code 00 at typ and a 50% larger slow bank (scratch runs) left typ at f_Q/4 and moved fast_cold to f_Q/4 as well, so the bank does not set that lock. With the lines gone, the sampled feedback reaches the A node a latency and a wait after p, and in the slow range that is about a slot and a half. The chain's bank does not settle within a half period there, so its delay shrinks with the period, and a loop of 2 slots high and 2 low sustains itself. In the modulator at typ (modulator_dc) the slow range repeats every 4.05 slots, and its 200 ns mean swings by up to 1.6% for the whole first level, so startup_slow reads 1550 ns there (252 ns before the T).
-- Scratch runs of the slow-range nsq_osc deck with the retimer added and the G and T drivers fed from the DAC's p_q, two slots later, locked at f_Q/10 (39.1, 39.9 and 39.3 MHz at typ, fast_cold and slow_cold), the 40 MHz that the slow range aims for. With the sine, that route mends the start-up but loses SNDR ("Slow range on transistors" below), so it is not built. The slow-range decks of modulator_dc with the same change (scratch copies of this section's runs, the G and T drivers on pq_dac and pqb_dac) gave startup_slow 250, 205 and 248 ns and dc_error_slow 0.58, 0.39 and 0.78% at typ, slow_cold and fast_cold, with the loop repeating every 13 to 14 slots at zero input. The model with the DAC merge's slow latency from the CI's sampler bench (5.35 to 5.76 ns) on the CI's block figures (scratch runs) puts the slow NSQ alone at 40.5 to 41.5 MHz at every corner, as the transistors, and sndr_slow at 58.3, 59.2, 56.2 and 61.5 dB at typ, slow_hot, slow_cold and fast_cold (59.2, 56.9, 55.3 and 62.9 dB with the early p_q), with the count per clock 4 to 7 dB better.
-
+- The schematic writes each of these lines as the segments the layout draws, so schematic runs see the same delay.
+- Tried and undone (attempt 4 under "Limit cycle on the extracted core"): G's direct branch and R_ELD as one T a side of short lines, R1 = 10 kOhm from the G driver to a middle node and R2 = 30 kOhm on to the A node, with shunts switched by eld[1:0] to a node shared by both halves (84.7 kOhm through at eld = 01). The T alone lagged 0.035 rad at 100 MHz at typ, nsq_osc gained 8 to 22% at every corner and model_fc_agreement came to 5.7 to 12.1%. It leaked 29.4 uS at the A node where the two lines leak 11.8 uS, and the slow range on transistors locked near f_Q/4 with it ("Slow range on transistors" below).
 
 ## Model limit cycle faster than the transistors
 
-With block figures from the model bench's own runs at each corner, the model's NSQ alone ran 25 to 38% faster than the transistor NSQ of the same bench (model_fc_agreement, at most 8%). The comparator and chain delays measured on the extracted core agreed with those inside the transistor loop. The difference lay in the A-node networks: in scratch AC runs at typ the drawn G and R_ELD path from the drivers to the A node had 35 to 45% less gain and 0.6 to 0.8 rad more lag at 100 to 178 MHz than the model's lumped network, while the F path and the low-frequency gain agreed.
+With block figures from the model bench's own runs at each corner, the model's NSQ alone runs faster than the transistor NSQ of the same bench (model_fc_agreement, at most 8%): 28.4% at typ, 22.8% at slow_hot, 31.7% at slow_cold and 25.0% at fast_cold in the clean-clone CI of e2fbfad. The comparator and chain delays measured on the extracted core agree with those inside the transistor loop. The difference lies in the A-node networks: in scratch AC runs at typ the drawn G and R_ELD path from the drivers to the A node has 35 to 45% less gain and 0.6 to 0.8 rad more lag at 100 to 178 MHz than the model's lumped network, while the F path and the low-frequency gain agree.
 
-- Cause: R_ELD and G's direct branch were long rppd lines on the drawn core ("G direct and R_ELD as drawn lines" above).
-- Fix: the core carries a T of short lines in their place, and the model carries the T as one more state, its middle node (doc/model.md).
-- The model bench at each corner on the new core (`signoff sim`, one run a corner, and the clean-clone CI of c7e484a) gave fc_error_pct 5.7 at typ, 6.6 at slow_hot, 12.1 at slow_cold and 0.05 at fast_cold. The model's NSQ still runs faster at every corner but fast_cold, where both sit on f_Q/8. The pulse drivers' own delays, which the model leaves out, are 18 to 37 ps from p_q and 37 to 70 ps from p at the four corners (probe runs under "G direct and R_ELD as drawn lines"). In a scratch run of the model on the CI's block figures, 30 to 70 ps more in the chain moved the model's f_c by 0.5% or less at every corner (131.5 to 130.8 MHz at slow_cold), so they do not explain the 12%.
-- At slow_cold the model's loop takes 1.50 to 1.54 ns from the A node to p at 14.8 to 16.9 mV/ns, against 1.62 ns at about 16 mV/ns in the transistor loop (probe run), and its mean p-to-p_q delay is about 0.98 ns (674 ps of latency and half a slot of wait) against 1.10 ns. The first difference is about 0.1 ns. The bench measures the chain with the triangle turning at typ's half period (3.5 ns, against 4.25 ns in the loop at slow_cold), which is a candidate. The second includes the wait from p to the next instant, which depends on where the lock puts the p edges among the instants, so it need not be a latency error. Neither was run further.
+- Cause: R_ELD and G's direct branch are long rppd lines on the drawn core ("G direct and R_ELD as drawn lines" above).
+- Not fixed. The T of attempt 4 brought the agreement to 5.7 to 12.1%, with the model carrying the T's middle node as a state, and went with the T. The bench must measure that path on the extracted core and the model must carry it (doc/model.md, "Figures at the corners"). Until then the model's SNDR figures belong to a loop that runs too fast.
 
 ## Slow range on transistors
 
-The slow range has one transistor run with a sine. benches/modulator_sine_slow.sp (make sine-slow, signoff/long/diltak.toml) is modulator_sine at 50 MHz with a -6 dBFS tone at 293 kHz, whose third harmonic falls in the 1 MHz band. On the extraction of the drawn core with the T of G direct and R_ELD (make extract), schematic OTA, sampler and retimer, at typ, it reads 51.97 dB against the 58 dB of the specification, with the loop at 84.6 MHz (f_Q/4.7). modulator_dc's startup_slow reads 1550 ns at typ in the clean-clone CI of 794ced0. Both stay unmet.
+The slow range's sines on transistors run outside CI (make sine-slow, signoff/long/diltak.toml): benches/modulator_sine_slow.sp, through scripts/modulator_sine_slow_run.py at the trim table's code, is the whole modulator at 50 MHz with a -6 dBFS tone, from a supply ramp with no initial condition, vref through 10 Ohm and its pad's 1 pF, 0.5 pF at each input after its 100 Ohm, and one sg13g2_inv_1 input and 5 fF on each bit. Three rows hold at least 58 dB over 1 MHz: 293 kHz at typ (its third harmonic in the band), 293 kHz at tt, 1.08 V and 27 C, and 195 kHz at typ (third and fifth harmonics in the band). A run takes about 170 CPU minutes.
 
-- Cause: the slow range locks near f_Q/4, as under "G direct and R_ELD as drawn lines" above, so the quantizer's duty moves in coarse slot steps, and the integrator's gain at three times the tone is all that suppresses what that makes. The 200 ns mean swings by up to 1.6% at zero input, which sets startup_slow.
-- Tried: G fed from the DAC's p_q in the slow range, two slots later than the early p_q. Drawn as tristate G drivers inside nsq_core on a hand-patched copy of the extraction (scratch), modulator_dc at typ read startup_slow 252.5 ns and dc_error_slow 0.68%, but modulator_sine_slow read 47.09 dB with the loop at 35.2 MHz, the third harmonic at -52.7 dBc and the integrator output 0.60 V from its 0.6 V common mode on each side, that is at the rails. A lower loop frequency makes a larger carrier triangle at the integrator output, which is the likely cause of the clipping; that was not split further. The same choice built into the sampler's output stage read startup_slow 257.5 ns and 48.03 dB on the sine, with the loop at 33.0 MHz and the integrator output again at the rails (sndr.py run by hand on the finished record). The route mends the start-up and loses more SNDR, so it is not built.
-- In the sampler variant, nsq_osc's fast range at slow_cold fell to 117.3 to 117.5 MHz with enables of 96u/48u or 192u/96u in series with the output inverters, and held at 118.15 MHz with 32u/16u enables and an 8u/4u range inverter (scratch runs).
-- The circuit before the T (a checkout of 5e74082: its nsq, DAC, layout, extraction, model network and trim table, code 00 at tt) read 60.87 dB on the same bench at typ, signal -6.11 dBFS, loop at 81.2 MHz (f_Q/4.9), p_q edges within 2.4 ps (`signoff sim` of signoff/long/diltak.toml; the run took between 166 and 176 CPU minutes and about 3 h 15 min of wall time with other runs on the cores, so signoff was stopped before its 150-minute time-out and ngspice ran on, and sndr.py and pq_timing.py were run by hand on the finished record). Its startup_slow at typ was 252 ns in the CI of 5ded195, so it meets both slow-range figures at typ, while the T's gains are at the fast range's f_c (nsq_fc_fast 104.2 and 99.2 MHz at slow_hot and slow_cold before the T, 121.5 and 118.0 with it) and the model's f_c agreement (31.6% before, 12.1% with it). The slow-range SNDR is the main function, so the NSQ block goes back to the circuit before the T, with its layout, model network and trim table. That change is not built yet; it needs a whole CI run for its figures.
+| Core (runs of commit) | 293 kHz, typ | 293 kHz, 1.08 V | 195 kHz, typ |
+|---|---|---|---|
+| Before the T, as drawn now (7767174; 293 kHz at typ e2fbfad) | 56.08 | 58.41 | 60.16 |
+| With the T of G direct and R_ELD (fc34cab) | not run to its end | 55.07 | 56.66 |
+
+- The loop ran at 78.6 MHz (1.08 V) and 81.8 MHz (195 kHz) on the core before the T, and at 81.0 and 84.2 MHz with the T (pq_timing.py's fc_loop_mhz), near f_Q/5 on both cores.
+- How these were read: every run ended with 511 clocks after 1 us, because the clocks start at 55 ns, and its log gave f_in_hz to six digits, which sndr.py refuses as not coherent. sndr.py and pq_timing.py were run by hand on each finished record with the exact tone and record_start_ns at 980, so the 512 clocks start at 995 ns, one clock earlier than the row asks. The deck now runs one clock longer and prints the tone to twelve digits (e36aa14); no run of it has been made. The runs at 1.08 V and 195 kHz on the core before the T had no pad capacitance on vref; its 293 kHz run at typ without it stopped on a vanishing time step at node vref at 3.43 us. The run of the core with the T at 293 kHz and typ was stopped by hand before its end.
+- On the core before the T the 293 kHz tone at typ misses: 56.08 dB, with its third harmonic at -58.7 dBc (three bins) and the second at -68.4 dBc, so the third harmonic sets it; at 1.08 V the third reads -61.5 dBc. The run of commit 5e74082's circuit on the earlier deck (DC supplies from an operating point, vref and the bits unloaded, no input capacitors) read 60.87 dB. Which of the deck's changes moves it was not split; not mended.
+- Cause of the misses with the T: the slow range locked near f_Q/4 to f_Q/5, so the quantizer's duty moved in coarse slot steps, and the harmonics of -59 to -62 dBc that this left were suppressed only by the integrator's gain at their frequency. The figures moved by up to 1.9 dB and start-up by up to 1.8 us with the 0.03 fF that the TV1.d strip added to d1, so they held no margin.
+- Fix: the NSQ block is the circuit before the T again (cells/nsq.spice, layout/nsq_core.py, the model's network and the trim table 00, 00 and 10), with the TV1.d strip and the DAC written as its two drawn segments. Its cost is nsq_fc_fast at the slow corners and model_fc_agreement ("Limit cycle on the extracted core", "Model limit cycle faster than the transistors").
+- Tried before the return, on the T's core: G fed from the DAC's p_q in the slow range, two slots later than the early p_q, as tristate G drivers inside nsq_core on a hand-patched copy of the extraction and as a choice in the sampler's output stage (scratch runs). startup_slow at typ came to 252.5 and 257.5 ns, but the 293 kHz sine read 47.09 and 48.03 dB with the loop at 33 to 35 MHz and the integrator output at the rails, so that route was not built.
+- Start-up: startup_slow reads 252.5 ns at typ at zero input in the clean-clone CI of e2fbfad, and 1530 ns at slow_cold, its one miss. At +0.4 V differential from power-up at typ (scratch copy of modulator_dc, slow range only, a 20 ns supply ramp, clocks from 1 ns, vref through 10 Ohm without the pad's 1 pF, 0.5 pF at each input and one sg13g2_inv_1 input on each bit, one level of 3 us), the loop repeats every 4.9 slots and the 200 ns mean leaves 1% of its settled value until the end of the level: 2966 ns against 1200, with excursions of up to 1.68% after 300 ns and 9% of the time outside the band.
+- On the core before the T the slow range also runs near f_Q/5 inside the loop (every 4.9 slots at +0.4 V), so the 200 ns mean still carries an idle pattern of about 1% of full scale. The start-up row's 1% band over a 200 ns mean is as wide as that pattern, which is why its figure flips with small changes. Not fixed.
+
+## Mismatch sample 4 at slow_cold
+
+In the clean-clone CI of e2fbfad nsq_mismatch read 1.183 at slow_cold sample 4 against 0.909 to 1.089, where the other 31 samples read 0.934 to 0.999. The same row held on this circuit in the CI of 5ded195 and on the core with the T (0.920 to 1.023).
+
+- Read from that run's nsq_steps.txt: p has no pulse there, but the early p_q carries an extra pulse of about one slot (121.88 to 122.26 ns) just after its own fall at 121.65 ns, which follows p's fall at 120.90 ns, at the start of the negative level. The duty that nsq_duty.py takes over that level reads 0.340 against 0.379 to 0.408 in the other samples, while the time average of p_q over the level reads 0.364 and that of p 0.372.
+- Cause, not split further: a capture decided late for the instant right after p's falling edge, which the early merge reads while the captures still regenerate (README, Results). What moved that edge near an instant since the CI of 5ded195 (the TopMetal1 strip's 0.03 fF on d1 is the one change to the drawn core) was not found.
+- Not mended. The row stays on the pending list with its figure.

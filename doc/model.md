@@ -23,7 +23,7 @@ Each equation is one function of `model/linear.py`, named as the paper writes it
 | `integrator_swing` | peak of each OTA output: level times the NSQ full scale, plus half the carrier triangle I_dac/(2 C_int f_c), over two | our estimate, no paper |
 | `one_over_k`, `scaled_integrator` | k = peak swing over the allowed swing, C_int times k and R_x over k | 1/k scaling paper, Section II |
 
-Table 5 feeds the input forward to the NSQ as well, so its STF has 1 + H where ours has H. We add k_ELD beside G, and S(s), the sampler's mean latency plus half a slot, on every path that p_q drives (G, R_ELD and the DAC). G's direct branch and R_ELD are one T in cells/nsq.spice, so `eld_term` gives k_ELD(s) as the T's transfer admittance 1/(R_T (1 + s tau_t)) over G's DC conductance, less G's direct 0.34 (`t_network`). G(s) + k_ELD(s) then carries the T's pole on both, and k_ELD(0) is the k_ELD of the lumped design. A(s) = omega_a/(s + omega_a) takes omega_a from all the DC conductance on the A node (R_x, the G tee, the T seen from the A node and the sink) over C_A. H(s) is the integrator from p_q to the A node in units of the G driver's current, with the OTA's finite DC gain.
+Table 5 feeds the input forward to the NSQ as well, so its STF has 1 + H where ours has H. We add k_ELD beside G, and S(s), the sampler's mean latency plus half a slot, on every path that p_q drives (G, R_ELD and the DAC). A(s) = omega_a/(s + omega_a) takes omega_a from all the DC conductance on the A node (R_x, G, R_ELD and the sink) over C_A. H(s) is the integrator from p_q to the A node in units of the G driver's current, with the OTA's finite DC gain.
 
 `limit_cycle` solves the phase condition of the whole linearized loop, A E (F + S (G + k_ELD + H)) = -1/k_app, as equation (1) does for the VTC alone, with or without H. `ntf_slope` fits |NTF| over the upper decade of the band.
 
@@ -31,14 +31,13 @@ Table 5 feeds the input forward to the NSQ as well, so its STF has 1 + H where o
 
 ## Time-domain loop
 
-`model/loop.py` builds the differential state-space model of the netlists with six states: the integrator output w (outn - outp, which drives the A node through R_x), the virtual-ground difference, the A node, the middle node of the G tee, the voltage on C_F and the middle node of the T. It is discretized exactly (matrix exponential) over steps of T_Q/32, and a driver edge inside a step enters as the mean level over the step.
+`model/loop.py` builds the differential state-space model of the netlists with five states: the integrator output w (outn - outp, which drives the A node through R_x), the virtual-ground difference, the A node, the middle node of the G tee and the voltage on C_F. It is discretized exactly (matrix exponential) over steps of T_Q/32, and a driver edge inside a step enters as the mean level over the step.
 
 - The integrator is Rin (with the 100 Ohm source), Rdac, Rs and C_int around a single-pole OTA of the given DC gain and unity-gain frequency, with a capacitance at each virtual ground.
-- The A node carries R_x, C_A, the sink's output conductance, the RC tee, the series R_F C_F and R2 of the T.
-- The T carries G's direct branch and R_ELD. Its middle node is driven from p_q through R1, joins the A node through R2 and has the shunt and C_T to ground. The shunts end on a node shared by both halves, which is ground for the difference. With the A node held the T passes 1/(R_T (1 + s tau_t)), with R_T = R1 + R2 + R1 R2/R_shunt and tau_t = C_T (R1 || R2 || R_shunt). Seen from the A node it leaks 1/(R2 + R1 || R_shunt).
+- The A node carries R_x, C_A, the sink's output conductance, the direct G branch and the RC tee, R_ELD and the series R_F C_F.
 - The comparator decides where the A node crosses its offset. Its delay is the reference delay times (reference slope / A-node slope)^0.5, separately for a rising and a falling p, plus the chain delay. A crossing back before the last edge has left the chain swallows that pulse.
 - The sampler reads p at each of the eight instants a clock (with per-slot offsets) and moves p_q after the rising or the falling latency.
-- G, the T and the DAC take p_q and F takes p. The DAC level is the driver level into Rdac. Without the integrator the A node's input is a fixed voltage, as in nsq_osc.
+- G, R_ELD and the DAC take p_q and F takes p. The DAC level is the driver level into Rdac. Without the integrator the A node's input is a fixed voltage, as in nsq_osc.
 - Thermal noise enters at the input as a seeded white sequence, one value a slot, of the given density. The density is an estimate, and every output says so.
 
 Runs start from rest and are repeatable for one seed. Records are counted in clocks.
@@ -57,20 +56,16 @@ One frozen dataclass, `Blocks`, holds one range at one corner. `typical_fast()` 
 | vref, Rdac, DAC level | 1.0 V, 20 kOhm, 0.991 vref | same | corners, cells/dac.spice, level from the sine split run |
 | R_x, C_A | 20 kOhm, 1.2 pF | 20 kOhm, 4.8 pF | cells/nsq.spice, cells/nsq_design.spice |
 | Sink output conductance | 1 uS | same | estimate, not simulated |
-| G tee, C_G, pulse drivers | 2 x 37.9 kOhm, 317 fF, vref | C_G 1.27 pF | cells/nsq.spice at its design values |
+| G direct, tee, C_G, pulse drivers | 147 kOhm, 2 x 37.9 kOhm, 317 fF, vref | C_G 1.27 pF | cells/nsq.spice at its design values |
 | R_F, C_F | 75.8 kOhm, 79 fF | C_F 317 fF | cells/nsq.spice at its design values |
-| T of G direct and R_ELD, R1, R2, shunt | 10 kOhm, 30 kOhm, 6.71 kOhm (15.4 kOhm and 11.9 kOhm at eld = 01) | same | cells/nsq.spice at its design values |
-| R_T, k_ELD, T seen from the A node | 84.7 kOhm, 0.25, 29.4 uS | same | from R1, R2 and the shunt |
-| C_T, middle node to ground | 12 fF (tau_t 43 ps) | same | estimate, 10 to 15 fF of segment ends, switch junctions and wiring |
+| R_ELD | 200 kOhm (k_ELD = 0.25, eld = 01) | same | cells/nsq_design.spice |
 | Comparator at 15 mV/ns | 0.42 ns to a rising p, 1.01 ns to a falling p | same | triangle testbench, schematic (design notes), which names the edges rising and falling without saying of which node; we take them as edges of p |
 | Chain delay | 0.804 ns | 1.75 ns | fitted, see below |
 | Sampler latency, rising and falling | 522 ps, 516 ps | 570 ps, 551 ps | sampler_aperture at typ (first cut); slow latency_slow_ps with the 19 ps difference of the sampler bench |
 | Slot offsets | 0 | 0 | the eight slots agree within 5.2 ps, not recorded per slot |
 | Input noise | 43.5 nV/sqrt(Hz) | same | estimate, 4kTR of Rin, Rdac and Rs, no OTA |
 
-R_T equals G direct (50 kOhm/0.34) and R_ELD (50 kOhm/0.25) of the lumped design in parallel, so the full scale and the DC feedback are theirs within 0.1%. The T leaks 29.4 uS at the A node where the two resistors leaked 11.8 uS, which raises omega_a by 23% and lowers the DC duty-cycle gain. An AC run of the T alone lagged about 0.035 rad at 100 MHz at typ, and the lumped 12 fF gives 0.027 rad.
-
-The typical set has no block run of the drawn delay chain, so its chain delay is fitted. The fast chain is set so that the NSQ alone runs at 142.8 MHz, as nsq_osc at typ on the extracted core (code 00), and the slow chain so that it runs near the 66.1 MHz of the same run's slow range. Both fits were made with the lumped networks before the T, and with the T the fast NSQ alone runs at 144.0 MHz. Any delay from 1.5 to 2.0 ns locks the slow NSQ at f_Q/6, and 1.75 ns is the middle of that step. With the typical set the f_c of the NSQ alone is therefore not an independent check. The model bench measures the chain, and there it is one.
+The typical set has no block run of the drawn delay chain, so its chain delay is fitted. The fast chain is set so that the NSQ alone runs at 142.8 MHz, as nsq_osc at typ on the extracted core (code 00), and the slow chain so that it runs near the 66.1 MHz of the same run's slow range. Any delay from 1.5 to 2.0 ns locks the slow NSQ at f_Q/6, and 1.75 ns is the middle of that step. With the typical set the f_c of the NSQ alone is therefore not an independent check. The model bench measures the chain, and there it is one.
 
 ## Model bench
 
@@ -91,14 +86,14 @@ These are the sources of the corner's `Blocks`:
 |---|---|
 | f_Q, band, source resistance, sampler pattern | design and bench values |
 | Rin, Rs, R_x | design value times the 1 um rppd ratio (passives run) |
-| G tee, R_F, R1, R2 and shunt of the T | design value times the 0.5 um rppd ratio (passives run) |
+| G direct, tee, R_F, R_ELD | design value times the 0.5 um rppd ratio (passives run) |
 | C_int, C_A, C_G, C_F | design value times the cap_cmim ratio (passives run) |
 | OTA gain and unity-gain frequency, each range | integrator run |
 | Input noise, each range | integrator run, an estimate |
 | vref, Rdac, DAC level, G and R_ELD drive level | dac run |
 | Comparator offset, delay law, chain delay, each range | comparator runs |
 | Sampler latencies and slot offsets, each range | sampler runs |
-| Virtual-ground capacitance, sink output conductance, C_T | the typical set's estimates, not simulated |
+| Virtual-ground capacitance, sink output conductance | the typical set's estimates, not simulated |
 
 The design values are those of the netlists, so the wiring and parasitic capacitance of the drawn networks are not in the model's resistors and capacitors.
 
@@ -106,48 +101,47 @@ With vref at 0 V the pulse drivers cannot move, so only Rx moves the A nodes and
 
 The comparator's delay is taken from the crossing of the threshold to its output (cout at vdd/2) in the second cycle at each slope, and fitted as reference times (reference slope / slope) to a shared exponent, in logarithms, with the reference at 15 mV/ns (fast) and 5 mV/ns (slow). The chain delay is the mean from cout to p over both edges. Each edge's difference from that mean is added to the comparator's reference delay of the same edge, so the whole delay from the A node to p is exact at the reference slope.
 
-The bench took 106 to 118 CPU seconds a corner in the clean-clone CI of 5c12edc.
+The bench took 154 to 190 CPU seconds a corner in the clean-clone CI of e2fbfad, of which the nsq run takes about half.
 
 ## Figures at the corners
 
-From the model bench in the clean-clone `.ci/run` of commit 5c12edc at each corner: block runs on the extracted nsq_core (with the T of G direct and R_ELD) and the schematic ota and sampler, and the model with the parameters they give. The noise figures are estimates from `.noise`.
+From the model bench in the clean-clone `.ci/run` of commit e2fbfad at each corner: block runs on the extracted nsq_core and the schematic ota and sampler, and the model with the parameters they give. The noise figures are estimates from `.noise`.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| sndr_fast_db (row sndr_fast, at least 58) | 52.44 | 48.48 | 52.11 | 56.24 |
-| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 59.24 | 57.12 | 55.38 | 62.75 |
-| fc_error_pct (row model_fc_agreement, at most 8) | 5.7 | 6.5 | 12.1 | 0.1 |
-| f_c of the NSQ alone, model and transistors (MHz) | 158.7, 150.1 | 129.4, 121.5 | 131.5, 117.3 | 200.0, 199.9 |
-| f_c in the loop at zero input and with the sine, fast (MHz) | 139.4, 122.4 | 118.6, 101.9 | 109.4, 96.0 | 168.9, 152.8 |
-| N alone and in the loop, fast | 10.08, 11.48 | 12.36, 13.50 | 12.17, 14.63 | 8.00, 9.47 |
-| f_c alone and in the loop, slow (MHz) | 67.4, 65.8 | 69.1, 66.3 | 67.2, 66.3 | 66.7, 65.1 |
-| Equation (9), fast and slow (dB) | 58.8, 71.9 | 56.7, 72.0 | 55.6, 72.0 | 61.3, 71.8 |
-| SNDR after sinc3, count per clock, fast and slow (dB) | 43.5, 42.9 | 44.3, 43.1 | 43.6, 42.5 | 49.4, 42.9 |
-| SNDR after sinc3, weighted word, fast and slow (dB) | 52.7, 59.5 | 48.7, 57.4 | 52.3, 55.6 | 56.4, 63.3 |
-| NTF slope, fast and slow (dB/decade) | 26.2, 28.3 | 27.8, 31.1 | 27.2, 30.9 | 24.7, 25.4 |
-| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.300, 0.275 | 0.305, 0.259 | 0.310, 0.259 | 0.352, 0.298 |
-| The same from the closed estimate, fast and slow (V) | 0.285, 0.243 | 0.281, 0.234 | 0.291, 0.235 | 0.288, 0.256 |
+| sndr_fast_db (row sndr_fast, at least 58) | 54.60 | 48.73 | 54.03 | 52.26 |
+| sndr_slow_db (rows sndr_slow, at least 58, and sndr_slow_stretch, 66) | 57.88 | 54.75 | 55.22 | 63.45 |
+| fc_error_pct (row model_fc_agreement, at most 8) | 28.4 | 22.8 | 31.7 | 25.0 |
+| f_c of the NSQ alone, model and transistors (MHz) | 196.5, 153.0 | 128.0, 104.2 | 130.6, 99.2 | 200.0, 160.0 |
+| f_c in the loop at zero input and with the sine, fast (MHz) | 174.2, 154.8 | 117.3, 100.8 | 106.4, 94.0 | 188.0, 163.1 |
+| N alone and in the loop, fast | 8.14, 9.18 | 12.50, 13.64 | 12.25, 15.04 | 8.00, 8.51 |
+| f_c alone and in the loop, slow (MHz) | 66.7, 65.8 | 64.7, 66.3 | 66.1, 64.4 | 66.7, 65.1 |
+| Equation (9), fast and slow (dB) | 61.7, 71.9 | 56.5, 72.0 | 55.3, 71.6 | 62.7, 71.8 |
+| SNDR after sinc3, count per clock, fast and slow (dB) | 48.5, 43.0 | 45.1, 42.8 | 45.7, 41.1 | 43.3, 42.6 |
+| SNDR after sinc3, weighted word, fast and slow (dB) | 54.8, 58.2 | 48.9, 55.0 | 54.3, 55.6 | 52.5, 63.9 |
+| NTF slope, fast and slow (dB/decade) | 28.9, 29.8 | 29.3, 32.7 | 28.5, 32.3 | 26.5, 26.7 |
+| Peak of each OTA output at -2 dBFS, fast and slow (V) | 0.305, 0.277 | 0.296, 0.262 | 0.310, 0.254 | 0.348, 0.302 |
+| The same from the closed estimate, fast and slow (V) | 0.270, 0.245 | 0.285, 0.236 | 0.296, 0.238 | 0.281, 0.258 |
 | Input noise estimate, fast and slow (nV/sqrt(Hz)) | 55.7, 71.9 | 64.4, 83.3 | 50.8, 64.8 | 46.2, 59.6 |
 | Share of the input network's rppd in that noise, fast and slow | 0.69, 0.41 | 0.68, 0.41 | 0.70, 0.43 | 0.69, 0.42 |
 | OTA gain (dB) and unity-gain frequency (MHz), fast | 55.1, 495 | 53.6, 293 | 56.5, 758 | 56.4, 1123 |
 | The same, slow | 57.5, 114 | 55.0, 81 | 59.8, 112 | 59.6, 173 |
-| Comparator offset (mV) | -4.1 | -8.4 | -4.1 | 2.3 |
-| Comparator at 15 mV/ns to a rising and a falling p, and its exponent | 0.63, 0.55 ns, 0.21 | 0.85, 0.81 ns, 0.25 | 0.91, 0.83 ns, 0.33 | 0.50, 0.39 ns, 0.17 |
-| Chain delay, fast and slow (ns) | 0.71, 2.09 | 0.67, 1.59 | 0.66, 1.28 | 0.59, 2.34 |
+| Comparator offset (mV) | -4.4 | -12.2 | -5.9 | 2.4 |
+| Comparator at 15 mV/ns to a rising and a falling p, and its exponent | 0.61, 0.57 ns, 0.21 | 0.85, 0.82 ns, 0.25 | 0.93, 0.85 ns, 0.34 | 0.48, 0.40 ns, 0.17 |
+| Chain delay, fast and slow (ns) | 0.45, 2.10 | 0.70, 1.64 | 0.70, 1.62 | 0.51, 2.34 |
 | Sampler latency rising and falling, fast (ps) | 440, 415 | 681, 641 | 674, 640 | 301, 280 |
 | The same, slow (ps) | 479, 448 | 728, 682 | 725, 686 | 328, 311 |
-| Trim code of the nsq run | 10 | 00 | 00 | 11 |
-| CPU seconds of the bench | 108 | 106 | 118 | 114 |
+| Trim code of the nsq run | 00 | 00 | 00 | 10 |
+| CPU seconds of the bench | 170 | 154 | 162 | 190 |
 
-The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core within 0.6% (117.3 against 118.0 MHz at slow_cold, and within 0.5% elsewhere).
+The transistor f_c of the nsq run agrees with nsq_osc on the same extracted core within 0.1% at every corner.
 
 What these runs show:
 
-- model_fc_agreement is met at typ, slow_hot and fast_cold (5.7, 6.5 and 0.1%) and missed at slow_cold (12.1%), where the model locks at f_Q/12 and the transistors near f_Q/13.6. The model still runs faster than the transistors wherever the two are not on the same lock step. It leaves out the pulse drivers, 18 to 37 ps from p_q and 37 to 70 ps from p on the drawn core (design notes, "G direct and R_ELD as drawn lines"), but 70 ps more in the model's chain moves its f_c by 0.5% or less (scratch run on the same block figures). C_T is an estimate.
-- Before the T, on the core with the long R_ELD and G lines, the same bench read 23 to 32% in the last CI run and 25 to 38% before that. An AC run then gave 35 to 45% less gain and 0.6 to 0.8 rad more lag from the G and R_ELD drivers to the A node than the model's lumped network at 100 to 178 MHz (design notes, "Model limit cycle faster than the transistors").
-- sndr_fast is missed at every corner (48.5 to 56.2 dB) and sndr_slow at slow_hot and slow_cold (57.1 and 55.4 dB). The stretch row is missed everywhere. In the clean-clone CI of c7e484a, against the model before the T (the CI run before it), sndr_fast moved by -2.0, -0.4, -1.6 and +4.3 dB and sndr_slow by +1.1, +2.2, +0.2 and -0.6 dB at typ, slow_hot, slow_cold and fast_cold.
-- The model's slow range runs near f_Q/6 at every corner, while the transistor NSQ locks at f_Q/4 at typ (nsq_osc, 94.6 MHz). The bench holds only the fast range to the transistors.
-- The count per clock loses 4 to 20 dB to the carrier's fold at every corner, and the weighted word recovers it.
+- model_fc_agreement is missed at every corner: with the measured blocks the model's NSQ alone runs 23 to 32% faster than the transistors. The blocks give a delay from the A node to p of about 1.0 ns at typ (0.59 ns of comparator at 15 mV/ns and 0.45 ns of chain), against 1.52 ns in the fitted typical set, and the model's A node crosses at 19 mV/ns where the transistor loop crosses at 11 mV/ns. The delays themselves agree with the loop: in a scratch run of the nsq deck with the A nodes saved, the transistor loop took 0.64 and 0.59 ns from the A node to cout and 0.49 ns from cout to p at its 11 mV/ns, close to the comparator run's 0.65, 0.63 and 0.46 ns at 10 mV/ns.
+- The difference is in the A-node networks. In scratch runs at typ (not part of the project), the model's networks driven by the transistor run's own p and p_q swung the A-node difference 51 mV peak to peak against 29 mV on the transistors. An AC run of the extracted core from the G and R_ELD drivers to the A node gave 35% less gain and 0.62 rad more lag than the model's G network at 100 MHz, and 45% less and 0.80 rad more at 178 MHz, while the F path agreed within 18% and 0.07 rad and the low-frequency gain within 1%. The A-node capacitance of the extracted core is 1.34 to 1.37 pF from 200 MHz to 1 GHz (AC run) against 1.2 pF in the model, which alone moves the model's f_c by less than 1%. The lumped G, tee and R_ELD of the model do not follow the drawn network, and the bench does not measure that path yet. Until it does, the model's limit cycle is too fast, and its SNDR figures belong to that faster loop.
+- sndr_fast is missed at every corner (48.7 to 54.6 dB). sndr_slow is met at fast_cold and missed at typ (by 0.1 dB), slow_hot and slow_cold. The stretch row is missed everywhere.
+- The count per clock loses 4 to 21 dB to the carrier's fold at every corner, and the weighted word recovers it.
 - Outside the input network's rppd, mostly in the OTA, lies 30 to 32% of the input noise power in the fast range and 57 to 59% in the slow range, where the OTA's bias is lower.
 
 ## Figures of the typical set
@@ -156,50 +150,50 @@ Model figures from `python3 -m model` (typical set, seed 1, 20480 output clocks 
 
 | Figure | Fast | Slow |
 |---|---|---|
-| SNDR at -6 dBFS, bit stream, ideal band filter | 53.5 dB | 60.3 dB |
-| Equation (9) at the loop's own f_c | 56.9 dB | 71.7 dB |
-| SNDR after sinc3 by 5, count per clock | 42.8 dB | 42.2 dB |
-| SNDR after sinc3 by 5, weighted word | 54.0 dB | 60.5 dB |
-| f_c of the NSQ alone, N | 144.0 MHz, 11.11 | 66.7 MHz, 6.00 |
-| f_c in the loop at zero input, N | 121.1 MHz, 13.22 | 64.6 MHz, 6.19 |
-| f_c in the loop with the -6 dBFS sine | 104.9 MHz | 56.4 MHz |
-| f_c from equation (3) with T_d = comparator at 15 mV/ns plus chain | 172.1 MHz | 103.4 MHz |
-| f_c of the linearized loop, alone and in the loop | 136.1, 110.5 MHz | 77.0, 71.3 MHz |
-| k_app (equation (5) at the loop's f_c) | 9.8 | 20.8 |
-| NTF slope over the upper decade of the band | 25.5 dB/decade | 28.1 dB/decade |
-| DC duty-cycle gain of the NSQ alone, and 1 - omega_a T_d | 0.916, 0.882 | 0.962, 0.952 |
-| Peak of each OTA output from 0.6 V at -2 dBFS, and the 1/k factor for 0.3 V | 0.365 V, 1.22 | 0.266 V, 0.89 |
+| SNDR at -6 dBFS, bit stream, ideal band filter | 54.2 dB | 60.2 dB |
+| Equation (9) at the loop's own f_c | 56.9 dB | 71.6 dB |
+| SNDR after sinc3 by 5, count per clock | 43.3 dB | 42.1 dB |
+| SNDR after sinc3 by 5, weighted word | 54.6 dB | 60.4 dB |
+| f_c of the NSQ alone, N | 143.5 MHz, 11.15 | 66.7 MHz, 6.00 |
+| f_c in the loop at zero input, N | 120.9 MHz, 13.23 | 64.4 MHz, 6.21 |
+| f_c in the loop with the -6 dBFS sine | 104.5 MHz | 56.4 MHz |
+| f_c from equation (3) with T_d = comparator at 15 mV/ns plus chain | 170.8 MHz | 103.0 MHz |
+| f_c of the linearized loop, alone and in the loop | 136.2, 110.0 MHz | 77.1, 71.4 MHz |
+| k_app (equation (5) at the loop's f_c) | 12.0 | 25.6 |
+| NTF slope over the upper decade of the band | 26.9 dB/decade | 29.6 dB/decade |
+| DC duty-cycle gain of the NSQ alone, and 1 - omega_a T_d | 0.931, 0.904 | 0.968, 0.961 |
+| Peak of each OTA output from 0.6 V at -2 dBFS, and the 1/k factor for 0.3 V | 0.371 V, 1.24 | 0.261 V, 0.87 |
 | The same peak from `integrator_swing` at the loop's f_c | 0.301 V | 0.247 V |
-| Worst wander of the raised-cosine mean at zero input after settling (50 ns fast, 200 ns slow) | 1.33% | 1.21% |
+| Worst wander of the raised-cosine mean at zero input after settling (50 ns fast, 200 ns slow) | 1.33% | 1.18% |
 
 What this first cut shows:
 
-- The fast range reads 53.5 dB at typ, under the 58 dB row, and the slow range 60.3 dB. These are single records at one setting. In scratch runs of the same record the fast figure moved between 53.5 and 59.8 dB when the chain delay moved by 0.2 ns or the comparator's edges were made equal, because the in-band error of a loop locked near f_Q/N comes and goes with the lock pattern. The row needs a sweep over the corner's spread rather than one setting.
-- The NTF rises by 26 to 28 dB a decade in band, not 40. k_app is only 9.8 in the fast range (omega_c/omega_a near 10 in the loop), so the zero of 1 + k_app A E F that gives the NSQ its own order sits near the top of the band. Equation (9) assumes a full L_eff = 2 and reads 3.4 dB above the fast figure and 11 dB above the slow one.
+- The fast range reads 54.2 dB at typ, under the 58 dB row, and the slow range 60.2 dB. These are single records at one setting. In scratch runs of the same record the fast figure moved between 54 and 61 dB when the chain delay moved by 0.2 ns or the comparator's edges were made equal, because the in-band error of a loop locked near f_Q/N comes and goes with the lock pattern. The row needs a sweep over the corner's spread rather than one setting.
+- The NTF rises by 27 to 30 dB a decade in band, not 40. k_app is only 12 in the fast range (omega_c/omega_a near 12 in the loop), so the zero of 1 + k_app A E F that gives the NSQ its own order sits near the top of the band. Equation (9) assumes a full L_eff = 2 and reads 2.7 dB above the fast figure and 11 dB above the slow one.
 - The count per clock loses 11 to 18 dB to the carrier's fold, and the weighted word recovers it.
-- The fast integrator swings 0.365 V from 0.6 V at -2 dBFS, so C_int would need to be 1.22 times larger (with R_x over 1.22) to stay within 0.6 +- 0.3 V. The slow range is inside. Scaled so, the loop keeps its limit cycle within 1% but swings 0.310 V, 3.4% over the target, so test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop fails its 3%. With the lumped networks before the T it swung 0.300 V. The closed estimate reads 18% low in the fast range and 7% low in the slow range. Neither the noise nor the OTA explains the difference (0.374 V without noise, 0.408 V with an ideal amplifier, scratch runs), and it was not split further.
-- The NSQ alone gives a DC duty-cycle gain of 0.916. The T's extra leak lowers it, and a lumped R_T in the T's place gives 0.931. nsq_gain at typ gave 0.957 on the extracted core before the T (duties 0.6276 and 0.3884). The first-order leak estimate with the model's whole delay reads 0.882.
-- With the -6 dBFS sine the fast loop runs at 104.9 MHz, against 88.5 MHz (fc_loop_mhz) in modulator_sine at typ on the extracted core before the T.
-- The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.16 to 1.62% fast, 0.93 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n). The start-up rows on transistors miss on idle patterns of the same size.
+- The fast integrator swings 0.37 V from 0.6 V at -2 dBFS, so C_int would need to be 1.24 times larger (with R_x over 1.24) to stay within 0.6 +- 0.3 V. The slow range is inside. Scaled so, the loop swings 0.300 V and keeps its limit cycle within 2% (test_one_over_k_scaling_sets_the_swing_and_keeps_the_loop), as the 1/k scaling paper has it. The closed estimate reads 19% low in the fast range and 5% low in the slow range. Neither the noise nor the OTA explains the difference (0.368 V without noise, 0.398 V with an ideal amplifier, scratch runs), and it was not split further.
+- The NSQ alone gives a DC duty-cycle gain of 0.931 against 0.957 in nsq_gain at typ on the extracted core (duties 0.6276 and 0.3884). The first-order leak estimate with the model's whole delay reads 0.904.
+- With the -6 dBFS sine the fast loop runs at 104.5 MHz, against 88.5 MHz (fc_loop_mhz) in modulator_sine at typ on the extracted core.
+- The raised-cosine means at zero input wander by more than 1% at typ in both ranges, and at every planned lock point f_Q/9 to f_Q/13 but one (1.09 to 1.66% fast, 0.97 to 2.06% slow, test_raised_cosine_means_within_one_percent_at_planned_n). The start-up rows on transistors miss on idle patterns of the same size.
 
 ## Why the loop slows the limit cycle
 
-The integrator output carries the carrier as a triangle, the integral of the p_q square wave, and R_x adds it to the A node. Against the G and R_ELD current that p_q drives directly, this path has the gain f_h/f with f_h = 39 MHz at typ in the fast range (H is 0.33 at 121 MHz against 0.63 for G + k_ELD), and it lags that current by 90 degrees. The NSQ's phase condition is therefore met at a lower frequency: the linearized loop moves from 136 to 110 MHz and the time-domain loop from 144 to 121 MHz. The path's gain grows as 1/f, so a loop that is already slow loses more, and the slowing compounds. It shrinks faster than 1/C_int for the same reason.
+The integrator output carries the carrier as a triangle, the integral of the p_q square wave, and R_x adds it to the A node. Against the G and R_ELD current that p_q drives directly, this path has the gain f_h/f with f_h = 39 MHz at typ in the fast range (H is 0.33 at 121 MHz against 0.63 for G + k_ELD), and it lags that current by 90 degrees. The NSQ's phase condition is therefore met at a lower frequency: the linearized loop moves from 136 to 110 MHz and the time-domain loop from 143 to 121 MHz. The path's gain grows as 1/f, so a loop that is already slow loses more, and the slowing compounds. It shrinks faster than 1/C_int for the same reason.
 
 `python3 -m model slowdown` runs this at typ and with a slow_cold estimate (integrator_loop's 56.47 dB and 758 MHz at slow_cold, the comparator 1.46 times slower as on the triangle testbench, the sampler's 778 ps, and the chain fitted to nsq_osc's 97.8 MHz at slow_cold; the passives' corner is not in it). Slots a cycle at zero input:
 
 | Case | NSQ alone | Loop, C_int x1 | x2 | x4 |
 |---|---|---|---|---|
-| Model, typ | 11.11 | 13.22 | 12.10 | 11.94 |
-| Model, slow_cold estimate | 16.38 | 23.58 | 19.09 | 17.94 |
+| Model, typ | 11.15 | 13.23 | 12.10 | 11.91 |
+| Model, slow_cold estimate | 16.36 | 24.93 | 19.50 | 17.98 |
 | Transistors, slow_cold | 16.4 | 26.8 | 20.8 | 18.7 |
 | Transistors, typ | 11.2 | 16.8 | | |
 
-The transistor figures of the NSQ alone are nsq_osc on the extracted core (142.8 and 97.8 MHz). Those in the loop come from scratch runs of the whole modulator at zero input on the drawn core, which are not part of the project. All of them predate the T.
+The transistor figures of the NSQ alone are nsq_osc on the extracted core (142.8 and 97.8 MHz). Those in the loop come from scratch runs of the whole modulator at zero input on the drawn core, which are not part of the project.
 
-The comparator does not cause it. Its mean delay moves from 1.43 to 1.49 ns at typ and stays near 2.3 ns at slow_cold, while the A-node slope at the crossings changes by less than 15%.
+The comparator does not cause it. Its mean delay moves from 1.43 to 1.49 ns at typ and stays at 2.31 ns at slow_cold, while the A-node slope at the crossings changes by less than 15%.
 
-With the lumped networks the model followed the transistors at slow_cold within 7%. With the T it reads 12% short at C_int times 1, 8% at times 2 and 4% at times 4, against transistor runs made before the T, and test_loop_slowdown_at_slow_cold_against_transistors fails its 8% at times 1 and 2 (the test's shorter record gives 23.58 and 19.09 as well). At typ the model gives 13.2 slots against 16.8, so it explains only 2.1 of the 5.6 slots that the transistor loop adds there. A faster OTA in the model slows its loop further (14.1 slots with an ideal amplifier, scratch run), so the missing part is not the OTA's bandwidth. The OTA's second pole, its output impedance and the virtual-ground steps coupled through C_int to its output are not modelled, and they are the next candidates. That case is a listed miss in the tests (test_loop_limit_cycle_at_typ_against_transistors).
+The model follows the transistors at slow_cold within 7%, but at typ it gives 13.2 slots against 16.8, so it explains only 2.1 of the 5.6 slots that the transistor loop adds there. A faster OTA in the model slows its loop further (14.2 slots with an ideal amplifier, scratch run), so the missing part is not the OTA's bandwidth. The OTA's second pole, its output impedance and the virtual-ground steps coupled through C_int to its output are not modelled, and they are the next candidates. That case is a listed miss in the tests (test_loop_limit_cycle_at_typ_against_transistors).
 
 ## Tests
 
@@ -211,8 +205,6 @@ With the lumped networks the model followed the transistors at slow_cold within 
 - equation (3) against pi/(2 T_d) at omega_c/omega_a = 100, and the time-domain NSQ (one direct feedback branch, fixed delay, fine sampling) within 2% of pi/(2 T_d) and 1% of equation (3);
 - the f_Q/N staircase of the sampled NSQ alone over a sweep of the chain delay;
 - the DC duty-cycle gain within 0.02 of 1 - omega_a T_d at omega_a T_d = 0.1, and the typical NSQ's gain below the resistor ratio;
-- the T with a negligible C_T against a lumped R_T with the T's extra leak beside it: the same full scale, omega_a and duty-cycle gain within 0.002, and the gain without that leak higher by about its share of omega_a T_d;
-- the state space with the A node held: the T passes 1/R_T at DC within 0.1%, R_T is 50 kOhm/0.59 within 0.1%, the full scale is that of the lumped design, and at 100 MHz the T follows 1/(R_T (1 + s tau_t)) and `t_network`;
 - the loop slower than the NSQ alone in both ranges, and the slow_cold estimate within 8% of the transistor runs at C_int times 1, 2 and 4;
 - the 1/k factor bringing the swing to 0.3 V within 3% with the limit cycle kept, and the closed swing estimate within 25% of the loop in both ranges;
 - the raised-cosine means within 1% at every planned N: a listed miss with its figures;
@@ -230,6 +222,5 @@ With the lumped networks the model followed the transistors at slow_cold within 
 - Sampler timing errors: late capture decisions near an instant (the first cut's non-regenerating captures) are not modelled, so the model's bits are the bit stream of an ideal capture with the measured latencies. The transistor SNDR of modulator_sine (38.9 dB) is held down by exactly that error, which this model cannot show.
 - Mismatch of the two halves and the A node's common mode. The comparator's offset is the bench's, and zero in the typical set.
 - Device noise other than the input-referred estimate. The bench's density comes from `.noise` of the input network with the OTA. The typical set's comes from the resistors alone.
-- The drawn A-node networks beyond the T's middle node. The bench scales the design values of the networks by the kit's corner. The T's C_T is an estimate, a single lumped capacitance for what the segments spread along their length, and the wiring and parasitic capacitance of the G tee and the F network are not in the model. The corner runs, made before the T, found the drawn long lines the largest error (Figures at the corners).
-- The switches of the T's shunts are scaled with the rppd at a corner, though their on-resistance follows the MOS corner. Only the eld = 01 shunt is modelled.
+- The drawn A-node networks. The bench scales the design values of the networks by the kit's corner, and their wiring and parasitic capacitance are not in the model. This is the largest error left at every corner (Figures at the corners).
 - The pulse drivers' own delays, about 40 ps from p and p_q to the networks and the DAC.

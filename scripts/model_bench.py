@@ -100,7 +100,7 @@ def core_node(netlist_text, name):
 
 
 def without_includes(path):
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))
+    return "\n".join(ngspice_run.without_includes(path))
 
 
 def trim_sources(code):

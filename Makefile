@@ -22,7 +22,7 @@ model:
 datasheet:
 	$(PYTHON) scripts/datasheet.py "$(abspath $(RUN))" "$(NAME)" "$(abspath $(LONG))" "$(LONG_NAME)"
 
-# Slow-range SNDR on transistors (outside CI, about 170 CPU minutes a run): 293 kHz at typ and at
+# Slow-range SNDR on transistors (outside CI, 140 to 165 CPU minutes a run): 293 kHz at typ and at
 # 1.08 V, 195 kHz at typ, side by side
 sine-slow:
 	signoff sim signoff/long/diltak.toml modulator_sine_slow --corner typ -j 1 --out build/long/typ & one=$$!; \

@@ -61,7 +61,7 @@ Run the tests (pytest on the measurement scripts, the layout's cut check and its
 
     make test
 
-One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors is `make sine-slow` (signoff/long/diltak.toml, outside CI): three rows of at least 58 dB over 1 MHz at -6 dBFS, 293 kHz at typ, 293 kHz at tt, 1.08 V and 27 C, and 195 kHz at typ, each from a supply ramp with vref through 10 Ohm and its pad's 1 pF, 0.5 pF at each input and one sg13g2_inv_1 input and 5 fF on each bit. A run takes about 170 CPU minutes, and the three run side by side. On this core they read 56.08 dB (293 kHz, typ; not met, its third harmonic at -58.7 dBc), 58.41 dB (1.08 V) and 60.16 dB (195 kHz), each record read by hand one clock early (doc/design_notes.md, Slow range on transistors); with the T the same deck read 55.07 and 56.66 dB at 1.08 V and 195 kHz. startup_slow at +0.4 V from power-up at typ, a scratch run, reads 2966 ns against 1200 (signoff/pending).
+One bench at one corner: `make bench BENCH=nsq_osc CORNER=slow_hot`. The in-band error split of the sine record into sampler timing, DAC drive and loop shaping is `make sine-split` (schematic, outside CI). The slow range's SNDR on transistors is `make sine-slow` (signoff/long/diltak.toml, outside CI): three rows of at least 58 dB over 1 MHz at -6 dBFS, 293 kHz at typ, 293 kHz at tt, 1.08 V and 27 C, and 195 kHz at typ, each from a supply ramp with vref through 10 Ohm and its pad's 1 pF, 0.5 pF at each input and one sg13g2_inv_1 input and 5 fF on each bit. A run takes 140 to 165 CPU minutes, and the three run side by side. On this core they read 56.08 dB (293 kHz, typ; not met, its third harmonic at -58.7 dBc), 58.41 dB (1.08 V) and 60.16 dB (195 kHz), each record read by hand one clock early (doc/design_notes.md, Slow range on transistors); with the T the same deck read 55.07 and 56.66 dB at 1.08 V and 195 kHz. startup_slow at +0.4 V from power-up at typ, a scratch run, reads 2966 ns against 1200 (signoff/pending).
 
 `make crossed` runs the block benches at the crossed corners of signoff/crossed/diltak.toml (supply, temperature, MOS process and passives set apart), and modulator_dc at three of them, outside CI. Their figures are in `doc/design_notes.md`, "Crossed corners".
 

@@ -596,7 +596,7 @@ With block figures from the model bench's own runs at each corner, the model's N
 
 ## Slow range on transistors
 
-The slow range's sines on transistors run outside CI (make sine-slow, signoff/long/diltak.toml): benches/modulator_sine_slow.sp, through scripts/modulator_sine_slow_run.py at the trim table's code, is the whole modulator at 50 MHz with a -6 dBFS tone, from a supply ramp with no initial condition, vref through 10 Ohm and its pad's 1 pF, 0.5 pF at each input after its 100 Ohm, and one sg13g2_inv_1 input and 5 fF on each bit. Three rows hold at least 58 dB over 1 MHz: 293 kHz at typ (its third harmonic in the band), 293 kHz at tt, 1.08 V and 27 C, and 195 kHz at typ (third and fifth harmonics in the band). A run takes about 170 CPU minutes.
+The slow range's sines on transistors run outside CI (make sine-slow, signoff/long/diltak.toml): benches/modulator_sine_slow.sp, through scripts/modulator_sine_slow_run.py at the trim table's code, is the whole modulator at 50 MHz with a -6 dBFS tone, from a supply ramp with no initial condition, vref through 10 Ohm and its pad's 1 pF, 0.5 pF at each input after its 100 Ohm, and one sg13g2_inv_1 input and 5 fF on each bit. Three rows hold at least 58 dB over 1 MHz: 293 kHz at typ (its third harmonic in the band), 293 kHz at tt, 1.08 V and 27 C, and 195 kHz at typ (third and fifth harmonics in the band). A run takes 140 to 165 CPU minutes.
 
 | Core (runs of commit) | 293 kHz, typ | 293 kHz, 1.08 V | 195 kHz, typ |
 |---|---|---|---|
